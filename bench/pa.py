@@ -1,0 +1,133 @@
+"""Stimulus and deck composition shared by the pa_top command benches."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from model import spice, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "pa_top.spice"
+F0 = 2.4e9
+PERIOD = 1.0 / F0
+EDGE = 40e-12
+TOP_INSTANCE = "xpa rf_in en trim0 trim1 trim2 rf_out vdd_pa vdd 0 pa_top"
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    name: str
+
+
+def corner_from_env():
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(key)]
+    if missing:
+        raise RuntimeError("not set: " + ", ".join(missing))
+    return Corner(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                  os.environ.get("SIGNOFF_CORNER", ""))
+
+
+def drive_pwl(vdd, segments):
+    """PWL points of rf_in's source.
+
+    segments is a list of (t_start, t_stop, mode) with mode "run" (square wave at f0,
+    first rising edge at t_start), "high" or "low"; the level between segments holds.
+    """
+    points = [(0.0, 0.0)]
+    level = 0.0
+
+    def step(t, target):
+        nonlocal level
+        if target != level:
+            points.append((t, level))
+            points.append((t + EDGE, target))
+            level = target
+
+    for t_start, t_stop, mode in segments:
+        if mode == "run":
+            cycles = int(round((t_stop - t_start) / PERIOD))
+            for k in range(cycles):
+                t = t_start + k * PERIOD
+                step(t, vdd)
+                step(t + PERIOD / 2, 0.0)
+        elif mode == "high":
+            step(t_start, vdd)
+        elif mode == "low":
+            step(t_start, 0.0)
+        else:
+            raise ValueError(f"unknown drive mode {mode!r}")
+    text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return f"pwl({text})"
+
+
+def level_pwl(vdd, edges, start_high=False):
+    """PWL of a logic level toggled at the given times, 100 ps edges."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
+    for t in edges:
+        points.append((t, level))
+        level = 0.0 if level else vdd
+        points.append((t + 100e-12, level))
+    text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return f"pwl({text})"
+
+
+def stimulus(vdd, code, drive, enable):
+    bits = [(code >> k) & 1 for k in range(3)]
+    lines = [
+        "vpa vdd_pa 0 {vdd}",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* drive from 50 ohm with 40 ps edges",
+        f"vsrc src 0 {drive}",
+        "rsrc src rf_in 50",
+        "",
+        "* enable and trim code from the controller's outputs",
+        f"ven ens 0 {enable}",
+        "ren ens en 500",
+    ]
+    for k, bit in enumerate(bits):
+        lines.append(f"vt{k} t{k}s 0 {vdd * bit:.4f}")
+        lines.append(f"rt{k} t{k}s trim{k} 1k")
+    lines += ["", TOP_INSTANCE, "rload rf_out 0 50"]
+    return "\n".join(lines)
+
+
+def run_transient(corner, name, code, drive, enable, stop, saves, step="1p", max_step="2p",
+                  start=0.0):
+    """Run pa_top with the given stimulus and return the saved waves."""
+    data = corner.workdir / f"{name}.dat"
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {step} {stop * 1e9:.4f}n {start * 1e9:.4f}n {max_step}",
+        f"wrdata {data.name} " + " ".join(saves),
+        ".endc",
+    ]
+    body = stimulus(corner.vdd, code, drive, enable) + "\n\n" + "\n".join(control)
+    deck = spice.compose(f"indoorlinkpa {name}", corner.header, corner.netlist, body,
+                         includes=[TOP])
+    spice.run(deck, corner.workdir, name)
+    return waves.read(data, saves)
+
+
+def report(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+def main_guard(function):
+    try:
+        function()
+    except Exception as error:  # any failure voids the run
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

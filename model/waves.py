@@ -1,0 +1,55 @@
+"""Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+def read(path, names=None):
+    """Return a dict of vector name -> numpy array, with the scale under 'time'.
+
+    Vector names are compared in lower case, as ngspice writes them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such wrdata file")
+
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header = lines[0].split()
+    if not header or header[0].lower() != "time":
+        raise ValueError(f"{path}: first line must name the vectors, starting with time")
+    columns = ["time"] + [name.lower() for name in header[1:]]
+    if len(set(columns)) != len(columns):
+        raise ValueError(f"{path}: repeated vector name in {header}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field in '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than 2 data rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        where = int(np.argmax(np.diff(time) <= 0)) + 3
+        raise ValueError(f"{path}:{where}: time does not increase")
+
+    waves = {name: data[:, index] for index, name in enumerate(columns)}
+
+    if names is not None:
+        missing = [name for name in names if name.lower() not in waves]
+        if missing:
+            raise ValueError(f"{path}: missing vector(s) {', '.join(missing)}; file has {', '.join(columns[1:])}")
+        waves = {"time": time} | {name: waves[name.lower()] for name in names}
+    return waves

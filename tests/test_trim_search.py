@@ -1,0 +1,151 @@
+import re
+
+import pytest
+
+from model import trim_search
+
+GOOD_CORE = "core_block.log"
+GOOD_NET = "net_block.log"
+
+
+def good_text(cases):
+    return (cases / GOOD_CORE).read_text() + (cases / GOOD_NET).read_text()
+
+
+def test_parses_block_output(cases):
+    data = trim_search.parse_block_output(good_text(cases))
+    trim_search.check_core(data)
+    trim_search.check_net(data)
+    assert sorted(data.codes) == list(range(8))
+    assert data.codes[3].cdrain_ff == pytest.approx(115.6)
+    assert data.codes[3].rseries_ohm == pytest.approx(6.5)
+    assert len(data.iv_v) == 37
+    assert sorted(data.z_drain) == list(range(1, 11))
+    assert data.z_drain[1] == pytest.approx(complex(86.00324, 112.1565))
+
+
+def curve(best, values=(30.0, 34.0, 37.0, 39.0, 40.0, 39.5, 38.0, 35.0)):
+    """Efficiency curve with its peak moved to the given code."""
+    shift = best - 4
+    return {code: values[(code - shift) % 8] for code in range(8)}
+
+
+@pytest.mark.parametrize("best", [0, 2, 4, 7])
+def test_pick_known_best(best):
+    assert trim_search.pick_code(curve(best)) == best
+
+
+def test_pick_unequal_in_both_orders():
+    rising = {code: 30.0 + code for code in range(8)}
+    falling = {code: 37.0 - code for code in range(8)}
+    assert trim_search.pick_code(rising) == 7
+    assert trim_search.pick_code(falling) == 0
+
+
+def test_pick_lower_code_on_tie():
+    tied = curve(4) | {5: 40.0}
+    assert trim_search.pick_code(tied) == 4
+    near = curve(4) | {2: 40.0 + 5e-7}
+    assert trim_search.pick_code(near) == 2
+    clear = curve(4) | {6: 40.0 + 1e-5}
+    assert trim_search.pick_code(clear) == 6
+    assert trim_search.pick_code({code: 35.0 for code in range(8)}) == 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.pop(3),
+    lambda table: table.update({8: 41.0}),
+    lambda table: table.update({2: float("nan")}),
+    lambda table: table.update({2: "40"}),
+    lambda table: table.update({2: None}),
+])
+def test_pick_bad_input_fails(change):
+    table = curve(4)
+    change(table)
+    with pytest.raises(ValueError):
+        trim_search.pick_code(table)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("core_code 5 ", "core_cod 5 ", "unknown block line"),
+    ("net_z 4 ", "net_q 4 ", "unknown block line"),
+    ("rseries_ohm 6.50", "rseries_ohm x6.50", "non-numeric"),
+    ("qmid_fc 280 vmid_v 0.70\ncore_code 4", "vmid_v 0.70 qmid_fc 280\ncore_code 4", "in that order"),
+    ("core_code 6 ", "core_code 5 ", "code 5 given twice"),
+    ("net_h 7 1.680000e+10", "net_h 6 1.440000e+10", "harmonic 6 given twice"),
+    ("net_z 3 7.200000e+09", "net_z 3 7.300000e+09", "printed at"),
+    ("net_z 2 4.800000e+09 7.907482e+01", "net_z 2 4.800000e+09 nan", "non-finite"),
+    ("core_iv 0.10 ", "core_iv 0.00 ", "given twice"),
+    ("core_iv 0.20 ", "core_iv 0.20 1e-3 ", "fields"),
+])
+def test_garbled_lines_fail(cases, old, new, message):
+    text = good_text(cases)
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        trim_search.parse_block_output(text.replace(old, new, 1))
+
+
+def test_missing_code_or_harmonic_fails(cases):
+    lines = good_text(cases).splitlines()
+    without_code = "\n".join(line for line in lines if not line.startswith("core_code 2 "))
+    data = trim_search.parse_block_output(without_code)
+    with pytest.raises(ValueError, match=r"lacks code\(s\) \[2\]"):
+        trim_search.check_core(data)
+    without_harmonic = "\n".join(line for line in lines if not line.startswith("net_h 10 "))
+    data = trim_search.parse_block_output(without_harmonic)
+    with pytest.raises(ValueError, match=r"net_h harmonic\(s\) \[10\]"):
+        trim_search.check_net(data)
+    with pytest.raises(ValueError, match="IV points"):
+        trim_search.check_core(trim_search.parse_block_output((cases / GOOD_CORE).read_text().replace("core_iv", "#")))
+
+
+def test_search_runs_block_decks(cases, tmp_path):
+    result = trim_search.run_search(cases / "header.spice", cases / "netlist.spice", tmp_path, 1.8,
+                                    bench_dir=cases / "bench")
+    efficiencies = [score.drain_eff_pct for score in result.scores]
+    assert result.code == efficiencies.index(max(efficiencies))
+    assert result.figures["trim_code"] == result.code
+    assert result.figures["cdrain_code7_ff"] == pytest.approx(128.4)
+    # a 25 ohm, 25 mA tanh curve: 25 mA * tanh(1.8 / 0.625) at vd = vdd
+    assert result.figures["isat_ma"] == pytest.approx(24.84, abs=0.01)
+    assert result.figures["ron_ohm"] == pytest.approx(25.0, rel=0.02)
+    assert 20 < result.figures["est_drain_eff_pct"] < 80
+
+
+def test_command_prints_only_figures(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim_search, "BENCH_DIR", cases / "bench")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert trim_search.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["trim_code", "cdrain_code0_ff", "cdrain_code7_ff", "isat_ma", "ron_ohm",
+                     "est_drain_eff_pct", "zdrain_norm_h2", "zdrain_norm_h3", "zdrain_norm_h4",
+                     "zdrain_norm_h5"]
+    assert all(re.fullmatch(r"\w+ = [-+0-9.e]+", line) for line in lines)
+
+
+def test_command_fails_without_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert trim_search.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_HEADER" in captured.err
+
+
+def test_command_fails_on_failed_simulation(cases, tmp_path, monkeypatch, capsys):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "core_block.sp").write_text("xbad a b no_such_block\n")
+    (bench / "net_block.sp").write_text((cases / "bench" / "net_block.sp").read_text())
+    monkeypatch.setattr(trim_search, "BENCH_DIR", bench)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(cases / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert trim_search.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ngspice" in captured.err
