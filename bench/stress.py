@@ -1,8 +1,8 @@
 """Device voltages against their ratings, enable to disable.
 
 Sequence 1: en rises, steady drive, en falls. Sequence 2: the drive stops high for 20 ns
-and en falls with it still high. Sequence 3: the drive stops high for 20 ns and then
-resumes with en still high.
+and en falls with it still high. Sequences 3 and 4: the drive stops high for 20 ns and then
+resumes, or falls and stays low, with en still high.
 """
 
 import sys
@@ -21,7 +21,9 @@ def sequences():
     held = ([(0.5e-9, 6e-9, "run"), (6e-9, 6e-9 + HOLD, "high")], [T_EN, 6e-9 + HOLD])
     resumed = ([(0.5e-9, 6e-9, "run"), (6e-9, 6e-9 + HOLD, "high"),
                 (6e-9 + HOLD + pa.PERIOD / 2, 6e-9 + HOLD + TAIL, "run")], [T_EN])
-    return {"normal": normal, "held": held, "resumed": resumed}
+    released = ([(0.5e-9, 6e-9, "run"), (6e-9, 6e-9 + HOLD, "high"),
+                 (6e-9 + HOLD, 6e-9 + HOLD + TAIL, "low")], [T_EN])
+    return {"normal": normal, "held": held, "resumed": resumed, "released": released}
 
 
 def main():
@@ -54,8 +56,8 @@ def main():
     pa.report({
         "margin_v": least(("normal", "held"), headroom.CLASSES),
         "margin_hv_v": least(("normal", "held"), ("thick", "mim", "resistor")),
-        "margin_resumed_v": least(("resumed",), headroom.CLASSES),
-        "margin_resumed_hv_v": least(("resumed",), ("thick", "mim", "resistor")),
+        "margin_resumed_v": least(("resumed", "released"), headroom.CLASSES),
+        "margin_resumed_hv_v": least(("resumed", "released"), ("thick", "mim", "resistor")),
         "trim_code": search.code,
     })
 
