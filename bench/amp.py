@@ -34,9 +34,7 @@ def main():
         "h2_dbc": measure.harmonic_dbc(t, w["v(rf_out)"], n=2, periods=PERIODS),
         "pdc_mw": pdc_total * 1e3,
         "pdrv_mw": pdc_vdd * 1e3,
-        "trim_code": code,
-        "isat_ma": search.figures["isat_ma"],
-        "est_drain_eff_pct": search.figures["est_drain_eff_pct"],
+        **search.figures,
     })
 
 

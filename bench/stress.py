@@ -53,13 +53,14 @@ def main():
         return min(results[name][1][group].margin_v for name in names for group in groups
                    if results[name][1][group] is not None)
 
-    pa.report({
-        "margin_v": least(("normal", "held"), headroom.CLASSES),
-        "margin_hv_v": least(("normal", "held"), ("thick", "mim", "resistor")),
-        "margin_resumed_v": least(("resumed", "released"), headroom.CLASSES),
-        "margin_resumed_hv_v": least(("resumed", "released"), ("thick", "mim", "resistor")),
-        "trim_code": search.code,
-    })
+    figures = {
+        "margin_v": least(results, headroom.CLASSES),
+        "margin_hv_v": least(results, ("thick", "mim", "resistor")),
+    }
+    for name in results:
+        figures[f"margin_{name}_v"] = least((name,), headroom.CLASSES)
+    figures["trim_code"] = search.code
+    pa.report(figures)
 
 
 if __name__ == "__main__":

@@ -184,6 +184,16 @@ def on_resistance(iv_v, iv_a):
     return 1.0 / slope
 
 
+def zdrain_norm(z_net, n, cdrain, f0=F0):
+    """|Z_drain(n f0)| n w0 C, with the drain's network in parallel with the shunt C.
+
+    1 means the drain sees the shunt alone, as in ideal class E.
+    """
+    y_shunt = 1j * n * 2 * np.pi * f0 * cdrain
+    z_drain = 1 / (1 / z_net + y_shunt)
+    return float(abs(z_drain) * n * 2 * np.pi * f0 * cdrain)
+
+
 def figures_of(data, scores, code, vdd):
     switch = classe.IVCurve(data.iv_v, data.iv_a)
     cdrain = data.codes[code].cdrain_ff * 1e-15
@@ -197,7 +207,7 @@ def figures_of(data, scores, code, vdd):
         "est_drain_eff_pct": scores[code].drain_eff_pct,
     }
     for n in range(2, 6):
-        figures[f"zdrain_norm_h{n}"] = abs(data.z_drain[n]) * n * omega * cdrain
+        figures[f"zdrain_norm_h{n}"] = zdrain_norm(data.z_drain[n], n, cdrain)
     return figures
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -149,3 +150,12 @@ def test_command_fails_on_failed_simulation(cases, tmp_path, monkeypatch, capsys
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "ngspice" in captured.err
+
+
+def test_zdrain_norm_known_networks():
+    c = 120e-15
+    w3 = 3 * 2 * math.pi * 2.4e9
+    # an open network leaves the shunt alone, an equal capacitor halves it, a resonant coil raises it
+    assert trim_search.zdrain_norm(1e15, 3, c) == pytest.approx(1.0, rel=1e-6)
+    assert trim_search.zdrain_norm(1 / (1j * w3 * c), 3, c) == pytest.approx(0.5, rel=1e-6)
+    assert trim_search.zdrain_norm(1j * w3 * 1.0 / (w3 ** 2 * c) + 10.0, 3, c) > 10
