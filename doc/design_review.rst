@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, and 13 to 15 from a second reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss_cold, 1.62 V, -20 C: the cascode, gate at the supply, saturates below the class-E current peak, so output power, drain efficiency and PAE fall below their limits.
+     - blocking
+     - The cascode is sized for saturation current (350 um, L 0.5 um) and the bottom switch widened to 210 um. The core block deck measures the switch's current-voltage curve and the trim search scores codes with it. The worst saturation current is at ss_hot, not ss_cold.
+     - ``amp`` prints the search's ``isat_ma`` at every corner, ss_cold included; ``amp`` rows at ss_cold and ss_hot.
+   * - 2
+     - ss corners (MIMs high) and ff_hot (MIMs low): the trap detunes and the second harmonic reaches -27 to -30 dBc.
+     - blocking
+     - The L-section's shunt arm is a series LC resonant at 4.8 GHz, which shorts the second harmonic at the load whatever the trap's tuning. The trap itself is tuned near 5.25 GHz so that the drain stays inductive at 2f0 at the MIM-high corners.
+     - ``amp`` ``h2_dbc`` at ss_cold, ss_hot and ff_hot.
+   * - 3
+     - tt, mid code: the first network's series branch resonates with the shunt near 3f0, ten times the shunt's reactance.
+     - serious
+     - Series resonator, trap and shunt arm re-chosen; the drain impedance stays near the shunt's own reactance for n = 2 to 5.
+     - ``amp`` prints ``zdrain_norm_h2`` to ``zdrain_norm_h5`` (\|Z_drain(n f0)\| n w0 C, network in parallel with the shunt) at every corner.
+   * - 4
+     - Codes 0 and 7 at any corner: an off trim unit keeps about half its capacitance, and a small lowest code at ff_hot raises the drain peak toward the cascode's gate-drain rating.
+     - serious
+     - The bank is budgeted with its off residual, and the capacitance run starts with mid at 0 V so mid's charge counts. The measured shunt is about 300 fF at code 0, far above the plan's 112 fF floor, and the drain peak at ff_hot is near 5 V.
+     - ``amp`` prints ``cdrain_code0_ff`` and ``cdrain_code7_ff`` at ss_hot and ff_hot; ``stress`` at ff_hot. The core-alone ``core_stress`` bench comes with the drawn core (pending).
+   * - 5
+     - ff_hot with rf_in held high and en high: cutting the bottom switch at disable rings the choke's current into the drain at about 10 V.
+     - blocking
+     - With en low the bottom switch is held on (gate = rf_in OR NOT en through every inverting stage), so the stack turns off through vcas's RC and the cascode ramps the choke current down.
+     - ``stress`` sequence ``held`` (rf_in high 20 ns, then en falls) at ff_hot and ff_cold; ``osc`` at ff_hot.
+   * - 6
+     - ff_hot, steady drive: the final inverter's gate-drain coupling lifts the bottom gate past the 1.98 V rating of the thin devices every cycle.
+     - blocking
+     - The rating's source is stated and the measurement takes the peak instantaneous terminal voltage, never filtered. The overshoot is reduced but not removed; the row is listed as unmet with its figure.
+     - ``stress`` at ff_hot, printing the worst device, node pair and time.
+   * - 7
+     - ss_hot, 1.62 V: the output power budget left out the fall in DC current with switch efficiency.
+     - serious
+     - Budget on the switch efficiency squared and the current limit; the switch was widened after whole-circuit runs at the slow corners.
+     - ``amp`` ``pout_dbm`` at ss_cold and ss_hot.
+   * - 8
+     - tt: the model left out mid's charging loss and the trim bank's series resistance.
+     - serious
+     - The core block deck measures the charge into mid on a switch-off edge and each code's series resistance, and the class-E estimate adds both losses.
+     - The model bench and its agreement row come with the model (pending).
+   * - 9
+     - Every corner: the choke's slow resonance with the DC block (about 640 MHz, 4 ns decay) reads as ringing in a short window, and a node between two series MIMs has no DC path.
+     - serious
+     - ``osc`` runs each static drive state alone with every step in the first 10 ns and a 20 ns window from 50 ns; every MIM-to-MIM node and every switch plate has a res_high_po DC path; the ``off`` deck errors out when its operating point fails.
+     - ``osc`` at every corner, both states; ``off`` at every corner.
+   * - 10
+     - en low: a stability resistor whose top stays at the supply, with a pull-down on vcas, draws about 1.2 mA.
+     - serious
+     - A pfet switches the resistor's top and the pull-down acts on the resistor's top, so vcas falls through the same resistor it rises through and no static path exists.
+     - ``off`` at every corner at 85 C.
+   * - 11
+     - Two cores: about 40 transients and 30 searches exceed the 30-minute aim.
+     - serious
+     - ``amp`` runs 15 ns from the operating point with the switch off, ``osc`` takes 10 ps steps, the search runs its eight codes in one ngspice run. The whole run of signoff/indoorlinkpa.toml took 26 s of wall time on 8 cores.
+     - The CI run's time; a run on 2 cores is still to be recorded.
+   * - 12
+     - A stable ``ring_mv`` or a small ``idd_ua`` lies where the sign-off tool suspects a missing unit prefix.
+     - minor
+     - ``osc`` lists ``ring_mv`` and ``off`` lists ``idd_ua`` in ``as_printed``.
+     - ``osc`` and ``off`` at tt.
+   * - 13
+     - ff_hot, en high: the drive stops high, the choke current rises to the cascode's saturation current, and the drive then resumes or falls. The switch cuts that current and the drain rings to 10 to 14 V, past the cascode's 5.5 V gate-drain rating and the MIMs' 5 V.
+     - blocking
+     - The predriver limits the switch's on-time, so a drive stuck high turns the switch off after about one normal on-time and the later fall cuts no current.
+     - ``stress`` sequences ``resumed`` and ``released`` at ff_hot and ff_cold, in ``margin_v`` and ``margin_hv_v``.
+   * - 14
+     - ff_hot: the thin devices' overshoot sets the printed headroom, so a 5 V transistor, MIM or resistor past its rating would not change the figure.
+     - serious
+     - ``stress`` also prints the least headroom of the 5 V transistors, MIMs and resistors alone, held by a binding row of the project (``device_voltage_hv``).
+     - ``stress`` ``margin_hv_v`` at ff_hot, ff_cold and ff_hot at -20 C.
+   * - 15
+     - ff, 1.98 V, -20 C: the drain peaks higher cold than hot, but the voltage rows ran only at 85 C.
+     - serious
+     - The configuration adds the corner ff_cold (MIMs high) and rows at ff_hot with -20 C (MIMs low) for both headroom figures.
+     - ``stress`` rows ``device_voltage_cold``, ``device_voltage_cold_mim_low``, ``device_voltage_hv`` and ``device_voltage_hv_cold_mim_low``.
