@@ -20,11 +20,11 @@ xpfresh fresh ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 xnfresh fresh ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall once ramp crosses
 
 * gating complex gate, gated = en and not (rf_in and fresh)
-xpgen stack en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ series pair, twice the single-stage width
-xpgrf gated rf_in stack vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ keeps the rf_in load near 6 ff
+xpgen stack en_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ series pair, wide so the fall of rf_in reaches the gate as fast as its rise at ss_cold
+xpgrf gated rf_in stack vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ sets the switch's on-time near half a period at every corner
 xpgfresh gated fresh stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ raises gated at the limit within about 60 ps at ff_hot
 xnhold stack en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps stack from floating above vdd at the fall of en
-xngrf gated rf_in foot vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ with the wide foot device keeps the on-time of the plain nor
+xngrf gated rf_in foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced against the pull-up pair, rf_in sees about 15 ff
 xngfresh foot fresh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static during an edge, sized as a small series resistance
 xngen gated en_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ static path
 
