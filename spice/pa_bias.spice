@@ -17,4 +17,9 @@ xdecap2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
 xdecap3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
 xdecap4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
 
+* wire-load estimates
+cwen_n en_n vss 1f
+cwtop top vss 3f
+cwvcas vcas vss 5f
+
 .ends pa_bias

@@ -33,7 +33,10 @@ xswitch2 plate2 trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.
 xrseries2 series2 plate2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrplate2 plate2 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* wire-load estimates
+* wire-load estimates, with the bottom plates of the drain-side mims on the series nodes
+cwseries0 series0 vss 0.3f
+cwseries1 series1 vss 0.6f
+cwseries2 series2 vss 1.2f
 cwplate0 plate0 vss 1f
 cwplate1 plate1 vss 2f
 cwplate2 plate2 vss 3f

@@ -55,8 +55,9 @@ At ff_hot with -20 C and the MIMs low, the 5 V devices keep 0.98 V of headroom a
 
 ## Use
 
-Set-up on a fresh machine (Python packages from requirements.txt; ngspice 45, the SKY130 kit under PDK_ROOT and `signoff` are expected on the machine):
+Set-up on a fresh machine, which must already have ngspice 45, the SKY130 kit under PDK_ROOT and `signoff` (the Python packages come from requirements.txt):
 
+    apt-get update && apt-get install -y make
     make setup
 
 Run the amplifier at the typical corner and print its figures:
