@@ -39,19 +39,19 @@ All figures come from the schematic (ngspice on the blocks' SPICE netlists with 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Output power (dBm) | at least 5 | 8.59 | 6.60 | 5.60 | 9.77 | 9.91 | met |
+| Output power (dBm) | at least 5 | 8.59 | 6.60 | 5.60 | 9.77 | 9.90 | met |
 | Drain efficiency (%) | at least 30 | 46.5 | 39.6 | 35.5 | 47.5 | 50.6 | met |
-| PAE including the driver (%) | at least 20 | 33.1 | 28.0 | 23.9 | 33.5 | 36.0 | met |
+| PAE including the driver (%) | at least 20 | 33.1 | 28.1 | 23.9 | 33.5 | 36.0 | met |
 | Second harmonic (dBc) | at most -30 | -59.7 | -56.4 | -59.4 | -45.9 | -54.1 | met |
 | Total DC power (mW) | at most 45 at tt | 21.8 | | | | | met |
 | Disabled current at 85 C (uA) | at most 5 | 0.144 | 0.014 | 0.014 | 1.64 | 1.64 | met |
 | Enable to within 1 dB (ns) | at most 50 | 13.3 | 20.8 | 20.8 | 9.6 | 12.1 | met |
-| Ringing with static drive (mV) | at most 1 | 0.021 | 0.001 | 0.002 | 0.044 | 0.015 | met |
+| Ringing with static drive (mV) | at most 1 | 0.021 | 0.001 | 0.003 | 0.045 | 0.015 | met |
 | Drain efficiency over mismatch, 8 samples (%) | at least 30 | 45.8 to 46.7 | | | | | met |
 | Least device headroom, all devices (V) | at least 0 | | | | -0.208 | -0.214 | unmet, pending |
-| Least headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | | | 1.23 | 1.81 | met |
+| Least headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | | | 1.24 | 1.80 | met |
 
-At ff_hot with -20 C and the MIMs low, the 5 V devices keep 0.98 V of headroom and all devices -0.213 V. The all-device headroom is set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. The stretch rows read 46.5 % drain efficiency (at least 40, met) and 8.59 dBm (at least 9, missed) at tt. The model's agreement, the control logic and its flow, and the drawn and extracted core are not built yet; signoff/pending lists them.
+At ff_hot with -20 C and the MIMs low, the 5 V devices keep 0.99 V of headroom and all devices -0.213 V. The all-device headroom is set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. The stretch rows read 46.5 % drain efficiency (at least 40, met) and 8.59 dBm (at least 9, missed) at tt. The model's agreement, the control logic and its flow, and the drawn and extracted core are not built yet; signoff/pending lists them.
 
 ## Use
 

@@ -30,7 +30,7 @@ Each note is a design failure met while building the macro, with its cause and f
 
 ## Predriver and stress
 
-**Drive stuck high, then resumed.** At ff_hot with en high, a drive that stops high lets the choke current ramp to the cascode's saturation current. When the drive falls again the switch cuts about 35 mA and the drain rings to 10.4 V (resumed drive) or 14.2 V (drive falls and stays low): the cascode's gate-drain voltage reaches 8.4 and 12.2 V against 5.5 V, and the series resonator's MIM 7.5 V against 5 V. The predriver now limits the switch's on-time. An RC ramp (res_high_po and MIM) starts when rf_in rises and is cleared at once when it falls, and it ends the gate pulse after 280 ps (ff_hot) to 490 ps (ss_cold) of high drive. A drive stuck high then looks to the switch like a drive stopped low. The least headroom of the 5 V devices in these sequences is now 1.26 V at ff_hot. The end of the first stuck pulse itself rings the drain a little more than a normal disable (the held sequence went from 1.71 to 1.26 V), which cannot be avoided while the limit keeps its margin over a normal pulse.
+**Drive stuck high, then resumed.** At ff_hot with en high, a drive that stops high lets the choke current ramp to the cascode's saturation current. When the drive falls again the switch cuts about 35 mA and the drain rings to 10.4 V (resumed drive) or 14.2 V (drive falls and stays low): the cascode's gate-drain voltage reaches 8.4 and 12.2 V against 5.5 V, and the series resonator's MIM 7.5 V against 5 V. The predriver now limits the switch's on-time. An RC ramp (res_high_po and MIM) starts when rf_in rises and is cleared at once when it falls, and it ends the gate pulse after 280 ps (ff_hot) to 490 ps (ss_cold) of high drive. A drive stuck high then looks to the switch like a drive stopped low. The least headroom of the 5 V devices in these sequences is now 1.24 V at ff_hot. The end of the first stuck pulse itself rings the drain a little more than a normal disable (the held sequence went from 1.71 to 1.24 V), which cannot be avoided while the limit keeps its margin over a normal pulse.
 
 **Limiter delay line.** A plain delay longer than the 208 ps high time carried each pulse into the next cycle and clipped the next pulse's start, so the ramp is set slowly and cleared at once. A long-channel pfet used as the delay coupled rf_in's edge into the ramp by 0.3 to 0.5 V and spread the delay 2.3 times over the corners, so the delay is a short pfet switch, a res_high_po and a MIM. The switch's turn-on kicked its high-impedance source node to -0.25 V, which a 20 fF MIM on that node holds to -22 mV.
 
@@ -48,4 +48,4 @@ The thin devices are rated at the specification's supply maximum of 1.98 V, so a
 2. The stack node was held at ground while disabled and the limiter added. The worst was then the gating stage's output at 2.12 to 2.14 V each cycle, kicked by rf_in's 40 ps edge; least headroom -0.147 V. A slower edge into the final inverter (its driver at 0.6 times) moved the bottom gate only from 2.044 to 2.027 V and cost 2.5 points of drain efficiency at tt, so it was not kept.
 3. The gating stage was widened for the on-time above. Its output now reaches 2.19 V (least headroom -0.208 V); 5 fF more on that node brought it to 2.16 V only, so it was not kept. The wider stage was kept because it gains 3 to 8 points of drain efficiency at the slow corners.
 
-The row stays unmet with these figures. The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.98 V of headroom.
+The row stays unmet with these figures. The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
