@@ -1,7 +1,7 @@
 """Trim search, then the full transient of pa_top with the chosen code."""
 
 from bench import pa
-from model import measure, trim_search
+from model import measure
 
 STOP = 15e-9
 PERIODS = 10
@@ -10,8 +10,7 @@ SAVES = ["v(rf_out)", "v(rf_in)", "v(src)", "i(vpa)", "i(vdd)"]
 
 def main():
     corner = pa.corner_from_env()
-    search = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                    corner.vdd)
+    search = pa.search(corner)
     code = search.code
 
     # the drive starts low, so the operating point has the switch off
@@ -20,7 +19,8 @@ def main():
     w = pa.run_transient(corner, "amp", code, drive, enable, STOP, SAVES)
     t = w["time"]
 
-    pout_w = 10 ** (measure.output_power_dbm(t, w["v(rf_out)"], periods=PERIODS) / 10) * 1e-3
+    pout_dbm = measure.output_power_dbm(t, w["v(rf_out)"], periods=PERIODS)
+    pout_w = 10 ** (pout_dbm / 10) * 1e-3
     pdc_pa = measure.average_power(t, 0 * t + corner.vdd, -w["i(vpa)"], periods=PERIODS)
     pdc_vdd = measure.average_power(t, 0 * t + corner.vdd, -w["i(vdd)"], periods=PERIODS)
     i_in = (w["v(src)"] - w["v(rf_in)"]) / 50.0
@@ -28,7 +28,7 @@ def main():
     pdc_total = pdc_pa + pdc_vdd
 
     pa.report({
-        "pout_dbm": measure.output_power_dbm(t, w["v(rf_out)"], periods=PERIODS),
+        "pout_dbm": pout_dbm,
         "drain_eff_pct": measure.drain_efficiency_pct(pout_w, pdc_pa),
         "pae_pct": measure.pae_pct(pout_w, pin_w, pdc_total),
         "h2_dbc": measure.harmonic_dbc(t, w["v(rf_out)"], n=2, periods=PERIODS),

@@ -1,7 +1,7 @@
 """Stability with the drive held static and the macro enabled, one run per drive state."""
 
 from bench import pa
-from model import measure, trim_search
+from model import measure
 
 T_EN = 1e-9
 T_STATIC = 6e-9
@@ -12,8 +12,7 @@ SAVES = ["v(rf_out)"]
 
 def main():
     corner = pa.corner_from_env()
-    search = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                    corner.vdd)
+    search = pa.search(corner)
 
     # every step lies in the first 10 ns, and the window starts 44 ns after the last one
     figures = {}

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import spice, waves
+from model import spice, trim_search, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "pa_top.spice"
@@ -100,8 +100,13 @@ def stimulus(vdd, code, drive, enable):
     return "\n".join(lines)
 
 
-def run_transient(corner, name, code, drive, enable, stop, saves, step="1p", max_step="2p",
-                  start=0.0):
+def search(corner):
+    """Trim search at the bench's own corner, since benches share no results."""
+    return trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
+                                  corner.vdd)
+
+
+def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p"):
     """Run pa_top with the given stimulus and return the saved waves."""
     data = corner.workdir / f"{name}.dat"
     control = [
@@ -109,7 +114,7 @@ def run_transient(corner, name, code, drive, enable, stop, saves, step="1p", max
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran {step} {stop * 1e9:.4f}n {start * 1e9:.4f}n {max_step}",
+        f"tran 1p {stop * 1e9:.4f}n 0 {max_step}",
         f"wrdata {data.name} " + " ".join(saves),
         ".endc",
     ]

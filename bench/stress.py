@@ -1,14 +1,9 @@
-"""Device voltages against their ratings, enable to disable.
-
-Sequence 1: en rises, steady drive, en falls. Sequence 2: the drive stops high for 20 ns
-and en falls with it still high. Sequences 3 and 4: the drive stops high for 20 ns and then
-resumes, or falls and stays low, with en still high.
-"""
+"""Device voltages against their ratings, enable to disable."""
 
 import sys
 
 from bench import pa
-from model import headroom, measure, netlist, trim_search
+from model import headroom, netlist
 
 T_EN = 1e-9
 T_STEADY = 16e-9
@@ -17,26 +12,33 @@ TAIL = 20e-9
 
 
 def sequences():
-    normal = ([(0.5e-9, T_STEADY + TAIL, "run")], [T_EN, T_STEADY])
-    held = ([(0.5e-9, 6e-9, "run"), (6e-9, 6e-9 + HOLD, "high")], [T_EN, 6e-9 + HOLD])
-    resumed = ([(0.5e-9, 6e-9, "run"), (6e-9, 6e-9 + HOLD, "high"),
-                (6e-9 + HOLD + pa.PERIOD / 2, 6e-9 + HOLD + TAIL, "run")], [T_EN])
-    released = ([(0.5e-9, 6e-9, "run"), (6e-9, 6e-9 + HOLD, "high"),
-                 (6e-9 + HOLD, 6e-9 + HOLD + TAIL, "low")], [T_EN])
-    return {"normal": normal, "held": held, "resumed": resumed, "released": released}
+    """Drive segments, enable edges and stop time of each sequence.
+
+    held, resumed and released stop the drive high for 20 ns; held then drops en, the other
+    two let the drive resume or fall with en still high.
+    """
+    held_until = 6e-9 + HOLD
+    return {
+        "normal": ([(0.5e-9, T_STEADY + TAIL, "run")], [T_EN, T_STEADY], T_STEADY + TAIL),
+        "held": ([(0.5e-9, 6e-9, "run"), (6e-9, held_until, "high")], [T_EN, held_until],
+                 held_until + TAIL),
+        "resumed": ([(0.5e-9, 6e-9, "run"), (6e-9, held_until, "high"),
+                     (held_until + pa.PERIOD / 2, held_until + TAIL, "run")], [T_EN],
+                    held_until + TAIL),
+        "released": ([(0.5e-9, 6e-9, "run"), (6e-9, held_until, "high"),
+                      (held_until, held_until + TAIL, "low")], [T_EN], held_until + TAIL),
+    }
 
 
 def main():
     corner = pa.corner_from_env()
-    search = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                    corner.vdd)
+    search = pa.search(corner)
     text = corner.netlist.read_text() + "\n" + pa.TOP.read_text()
     devices = netlist.flatten(text, pa.TOP_INSTANCE)
     saves = [f"v({net})" for net in headroom.saved_nets(devices)]
 
     results = {}
-    for name, (segments, enable_edges) in sequences().items():
-        stop = max(segment[1] for segment in segments) + (TAIL if name == "held" else 0)
+    for name, (segments, enable_edges, stop) in sequences().items():
         drive = pa.drive_pwl(corner.vdd, segments)
         enable = pa.level_pwl(corner.vdd, enable_edges)
         w = pa.run_transient(corner, f"stress_{name}", search.code, drive, enable, stop, saves,

@@ -1,7 +1,7 @@
 """Wake-up: drive running, en rises at 5 ns, time to within 1 dB of the final output."""
 
 from bench import pa
-from model import measure, trim_search
+from model import measure
 
 T_EN = 5e-9
 STOP = 70e-9
@@ -10,8 +10,7 @@ SAVES = ["v(rf_out)", "v(en)"]
 
 def main():
     corner = pa.corner_from_env()
-    search = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                    corner.vdd)
+    search = pa.search(corner)
 
     drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + pa.PERIOD, "run")])
     enable = pa.level_pwl(corner.vdd, [T_EN])

@@ -113,7 +113,3 @@ def saved_nets(devices):
     """Non-ground nets that the devices touch, sorted."""
     return sorted({net for device in devices for net in device.nets if net != "0"})
 
-
-def save_line(devices):
-    """A .save line for the nets that the rating needs."""
-    return ".save " + " ".join(f"v({net})" for net in saved_nets(devices))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.headroom import least_headroom, save_line, saved_nets
+from model.headroom import least_headroom, saved_nets
 from model.netlist import Device
 
 TIME = np.linspace(0, 1e-9, 11)
@@ -71,7 +71,6 @@ def test_missing_or_bad_voltage_fails():
 def test_save_list():
     devices = [thin("xbot", "mid", "gate"), thick("xcas", "drain", "vdd", "mid")]
     assert saved_nets(devices) == ["drain", "gate", "mid", "vdd"]
-    assert save_line(devices) == ".save v(drain) v(gate) v(mid) v(vdd)"
 
 
 @pytest.mark.parametrize("order", [1, -1])
