@@ -102,8 +102,10 @@ def stimulus(vdd, code, drive, enable):
 
 def search(corner):
     """Trim search at the bench's own corner, since benches share no results."""
-    return trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                  corner.vdd)
+    result = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
+                                    corner.vdd)
+    print(trim_search.format_table(result.scores), file=sys.stderr)
+    return result
 
 
 def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p"):
