@@ -4,7 +4,7 @@ Each note is a design failure met while building the macro, with its cause and f
 
 ## Core
 
-**Trim bank with no range.** The bank as first drawn switched each bit through two stacked nfet_g5v0d10v5, the upper gate at the supply. All eight codes moved the drain capacitance by only 1.1 fF. The upper device conducts until its plate passes about 1 V, and its channel then couples the plate to its gate, which is an AC ground, so an off bit loads the drain almost as an on bit does. Each bit now has one nfet_g5v0d10v5 gated by its trim input, 4 um for each 5 fF unit, with a res_high_po from the plate to ground. The range is 13 to 21 fF at tt. An off bit's plate swings to about 57 % of the drain peak, so its switch sees about 3 V across its oxide at the drain peak of ff_hot, within the 5.5 V rating. This departs from the two-device stack of the specification's circuit description.
+**Trim bank with no range.** The bank as first drawn switched each bit through two stacked nfet_g5v0d10v5, the upper gate at the supply. All eight codes moved the drain capacitance by only 1.1 fF. The upper device conducts until its plate passes about 1 V, and its channel then couples the plate to its gate, which is an AC ground, so an off bit loads the drain almost as an on bit does. Each bit now has one nfet_g5v0d10v5 gated by its trim input, 4 um for each 5 fF unit, with a res_high_po from the plate to ground. The range is 13 to 21 fF at tt. In the stress run at ff_hot (code 0, drain peak 4.9 V) the off plates swing to at most 1.8 V, well within the switches' 5.5 V oxide rating. This departs from the two-device stack of the specification's circuit description.
 
 **Shunt twice the plan.** The drain capacitance measured from 0 V to 3.56 times the supply, with mid starting at 0 V, is 225 to 258 fF for the 250 um cascode, against a 120 fF shunt. The cascode's own drain gives about 120 fF; the rest is the charge pulled into mid (the cascode's gate-source capacitance and the bottom switch's drain) while the drain is below about 1 V. The saturation current per femtofarad is set by the device (about 0.1 mA/fF at tt) and does not change with width, so the class-E limit of Eq. (1) of Popović and García, "Microwave Class-E Power Amplifiers", lies near 1.7 GHz at tt and the macro runs sub-optimal class E at every corner. The network was kept at 100 + j115 ohm at the drain, and the width was chosen from whole-circuit runs instead.
 
