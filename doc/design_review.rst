@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 9
      - Every corner: the choke's slow resonance with the DC block (about 640 MHz, 4 ns decay) reads as ringing in a short window, and a node between two series MIMs has no DC path.
      - serious
-     - ``osc`` runs each static drive state alone with every step in the first 10 ns and a 20 ns window from 50 ns; every MIM-to-MIM node and every switch plate has a res_high_po DC path; the ``off`` deck errors out when its operating point fails.
+     - ``osc`` runs each static drive state alone with every step in the first 10 ns and a 20 ns window from 50 ns; every MIM-to-MIM node and every switch plate has a res_high_po DC path; the ``off`` deck reads a vector of its ``op`` before the transient, so a failed operating point leaves nothing to read and the run is voided (this path has not been provoked).
      - ``osc`` at every corner, both states; ``off`` at every corner.
    * - 10
      - en low: a stability resistor whose top stays at the supply, with a pull-down on vcas, draws about 1.2 mA.
