@@ -197,7 +197,6 @@ def zdrain_norm(z_net, n, cdrain, f0=F0):
 def figures_of(data, scores, code, vdd):
     switch = classe.IVCurve(data.iv_v, data.iv_a)
     cdrain = data.codes[code].cdrain_ff * 1e-15
-    omega = 2 * np.pi * F0
     figures = {
         "trim_code": code,
         "cdrain_code0_ff": data.codes[0].cdrain_ff,
