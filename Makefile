@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: setup amp bench pytest signoff test clean
+.PHONY: setup amp bench pytest signoff test crossings trim-unit clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -22,6 +23,14 @@ signoff:
 test: pytest signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# outside CI: each bench once at the crossings, misses recorded rather than stopping the run
+crossings:
+	-signoff sim bench/records.toml amp off wake osc stress --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(PYTHON) bench/crossings_doc.py build/crossings doc/crossings.md $(CROSSINGS)
+
+trim-unit:
+	signoff sim bench/records.toml trim_unit --corner tt,ss_hot,ff_hot --schematic --out build/trim_unit
 
 clean:
 	rm -rf build spec .pytest_cache
