@@ -110,6 +110,11 @@ def search(corner):
 
 def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p"):
     """Run pa_top with the given stimulus and return the saved waves."""
+    return run_deck(corner, name, stimulus(corner.vdd, code, drive, enable), stop, saves, [TOP], max_step)
+
+
+def run_deck(corner, name, body, stop, saves, includes, max_step="2p"):
+    """Run a transient of the circuit in body and return the saved waves."""
     data = corner.workdir / f"{name}.dat"
     control = [
         ".control",
@@ -120,9 +125,8 @@ def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p")
         f"wrdata {data.name} " + " ".join(saves),
         ".endc",
     ]
-    body = stimulus(corner.vdd, code, drive, enable) + "\n\n" + "\n".join(control)
-    deck = spice.compose(f"indoorlinkpa {name}", corner.header, corner.netlist, body,
-                         includes=[TOP])
+    deck = spice.compose(f"indoorlinkpa {name}", corner.header, corner.netlist,
+                         body + "\n\n" + "\n".join(control), includes=includes)
     spice.run(deck, corner.workdir, name)
     return waves.read(data, saves)
 

@@ -15,10 +15,9 @@ KIT_PINS = {
     "sky130_fd_pr__res_high_po": ("r0", "r1", "b"),
 }
 
-# elements that are not rated (passives, sources, couplings)
+# elements that are not rated (passives, sources, couplings); any other element is refused,
+# since a semiconductor or controlled source outside a kit subcircuit would escape the rating
 UNRATED_LETTERS = set("rclvik")
-# semiconductor elements outside a kit subcircuit would escape the rating
-REFUSED_LETTERS = set("mdqjz")
 
 
 @dataclass
@@ -155,7 +154,7 @@ def _expand(instance_name, nets, model, params, subckts, devices, global_nets, d
             child_nets, child_model, child_params = split_instance(words[1:])
             mapped = [_map_net(net, mapping, instance_name, global_nets) for net in child_nets]
             _expand(child, mapped, child_model, child_params, subckts, devices, global_nets, depth + 1)
-        elif letter in REFUSED_LETTERS:
+        elif letter not in UNRATED_LETTERS:
             raise ValueError(f"{child}: element '{name}' must be a kit subcircuit (X) instance to be rated")
 
 

@@ -43,6 +43,9 @@ def test_values():
     (".subckt a x y\nxq x y sky130_fd_pr__nfet_01v8\n.ends\n", "takes 4 pins"),
     (".subckt a x y\nxq x y sky130_fd_pr__res_xhigh_po\n.ends\n", "no rating"),
     (".subckt a x y\nm1 x y 0 0 nmos\n.ends\n", "must be a kit subcircuit"),
+    (".subckt a x y\nd1 x y dmod\n.ends\n", "must be a kit subcircuit"),
+    (".subckt a x y\nb1 x y v=v(x)*2\n.ends\n", "must be a kit subcircuit"),
+    (".subckt a x y\ne1 x 0 y 0 10\n.ends\n", "must be a kit subcircuit"),
     (".subckt a x y\nr1 x y 1k\n", "has no .ends"),
     (".subckt a x\n.ends\n", "has 1 ports"),
 ])

@@ -1,0 +1,56 @@
+"""Device voltages of pa_core alone against their ratings, every trim code, enable to disable."""
+
+import sys
+
+from bench import pa, stress
+from model import headroom, netlist, trim_search
+
+# the rest of the macro, as schematics, drives and loads the core under test
+FIXTURES = [pa.ROOT / "spice" / name for name in ("pa_predrv.spice", "pa_bias.spice", "pa_net.spice",
+                                                  "coil.spice")]
+CORE = "xpa.xcore."
+
+
+def core_devices(corner):
+    text = corner.netlist.read_text() + "\n" + "\n".join(path.read_text() for path in FIXTURES)
+    text += "\n" + pa.TOP.read_text()
+    devices = [device for device in netlist.flatten(text, pa.TOP_INSTANCE)
+               if device.name.startswith(CORE)]
+    if not devices:
+        raise RuntimeError(f"no devices under {CORE} in {corner.netlist}")
+    return devices
+
+
+def main():
+    corner = pa.corner_from_env()
+    devices = core_devices(corner)
+    saves = [f"v({net})" for net in headroom.saved_nets(devices)]
+
+    results = {}
+    for code in trim_search.CODES:
+        for name, (segments, enable_edges, stop) in stress.sequences().items():
+            drive = pa.drive_pwl(corner.vdd, segments)
+            enable = pa.level_pwl(corner.vdd, enable_edges)
+            body = pa.stimulus(corner.vdd, code, drive, enable)
+            w = pa.run_deck(corner, f"core_stress_{name}_code{code}", body, stop, saves,
+                            [*FIXTURES, pa.TOP])
+            voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
+            overall, by_class = headroom.least_headroom(devices, voltages, w["time"])
+            results[code, name] = by_class
+            print(f"code {code} {name}: worst {overall.describe()}", file=sys.stderr)
+
+    def least(groups, codes=trim_search.CODES):
+        return min(by_class[group].margin_v for (code, _), by_class in results.items()
+                   if code in codes for group in groups if by_class[group] is not None)
+
+    high_voltage = ("thick", "mim", "resistor")
+    figures = {"margin_v": least(headroom.CLASSES), "margin_hv_v": least(high_voltage)}
+    for code in trim_search.CODES:
+        figures[f"margin_code{code}_v"] = least(headroom.CLASSES, (code,))
+    for code in trim_search.CODES:
+        figures[f"margin_hv_code{code}_v"] = least(high_voltage, (code,))
+    pa.report(figures)
+
+
+if __name__ == "__main__":
+    pa.main_guard(main)
