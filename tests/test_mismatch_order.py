@@ -12,7 +12,7 @@ PROBES = [
     "xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5",
     "xswitch.xbottom.msky130_fd_pr__nfet_01v8",
     "xdrvout.xpullup.msky130_fd_pr__pfet_01v8",
-    "xtrim.xswitch2.msky130_fd_pr__nfet_g5v0d10v5",
+    "xtrim.xlower2.msky130_fd_pr__nfet_g5v0d10v5",
 ]
 
 
