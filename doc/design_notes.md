@@ -4,9 +4,15 @@ Each note is a design failure met while building the macro, with its cause and f
 
 ## Core
 
-**Trim bank with no range.** The bank as first drawn switched each bit through two stacked nfet_g5v0d10v5, the upper gate at the supply. All eight codes moved the drain capacitance by only 1.1 fF. The upper device conducts until its plate passes about 1 V, and its channel then couples the plate to its gate, which is an AC ground, so an off bit loads the drain almost as an on bit does. Each bit now has one nfet_g5v0d10v5 gated by its trim input, 4 um for each 5 fF unit, with a res_high_po from the plate to ground. The range is 13 to 21 fF at tt. In the stress run at ff_hot (code 0, drain peak 4.9 V) the off plates swing to at most 1.8 V, well within the switches' 5.5 V oxide rating. This departs from the two-device stack of the specification's circuit description.
+**Stacked bank with its plates at 0 V.** The bank as first drawn switched each bit through two stacked nfet_g5v0d10v5, the upper gate at the supply, with each off plate pulled to ground through a resistor. All eight codes moved the drain capacitance by only 1.1 fF. An upper device whose plate sits below its gate by more than a threshold conducts, and its channel then couples the plate to the gate, which is an AC ground, so an off bit loads the drain almost as an on bit does.
 
-**Shunt twice the plan.** The drain capacitance measured from 0 V to 3.56 times the supply, with mid starting at 0 V, is 225 to 258 fF for the 250 um cascode, against a 120 fF shunt. The cascode's own drain gives about 120 fF; the rest is the charge pulled into mid (the cascode's gate-source capacitance and the bottom switch's drain) while the drain is below about 1 V. The saturation current per femtofarad is set by the device (about 0.1 mA/fF at tt) and does not change with width, so the class-E limit of Eq. (1) of Popović and García, "Microwave Class-E Power Amplifiers", lies near 1.7 GHz at tt and the macro runs sub-optimal class E at every corner. The network was kept at 100 + j115 ohm at the drain, and the width was chosen from whole-circuit runs instead.
+**Single-switch bank.** The first fix dropped the upper device and switched each bit through one nfet_g5v0d10v5 gated by its trim input. It trimmed (21.9 to 37.7 fF for the bank alone at tt, `make trim-unit` on that bank), but it is not the circuit that the specification draws, and its off plates were held at 0 V by their resistors. The bank is now the stacked one again. Each off plate is biased at the supply through 100 kohm from its bit's complement and follows the drain through the series MIMs, so it never falls a threshold below the supply and the upper device stays off. The stack node's DC path also goes to the complement, so neither state of a bit draws current.
+
+**Resistor poly on the off plate.** The first stacked draft used 100 kohm bleed resistors across the bottom MIMs and tied the stack resistor to the plate. Its bank alone gave 27.4 fF at code 0 and 39.8 fF at code 7 at tt (`make trim-unit` on that draft), against 21.9 fF at code 0 for the single-switch bank. A res_high_po carries 0.106 fF/um² of poly capacitance to the substrate, half at each end, so three resistor ends on each plate held it to a third of the drain's swing. The bleed is now 50 um long and the stack resistor returns to the complement. A unit is then 3.3 fF off and 5.9 fF on, the bank alone spans 22.9 to 41.0 fF, and the switch supplies 92.7 % of the drain capacitance at code 0 and 87.7 % at code 7 (`make trim-unit`, tt). In the core block deck the drain capacitance runs from 314.0 to 332.1 fF at tt, a range of 18.1 fF.
+
+**Complement lifted by the plate.** In `core_stress` at ff_hot (code 0, the drive held high) an off bit's plate swung far enough to push current through its 100 kohm resistor into the complement, which a minimum pfet held only weakly: trim2_n reached 2.13 V against the thin devices' 1.98 V. Each complement now has 150 fF of MIM to ground and a 2 um pfet, which hold it to 2.006 V in the same event. The core's worst thin-device node is then the bottom switch's gate at 2.045 V, at every code.
+
+**Shunt twice the plan.** The drain capacitance measured from 0 V to 3.56 times the supply, with mid starting at 0 V, is 314 fF at code 0 at tt (core block deck, as amp prints it in cdrain_code0_ff), against a 120 fF shunt. The cascode's own drain gives about half; the rest is the charge pulled into mid (the cascode's gate-source capacitance and the bottom switch's drain) while the drain is below about 1 V. The saturation current per femtofarad is set by the device and does not change with width. With the block run's own figures, Eq. (1) of Popović and García, "Microwave Class-E Power Amplifiers", f_max = I_max/(56.5 C V_DD), gives 29.7 mA/(56.5 × 314 fF × 1.8 V) = 0.93 GHz at tt and 18.0 mA/(56.5 × 323 fF × 1.62 V) = 0.61 GHz at ss_hot, so the macro runs beyond its class-E limit at every corner. The network was kept at 100 + j115 ohm at the drain, and the width was chosen from whole-circuit runs instead.
 
 **Output power at ss_hot.** With the 250 um cascode the whole circuit gave 3.6 dBm and 24.5 % drain efficiency at ss_hot (saturation current 12.8 mA). Higher drain resistance, more or less series reactance and a shorter on-time were each tried with whole-circuit runs; none reached 5 dBm. Widening the cascode to 350 um and the bottom switch to 210 um, with the final inverter scaled by the same 1.4, gives 5.6 dBm and 30.6 % at ss_hot, and 8.8 dBm and 44.6 % at tt. The slow corners keep thin margins; they are the first place to work on.
 
@@ -38,14 +44,14 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **Stack node at disable.** The gating stage's series node floated to 2.17 V when en fell with rf_in high. A minimum nfet holds it at ground while disabled.
 
-**Trim bank nearly idle.** The search picks code 0 at every corner. Less drain capacitance is better at every corner because the switch alone gives more shunt than the class-E design point wants, and code 7 costs about 1.2 points of drain efficiency at tt against code 0. The bank still moves the shunt by only 7 % of its total, so it cannot track the switch's own spread over the corners.
+**Trim bank nearly idle.** The search picks code 0 at every corner. Less drain capacitance is better at every corner, because the switch alone gives more shunt than the class-E design point wants, and code 7 costs about 1.9 points of the search's estimated drain efficiency at tt against code 0. The bank moves the drain capacitance by only 6 % of its total, so it cannot track the switch's own spread over the corners.
 
 ## Thin-device headroom
 
-The thin devices are rated at the specification's supply maximum of 1.98 V, so at ff_hot they have no headroom at rest, and every node that switches overshoots the rail through the gate-drain capacitance of the devices that drive it. Three attempts are recorded.
+The thin devices are rated at the specification's supply maximum of 1.98 V, so at ff_hot they have no headroom at rest, and every node that switches overshoots the rail through the gate-drain capacitance of the devices that drive it. Three attempts are recorded in doc/attempts (device_voltage_1.md to _3.md), each re-run from its own commit with `signoff sim signoff/indoorlinkpa.toml stress` at ff_hot and ff_cold.
 
-1. First cut. The final inverter lifted the bottom gate to 2.053 V each cycle, and the gating stage's series pfet saw 2.16 V at the en edges. Least headroom -0.193 V (stress at ff_hot).
-2. The stack node was held at ground while disabled and the limiter added. The worst was then the gating stage's output at 2.12 to 2.14 V each cycle, kicked by rf_in's 40 ps edge; least headroom -0.147 V. A slower edge into the final inverter (its driver at 0.6 times) moved the bottom gate only from 2.044 to 2.027 V and cost 2.5 points of drain efficiency at tt, so it was not kept.
-3. The gating stage was widened for the on-time above. Its output now reaches 2.19 V (least headroom -0.208 V); 5 fF more on that node brought it to 2.16 V only, so it was not kept. The wider stage was kept because it gains 3 to 8 points of drain efficiency at the slow corners.
+1. First cut. The gating stage's series pfet saw 2.17 V at the enable's falling edge. Least headroom -0.193 V at ff_hot.
+2. The stack node was held at ground while disabled and the limiter added. The worst was then the gating stage's output, kicked by rf_in's 40 ps edge; least headroom -0.159 V at ff_hot. A slower edge into the final inverter moved the bottom gate only from 2.044 to 2.027 V and cost 2.5 points of drain efficiency at tt, so it was not kept.
+3. The gating stage was widened for the on-time. Its output now reaches 2.19 V (least headroom -0.208 V); 5 fF more on that node brought it to 2.16 V only, so it was not kept. The wider stage was kept because it gains 3 to 8 points of drain efficiency at the slow corners.
 
-The row stays unmet with these figures. The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
+The row stays unmet with these figures. The crossing of the typical process at 1.98 V and -20 C gives -0.232 V for the same cause (doc/crossings.md). The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
