@@ -8,9 +8,12 @@ xnen en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * A drive stuck high must not hold the bottom switch on, because the choke current would climb
 * to the cascode's saturation current and ring the drain past its ratings when the switch opens.
 * fresh falls once rf_in has been high for about 280 ps (ff_hot) to 490 ps (ss_cold), and ramp
-* is cleared as soon as rf_in falls.
+* is cleared as soon as rf_in falls. rf_n is a nand of rf_in and en, so while disabled ramp is held
+* cleared, the charge pfet is off and nothing in the macro switches with the drive.
 xpin rf_n rf_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its rising edge clears ramp
-xnin rf_n rf_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ small, the pair adds about 2 ff to rf_in
+xpinen rf_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds rf_n high while disabled
+xnin rf_n rf_in rf_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with its series pair, starts ramp as the plain inverter did, the nand adds about 2.5 ff to rf_in
+xninen rf_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static while enabled, next to vss so rf_foot rests at ground
 xpcharge charge rf_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance a tenth of the resistor, l=0.18 for leakage
 xrramp charge ramp vss sky130_fd_pr__res_high_po w=0.35 l=11 $ about 12 kohm, with the mim and the detector gates sets the limit
 xccharge charge vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 ff, keeps the switch's turn-on kick off charge within 25 mv of vss
