@@ -1,33 +1,66 @@
 indoorlinkpa disabled supply current
 .include spice/pa_top.spice
 
+.param code=0
+.param running=0
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)}
+.param period={1/2.4e9}
+
 vpa vdd_pa 0 {vdd}
 vdd vdd 0 {vdd}
 
-* drive idle low through 50 ohm, en low from the controller, code 7
-vsrc src 0 0
+* drive static low or running at f0, 50 ohm source with 40 ps edges
+vsrc src 0 dc 0 pulse(0 {running*vdd} 100p 40p 40p {period/2-40p} {period})
 rsrc src rf_in 50
+
+* en low and the trim code from the controller
 ven ens 0 0
 ren ens en 500
-vt0 t0s 0 {vdd}
+vt0 t0s 0 {bit0*vdd}
 rt0 t0s trim0 1k
-vt1 t1s 0 {vdd}
+vt1 t1s 0 {bit1*vdd}
 rt1 t1s trim1 1k
-vt2 t2s 0 {vdd}
+vt2 t2s 0 {bit2*vdd}
 rt2 t2s trim2 1k
 
 xpa rf_in en trim0 trim1 trim2 rf_out vdd_pa vdd 0 pa_top
 rload rf_out 0 50
 
 .control
-save vdd_pa vdd i(vpa) i(vdd)
-* a failed operating point leaves no op plot, so the let below errors and voids the run
-op
-let idd_op = -i(vpa) - i(vdd)
-tran 100p 40n
-let idd = -i(vpa) - i(vdd)
-meas tran idd_avg avg idd from=30n to=40n
-let idd_ua = idd_avg * 1e6
+set cases = ( )
+foreach run 0 1
+  if $run = 0
+    set drive = static
+  else
+    set drive = running
+  end
+  foreach k 0 7
+    alterparam running=$run
+    alterparam code=$k
+    reset
+
+    * no plot may outlive its case: a failed operating point then leaves none, so the let errors
+    destroy all
+    save vdd_pa vdd i(vpa) i(vdd)
+    op
+    let idd_op = -i(vpa) - i(vdd)
+
+    * average over 48 periods from 20 ns
+    * rf_in's edges push 0.2 to 0.3 ma peaks through the supplies, so the step is held to 2 ps
+    * to keep their average near zero (at 5 ps it read 20 na low at ff_hot)
+    tran 1p 40n 0 2p
+    let idd = -i(vpa) - i(vdd)
+    meas tran idd_avg avg idd from=20n to=40n
+    let idd_case = idd_avg * 1e6
+    echo "idd_{$drive}_code{$k}_ua = $&idd_case"
+    set cases = ( $cases $&idd_case )
+  end
+end
+
+compose idd_cases values $cases
+let idd_ua = vecmax(idd_cases)
 print idd_ua
 .endc
 .end
