@@ -5,7 +5,10 @@ from model import measure
 
 STOP = 15e-9
 PERIODS = 10
-SAVES = ["v(rf_out)", "v(rf_in)", "v(src)", "i(vpa)", "i(vdd)"]
+SAVES = ["v(rf_out)", "v(rf_in)", "v(src)", "i(vpa)", "i(vdd)", "v(xpa.drain)", "v(xpa.xcore.gate)"]
+
+# the record runs a period past the measured window, so its last gate pulse ends inside it
+TAIL = pa.PERIOD
 
 
 def main():
@@ -14,26 +17,31 @@ def main():
     code = search.code
 
     # the drive starts low, so the operating point has the switch off
-    drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + pa.PERIOD, "run")])
+    drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")])
     enable = f"dc {corner.vdd}"
-    w = pa.run_transient(corner, "amp", code, drive, enable, STOP, SAVES)
+    w = pa.run_transient(corner, "amp", code, drive, enable, STOP + TAIL, SAVES)
     t = w["time"]
+    window = {"periods": PERIODS, "t_end": STOP}
 
-    pout_dbm = measure.output_power_dbm(t, w["v(rf_out)"], periods=PERIODS)
+    pout_dbm = measure.output_power_dbm(t, w["v(rf_out)"], **window)
     pout_w = 10 ** (pout_dbm / 10) * 1e-3
-    pdc_pa = measure.average_power(t, 0 * t + corner.vdd, -w["i(vpa)"], periods=PERIODS)
-    pdc_vdd = measure.average_power(t, 0 * t + corner.vdd, -w["i(vdd)"], periods=PERIODS)
+    pdc_pa = measure.average_power(t, 0 * t + corner.vdd, -w["i(vpa)"], **window)
+    pdc_vdd = measure.average_power(t, 0 * t + corner.vdd, -w["i(vdd)"], **window)
     i_in = (w["v(src)"] - w["v(rf_in)"]) / 50.0
-    pin_w = measure.average_power(t, w["v(rf_in)"], i_in, periods=PERIODS)
+    pin_w = measure.average_power(t, w["v(rf_in)"], i_in, **window)
     pdc_total = pdc_pa + pdc_vdd
+    turn_on = measure.switch_turn_on(t, w["v(xpa.xcore.gate)"], w["v(xpa.drain)"], corner.vdd,
+                                     t_end=STOP)
 
     pa.report({
         "pout_dbm": pout_dbm,
         "drain_eff_pct": measure.drain_efficiency_pct(pout_w, pdc_pa),
         "pae_pct": measure.pae_pct(pout_w, pin_w, pdc_total),
-        "h2_dbc": measure.harmonic_dbc(t, w["v(rf_out)"], n=2, periods=PERIODS),
+        "h2_dbc": measure.harmonic_dbc(t, w["v(rf_out)"], n=2, **window),
         "pdc_mw": pdc_total * 1e3,
         "pdrv_mw": pdc_vdd * 1e3,
+        "vdrain_on_v": turn_on.vdrain_v,
+        "on_time_pct": turn_on.on_time_pct,
         **search.figures,
     })
 

@@ -1,8 +1,11 @@
 """Waveform measurements of the amplifier benches.
 
 Records may have non-uniform time steps. Each measurement resamples its
-window uniformly by linear interpolation over whole periods of f0.
+window uniformly by linear interpolation over whole periods of f0. The window
+ends at the record's end unless t_end places it earlier.
 """
+
+from typing import NamedTuple
 
 import numpy as np
 
@@ -47,8 +50,11 @@ def _window(t, t_start, periods, f0):
     return t_start + np.arange(count) / (SAMPLES_PER_PERIOD * f0)
 
 
-def _last_periods_start(t, periods, f0):
-    return t[-1] - periods / f0
+def _last_periods_start(t, periods, f0, t_end=None):
+    end = t[-1] if t_end is None else float(t_end)
+    if not np.isfinite(end) or end > t[-1] or end <= t[0]:
+        raise ValueError(f"window end {end:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    return end - periods / f0
 
 
 def _harmonic(samples, sample_times, f0, harmonic):
@@ -57,38 +63,38 @@ def _harmonic(samples, sample_times, f0, harmonic):
     return scale * np.mean(samples * phase)
 
 
-def fourier(t, y, f0=F0, periods=10, harmonic=1):
+def fourier(t, y, f0=F0, periods=10, harmonic=1, t_end=None):
     """Complex amplitude of a harmonic over the last whole periods (peak, phase against t = 0)."""
     t, (y,) = _check_record(t, y)
     periods = _check_periods(periods)
     if int(harmonic) != harmonic or harmonic < 0:
         raise ValueError(f"harmonic must be a whole number >= 0, not {harmonic}")
-    grid = _window(t, _last_periods_start(t, periods, f0), periods, f0)
+    grid = _window(t, _last_periods_start(t, periods, f0, t_end), periods, f0)
     return _harmonic(np.interp(grid, t, y), grid, f0, int(harmonic))
 
 
-def output_power_dbm(t, v, f0=F0, periods=10, rload=50.0):
+def output_power_dbm(t, v, f0=F0, periods=10, rload=50.0, t_end=None):
     """Fundamental power of v into rload, in dBm."""
     if not rload > 0:
         raise ValueError(f"load resistance must be positive, not {rload}")
-    amplitude = abs(fourier(t, v, f0, periods, 1))
+    amplitude = abs(fourier(t, v, f0, periods, 1, t_end))
     power_w = 0.5 * amplitude**2 / rload
     if power_w <= 0:
         raise ValueError("no fundamental in the record")
     return 10.0 * np.log10(power_w / 1e-3)
 
 
-def harmonic_dbc(t, v, n=2, f0=F0, periods=10):
+def harmonic_dbc(t, v, n=2, f0=F0, periods=10, t_end=None):
     """Level of harmonic n relative to the fundamental, in dBc."""
     if int(n) != n or n < 2:
         raise ValueError(f"harmonic must be a whole number >= 2, not {n}")
-    fundamental = abs(fourier(t, v, f0, periods, 1))
+    fundamental = abs(fourier(t, v, f0, periods, 1, t_end))
     if fundamental == 0:
         raise ValueError("no fundamental in the record")
-    return 20.0 * np.log10(abs(fourier(t, v, f0, periods, n)) / fundamental)
+    return 20.0 * np.log10(abs(fourier(t, v, f0, periods, n, t_end)) / fundamental)
 
 
-def average_power(t, v, i, f0=F0, periods=10):
+def average_power(t, v, i, f0=F0, periods=10, t_end=None):
     """Mean of v*i over the last whole periods, in W.
 
     The current is taken as given, so a supply current that is positive when
@@ -96,7 +102,7 @@ def average_power(t, v, i, f0=F0, periods=10):
     """
     t, (v, i) = _check_record(t, v, i)
     periods = _check_periods(periods)
-    grid = _window(t, _last_periods_start(t, periods, f0), periods, f0)
+    grid = _window(t, _last_periods_start(t, periods, f0, t_end), periods, f0)
     return float(np.mean(np.interp(grid, t, v) * np.interp(grid, t, i)))
 
 
@@ -145,6 +151,38 @@ def crossing_time(t, y, level, rising=True, t_from=None):
             return float(crossing)
     direction = "rising" if rising else "falling"
     raise ValueError(f"no {direction} crossing of {level} after {start:.4g} s")
+
+
+class TurnOn(NamedTuple):
+    time_s: float
+    vdrain_v: float
+    on_time_pct: float
+
+
+def switch_turn_on(t, gate, drain, vdd, f0=F0, t_end=None):
+    """Drain voltage when the bottom switch turns on, and its on-time as a share of the period.
+
+    Both come from the last period before t_end. Turn-on is the gate's first rising
+    crossing of vdd/2 in that period, and the on-time runs from it to the next falling
+    crossing, which may lie after t_end but must lie within the record.
+    """
+    t, (gate, drain) = _check_record(t, gate, drain)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply must be positive, not {vdd}")
+    start = _last_periods_start(t, 1, f0, t_end)
+    if start < t[0]:
+        raise ValueError(f"record {t[0]:.4g} to {t[-1]:.4g} s does not hold a period before {start + 1 / f0:.4g} s")
+    level = 0.5 * vdd
+
+    try:
+        rise = crossing_time(t, gate, level, rising=True, t_from=start)
+    except ValueError:
+        rise = np.inf
+    if rise >= start + 1 / f0:
+        raise ValueError(f"gate does not rise through {level:.4g} V in the last period from {start:.4g} s")
+    fall = crossing_time(t, gate, level, rising=False, t_from=rise)
+
+    return TurnOn(rise, float(np.interp(rise, t, drain)), 100.0 * (fall - rise) * f0)
 
 
 SETTLE_DB = 1.0

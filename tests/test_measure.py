@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, waves
 
 F0 = 2.4e9
 
@@ -26,6 +26,19 @@ def test_output_power_of_known_sine():
     # 1 V peak into 50 ohm is 10 mW
     assert measure.output_power_dbm(t, v) == pytest.approx(10.0, abs=0.01)
     assert measure.output_power_dbm(t, v, rload=100.0) == pytest.approx(10.0 - 3.0103, abs=0.01)
+
+
+def test_window_end_before_the_record_end():
+    t = nonuniform_time(24)
+    v = np.where(t < 12 / F0, 1.0, 2.0) * np.cos(2 * np.pi * F0 * t)
+    assert measure.output_power_dbm(t, v, periods=10, t_end=12 / F0) == pytest.approx(10.0, abs=0.01)
+    assert measure.output_power_dbm(t, v, periods=10) == pytest.approx(10.0 + 6.0206, abs=0.01)
+    current = np.where(t < 12 / F0, 0.01, 0.03)
+    assert measure.average_power(t, 1.0 + 0 * t, current, t_end=12 / F0) == pytest.approx(0.01, rel=1e-3)
+    with pytest.raises(ValueError, match="does not hold"):
+        measure.output_power_dbm(t, v, periods=10, t_end=9 / F0)
+    with pytest.raises(ValueError, match="outside"):
+        measure.output_power_dbm(t, v, periods=10, t_end=25 / F0)
 
 
 def test_second_harmonic_level():
@@ -117,3 +130,90 @@ def test_ring_window():
         measure.ring_mv(t, v, 60e-9, 60.01e-9)
     with pytest.raises(ValueError, match="not after"):
         measure.ring_mv(t, v, 80e-9, 60e-9)
+
+
+def gate_square(t, duty, delay, vdd=1.8, edge=20e-12):
+    """Trapezoid gate at F0 whose mid-level crossings are exactly duty of a period apart."""
+    phase = ((t - delay) * F0) % 1.0
+    rise = edge * F0
+    return np.interp(phase, [0, rise, duty, duty + rise, 1], [0, vdd, vdd, 0, 0])
+
+
+def test_turn_on_of_known_gate_and_drain():
+    t = nonuniform_time(12, points_per_period=2000)
+    delay = 0.3 / F0
+    gate = gate_square(t, 0.3, delay)
+    drain = 1e9 * t
+    # the last period is 11 to 12 periods, so its rising edge starts at 11.3 periods
+    t_rise = (11.3 + 20e-12 * F0 / 2) / F0
+    result = measure.switch_turn_on(t, gate, drain, 1.8)
+    assert result.time_s == pytest.approx(t_rise, abs=0.5e-12)
+    assert result.vdrain_v == pytest.approx(1e9 * t_rise, abs=1e-3)
+    assert result.on_time_pct == pytest.approx(30.0, abs=0.2)
+
+
+def test_turn_on_window_end_and_tail():
+    t = nonuniform_time(12, points_per_period=2000)
+    delay = 0.8 / F0
+    gate = gate_square(t, 0.45, delay)
+    drain = 1e9 * t
+    # the pulse of the period ending at 11 periods starts at 10.8 and ends after it
+    result = measure.switch_turn_on(t, gate, drain, 1.8, t_end=11 / F0)
+    assert result.time_s * F0 == pytest.approx(10.8 + 10e-12 * F0, abs=1e-3)
+    assert result.on_time_pct == pytest.approx(45.0, abs=0.2)
+    # in the record's own last period the pulse from 11.8 periods runs past the end
+    with pytest.raises(ValueError, match="no falling"):
+        measure.switch_turn_on(t, gate, drain, 1.8)
+    with pytest.raises(ValueError, match="outside"):
+        measure.switch_turn_on(t, gate, drain, 1.8, t_end=13 / F0)
+
+
+def test_turn_on_takes_the_rising_edge():
+    t = nonuniform_time(12, points_per_period=2000)
+    delay = 0.3 / F0
+    drain = 1e9 * t
+    end = 11 / F0
+    high = measure.switch_turn_on(t, gate_square(t, 0.3, delay), drain, 1.8, t_end=end)
+    # the inverted gate rises where the first one falls
+    low = measure.switch_turn_on(t, 1.8 - gate_square(t, 0.3, delay), drain, 1.8, t_end=end)
+    assert high.on_time_pct == pytest.approx(30.0, abs=0.2)
+    assert low.on_time_pct == pytest.approx(70.0, abs=0.2)
+    assert low.time_s - high.time_s == pytest.approx(0.3 / F0, abs=0.5e-12)
+    assert low.vdrain_v - high.vdrain_v == pytest.approx(1e9 * 0.3 / F0, abs=1e-3)
+
+
+def test_turn_on_without_a_crossing_fails():
+    t = nonuniform_time(12, points_per_period=2000)
+    gate = gate_square(t, 0.3, 0.3 / F0)
+    drain = 1e9 * t
+    stuck_high = np.where(t > 10.5 / F0, 1.8, gate)
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.switch_turn_on(t, stuck_high, drain, 1.8)
+    stuck_low = np.where(t > 10.5 / F0, 0.0, gate)
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.switch_turn_on(t, stuck_low, drain, 1.8)
+    # a gate that never reaches half the supply has no turn-on either
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.switch_turn_on(t, 0.4 * gate, drain, 1.8)
+
+
+def test_turn_on_bad_records_fail(cases):
+    t = nonuniform_time(12, points_per_period=2000)
+    gate = gate_square(t, 0.3, 0.3 / F0)
+    drain = 1e9 * t
+    with pytest.raises(ValueError, match="does not match"):
+        measure.switch_turn_on(t, gate, drain[:-1], 1.8)
+    broken = drain.copy()
+    broken[-100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.switch_turn_on(t, gate, broken, 1.8)
+    with pytest.raises(ValueError, match="does not increase"):
+        measure.switch_turn_on(t[::-1], gate, drain, 1.8)
+    with pytest.raises(ValueError, match="does not hold a period"):
+        measure.switch_turn_on(t[t < 0.5 / F0], gate[t < 0.5 / F0], drain[t < 0.5 / F0], 1.8)
+    with pytest.raises(ValueError, match="supply"):
+        measure.switch_turn_on(t, gate, drain, 0.0)
+    with pytest.raises(ValueError, match="missing vector"):
+        waves.read(cases / "wave_good.txt", ["v(xpa.xcore.gate)"])
+    with pytest.raises(ValueError):
+        waves.read(cases / "wave_garbled.txt", ["v(xpa.xcore.gate)", "v(xpa.drain)"])
