@@ -47,12 +47,16 @@ foreach run 0 1
     op
     let idd_op = -i(vpa) - i(vdd)
 
-    * average over 48 periods from 20 ns
-    * rf_in's edges push 0.2 to 0.3 ma peaks through the supplies, so the step is held to 2 ps
-    * to keep their average near zero (at 5 ps it read 20 na low at ff_hot)
-    tran 1p 40n 0 2p
+    * average over 48 periods after 10 ns of settling
+    * rf_in's edges push 0.2 to 0.3 ma peaks through the supplies, so a running drive holds
+    * the step to 2 ps to keep their average near zero (at 5 ps it read 20 na low at ff_hot)
+    if $run = 0
+      tran 100p 30n
+    else
+      tran 1p 30n 0 2p
+    end
     let idd = -i(vpa) - i(vdd)
-    meas tran idd_avg avg idd from=20n to=40n
+    meas tran idd_avg avg idd from=10n to=30n
     let idd_case = idd_avg * 1e6
     echo "idd_{$drive}_code{$k}_ua = $&idd_case"
     set cases = ( $cases $&idd_case )
