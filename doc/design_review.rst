@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, and 13 to 15 from a second reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, and 16 to 22 from the review of the first whole circuit on transistors. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Codes 0 and 7 at any corner: an off trim unit keeps about half its capacitance, and a small lowest code at ff_hot raises the drain peak toward the cascode's gate-drain rating.
      - serious
      - The bank is budgeted with its off residual, and the capacitance run starts with mid at 0 V so mid's charge counts. The measured shunt is about 300 fF at code 0, far above the plan's 112 fF floor, and the drain peak at ff_hot is near 5 V.
-     - ``amp`` prints ``cdrain_code0_ff`` and ``cdrain_code7_ff`` at ss_hot and ff_hot; ``stress`` at ff_hot. The core-alone ``core_stress`` bench comes with the drawn core (pending).
+     - ``amp`` prints ``cdrain_code0_ff`` and ``cdrain_code7_ff`` at every corner; ``stress`` at ff_hot; ``core_stress`` of signoff/pa_core.toml, every code at ff_hot.
    * - 5
      - ff_hot with rf_in held high and en high: cutting the bottom switch at disable rings the choke's current into the drain at about 10 V.
      - blocking
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 9
      - Every corner: the choke's slow resonance with the DC block (about 640 MHz, 4 ns decay) reads as ringing in a short window, and a node between two series MIMs has no DC path.
      - serious
-     - ``osc`` runs each static drive state alone with every step in the first 10 ns and a 20 ns window from 50 ns; every MIM-to-MIM node and every switch plate has a res_high_po DC path; the ``off`` deck reads a vector of its ``op`` before the transient, so a failed operating point leaves nothing to read and the run is voided (this path has not been provoked).
+     - ``osc`` runs each static drive state alone with every step in the first 10 ns and a 20 ns window from 50 ns; every MIM-to-MIM node and every switch plate has a res_high_po DC path; the ``off`` deck reads a vector of its ``op`` before each transient and destroys the plots between cases, so a failed operating point leaves nothing to read and the run is voided. That path was provoked once, with a voltage-source loop in a scratch copy of the deck, and the sign-off tool voided the run.
      - ``osc`` at every corner, both states; ``off`` at every corner.
    * - 10
      - en low: a stability resistor whose top stays at the supply, with a pull-down on vcas, draws about 1.2 mA.
@@ -87,3 +87,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The configuration adds the corner ff_cold (MIMs high) and rows at ff_hot with -20 C (MIMs low) for both headroom figures.
      - ``stress`` rows ``device_voltage_cold``, ``device_voltage_cold_mim_low``, ``device_voltage_hv`` and ``device_voltage_hv_cold_mim_low``.
+   * - 16
+     - tt, code 0: the block run gives a saturation current of 29.7 mA and a drain capacitance of 314 fF, so Eq. (1) of the review paper puts the class-E limit at 0.93 GHz (0.61 GHz at ss_hot). The switch closes on about 2.3 V with the drain peaking at 4.45 V, so part of the loss is the shunt's discharge.
+     - serious
+     - None within the specification's design point, and every row is met. ``amp`` prints the drain voltage at the switch's turn-on and its on-time, and the design notes give the corrected class-E limit. A shorter on-time and a finite feed inductance are the way to more efficiency.
+     - ``amp`` ``vdrain_on_v``, ``on_time_pct``, ``isat_ma`` and ``cdrain_code0_ff`` at every corner; the measurements' tests in tests/test_measure.py. The model's check against the turn-on voltage comes with the model (pending).
+   * - 17
+     - Every corner: the bank built had one switch a bit, because the stack first built, with its off plates at 0 V, barely trimmed (1.1 fF over eight codes).
+     - serious
+     - Each bit is two stacked nfet_g5v0d10v5, the upper gate at the supply. An off plate is biased at the supply from its bit's complement and follows the drain through two series MIMs, so it stays within a threshold of the supply and the upper device stays off. A unit is 3.3 fF off and 5.9 fF on, and the bank spans 18.1 fF at tt.
+     - The core block deck prints each code's capacitance at every corner (the trim search's table in every ``amp`` log); ``make trim-unit``; ``stress`` at ff_hot; ``core_stress`` every code at ff_hot; ``off`` at codes 0 and 7.
+   * - 18
+     - ff, 1.98 V, 85 C, en low: a plate pulled up from the complement and a stack node with its DC path to ground put an upper device on between them, about 9 uA a bit against the 5 uA limit.
+     - serious
+     - The stack node's DC path returns to the bit's complement, as the plate's does, so no bit draws current in either state.
+     - ``off`` at every corner at 85 C, codes 0 and 7, drive static and running.
+   * - 19
+     - ff_hot, en low, drive running: the limiter's input inverter and ramp switched every cycle, 157.7 uA against 1.64 uA with the drive static.
+     - serious
+     - The limiter's input is a NAND of rf_in and en, so while disabled the ramp is held cleared and nothing in the macro switches with the drive. The running case now reads 1.64 uA at ff_hot.
+     - ``off`` at every corner, both drive states, worst printed as ``idd_ua``; the planted fault ``limiter_enable_to_vdd``.
+   * - 20
+     - ff_hot: the core's locked voltage row holds the final inverter and the bottom nfet_01v8, which pass 1.98 V for the cause of finding 21, so it fails on every run.
+     - serious
+     - ``core_stress`` also prints ``margin_hv_v``, held by a binding row of signoff/pa_core.toml. The locked core row gets its own three recorded attempts on the drawn core.
+     - ``core_stress`` at ff_hot, every code.
+   * - 21
+     - ff_hot: the 1.8 V devices are rated at the 1.98 V supply itself, so every node that switches passes the rating through its drivers' gate-drain coupling.
+     - recorded
+     - Three attempts are recorded in doc/attempts (best -0.159 V at ff_hot). The row is out of reach and stays printed and pending. The 5 V transistors, MIMs and resistors are held by the configuration's own rows.
+     - ``stress`` at ff_hot and ff_cold; the crossing at tt, 1.98 V and -20 C in doc/crossings.md.
+   * - 22
+     - A wake bench driven by pa_ctrl that drives only clk and tx_en leaves rst_n and the trim write undriven, so en can sit at mid-rail and the trim keeps its reset code.
+     - minor
+     - The wake bench will reset pa_ctrl, write the searched code and then raise tx_en. Not built yet, since pa_ctrl is not built.
+     - Pending with pa_ctrl.
