@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ff_hot: the 1.8 V devices are rated at the 1.98 V supply itself, so every node that switches passes the rating through its drivers' gate-drain coupling.
      - recorded
      - Three attempts are recorded in doc/attempts (best -0.159 V at ff_hot). The row is out of reach and stays printed and pending. The 5 V transistors, MIMs and resistors are held by the configuration's own rows.
-     - ``stress`` at ff_hot and ff_cold; the crossing at tt, 1.98 V and -20 C in doc/crossings.md.
+     - ``stress`` at ff_hot and ff_cold; the crossing at tt, 1.98 V and -20 C (-0.234 V) in doc/crossings.md.
    * - 22
      - A wake bench driven by pa_ctrl that drives only clk and tx_en leaves rst_n and the trim write undriven, so en can sit at mid-rail and the trim keeps its reset code.
      - minor

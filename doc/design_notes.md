@@ -54,4 +54,4 @@ The thin devices are rated at the specification's supply maximum of 1.98 V, so a
 2. The stack node was held at ground while disabled and the limiter added. The worst was then the gating stage's output, kicked by rf_in's 40 ps edge; least headroom -0.159 V at ff_hot. A slower edge into the final inverter moved the bottom gate only from 2.044 to 2.027 V and cost 2.5 points of drain efficiency at tt, so it was not kept.
 3. The gating stage was widened for the on-time. Its output now reaches 2.19 V (least headroom -0.208 V); 5 fF more on that node brought it to 2.16 V only, so it was not kept. The wider stage was kept because it gains 3 to 8 points of drain efficiency at the slow corners.
 
-The row stays unmet with these figures. The crossing of the typical process at 1.98 V and -20 C gives -0.232 V for the same cause (doc/crossings.md). The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
+The row stays unmet with these figures. The crossing of the typical process at 1.98 V and -20 C gives -0.234 V for the same cause (doc/crossings.md). The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
