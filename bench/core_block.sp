@@ -28,7 +28,7 @@ vdrain drain 0 dc 0 ac 1 pwl(0 0 1n 0)
 
 xcore drv drain vcas trim0 trim1 trim2 vdd 0 pa_core
 
-.save i(vdrain) v(drain) v(xcore.mid) @m.xcore.xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save i(vdrain) v(drain) v(xcore.mid)
 
 .control
 let vdd = vdd_value
@@ -83,14 +83,21 @@ foreach k 0 1 2 3 4 5 6 7
   set cdrain_text = "$&cdrain"
 
   * charge through the cascode into mid on a switch-off edge
+  * It is the drain's charge over the edge less that of the same edge with the cascode's gate at
+  * 0 v, because the extracted core has no device to probe.
   alter @vdrive[pwl] = [ 0 0 50p 0 90p $vdd_text 1 $vdd_text ]
   alter @vdrain[pwl] = [ $drain_pwl ]
   tran 0.5p $t_stop_text
-  meas tran qcas integ @m.xcore.xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5[id] from=0 to=$t_top_text
+  meas tran qon integ i(vdrain) from=0 to=$t_top_text
   meas tran vmid find v(xcore.mid) at=$t_top_text
-  let qmid = qcas*1e15
-  set qmid_text = "$&qmid"
+  set qon_text = "$&qon"
   set vmid_text = "$&vmid"
+  alter vbias dc=0
+  tran 0.5p $t_stop_text
+  meas tran qoff integ i(vdrain) from=0 to=$t_top_text
+  alter vbias dc=$vdd_text
+  let qmid = (qoff - $qon_text)*1e15
+  set qmid_text = "$&qmid"
 
   * series resistance at f0, switch off, drain biased at vdd
   alter vdrain dc=$vdd_text

@@ -31,6 +31,8 @@ RATINGS = {
     "sky130_fd_pr__nfet_g5v0d10v5": ("thick", _mos_pairs(THICK_OXIDE_V, THICK_JUNCTION_V)),
     "sky130_fd_pr__cap_mim_m3_1": ("mim", (("c0", "c1", MIM_V),)),
     "sky130_fd_pr__res_high_po": ("resistor", (("r0", "r1", RESISTOR_V),)),
+    # the extractor's name for the same resistor at 0.35 um
+    "sky130_fd_pr__res_high_po_0p35": ("resistor", (("r0", "r1", RESISTOR_V),)),
 }
 CLASSES = ("thin", "thick", "mim", "resistor")
 

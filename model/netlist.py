@@ -13,6 +13,7 @@ KIT_PINS = {
     "sky130_fd_pr__nfet_g5v0d10v5": ("d", "g", "s", "b"),
     "sky130_fd_pr__cap_mim_m3_1": ("c0", "c1"),
     "sky130_fd_pr__res_high_po": ("r0", "r1", "b"),
+    "sky130_fd_pr__res_high_po_0p35": ("r0", "r1", "b"),
 }
 
 # elements that are not rated (passives, sources, couplings); any other element is refused,

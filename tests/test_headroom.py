@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.headroom import least_headroom, saved_nets
-from model.netlist import Device
+from model.netlist import Device, flatten
 
 TIME = np.linspace(0, 1e-9, 11)
 
@@ -79,3 +79,26 @@ def test_worst_of_one_class_in_either_order(order):
     _, by_class = least_headroom(devices, voltages() | {"bias": np.full(11, 1.85)}, TIME)
     assert by_class["thin"].device == "xa"
     assert by_class["thin"].margin_v == pytest.approx(0.08)
+
+
+def test_extracted_core_is_rated(cases):
+    text = (cases / "extracted_core.spice").read_text()
+    devices = flatten(text, "xcore drv drain vcas t0 t1 t2 vdd 0 pa_core")
+    assert sorted(device.model for device in devices) == [
+        "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5",
+        "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po_0p35",
+    ]
+    resistor = next(device for device in devices if device.name == "xcore.x2")
+    assert resistor.pins == {"r0": "xcore.xtrim_stack0", "r1": "xcore.xtrim_trim0_n", "b": "0"}
+
+    voltages = {net: np.zeros(11) for net in saved_nets(devices)}
+    voltages["xcore.xtrim_stack0"] = np.full(11, 6.2)
+    _, by_class = least_headroom(devices, voltages, TIME)
+    assert by_class["resistor"].device == "xcore.x2"
+    assert by_class["resistor"].margin_v == pytest.approx(5.0 - 6.2)
+
+
+def test_extracted_core_with_an_unknown_element_fails(cases):
+    text = (cases / "extracted_core.spice").read_text().replace("C1 ", "B1 ").replace(" 0.8f", " v=0")
+    with pytest.raises(ValueError, match="must be a kit subcircuit"):
+        flatten(text, "xcore drv drain vcas t0 t1 t2 vdd 0 pa_core")
