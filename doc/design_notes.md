@@ -12,6 +12,8 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **Complement lifted by the plate.** In `core_stress` at ff_hot (code 0, the drive held high) an off bit's plate swung far enough to push current through its 100 kohm resistor into the complement, which a minimum pfet held only weakly: trim2_n reached 2.13 V against the thin devices' 1.98 V. Each complement now has 150 fF of MIM to ground and a 2 um pfet, which hold it to 2.006 V in the same event. The core's worst thin-device node is then the bottom switch's gate at 2.045 V, at every code.
 
+**Mid's charge without a device probe.** The core block deck took mid's charge from the cascode's drain current, which an extracted core does not name, and ngspice then read it as 0 without an error. It now takes the drain's charge over the switch-off edge less that of the same edge with the cascode's gate at 0 V. At tt this gives 913 fC against 685 fC from the device current, because it also counts the channel charge that the biased cascode couples to its gate, and the search's estimated drain efficiency falls from 43.1 to 41.6 %. The code chosen does not change.
+
 **Shunt twice the plan.** The drain capacitance measured from 0 V to 3.56 times the supply, with mid starting at 0 V, is 314 fF at code 0 at tt (core block deck, as amp prints it in cdrain_code0_ff), against a 120 fF shunt. The cascode's own drain gives about half; the rest is the charge pulled into mid (the cascode's gate-source capacitance and the bottom switch's drain) while the drain is below about 1 V. The saturation current per femtofarad is set by the device and does not change with width. With the block run's own figures, Eq. (1) of Popović and García, "Microwave Class-E Power Amplifiers", f_max = I_max/(56.5 C V_DD), gives 29.7 mA/(56.5 × 314 fF × 1.8 V) = 0.93 GHz at tt and 18.0 mA/(56.5 × 323 fF × 1.62 V) = 0.61 GHz at ss_hot, so the macro runs beyond its class-E limit at every corner. The network was kept at 100 + j115 ohm at the drain, and the width was chosen from whole-circuit runs instead.
 
 **Output power at ss_hot.** With the 250 um cascode the whole circuit gave 3.6 dBm and 24.5 % drain efficiency at ss_hot (saturation current 12.8 mA). Higher drain resistance, more or less series reactance and a shorter on-time were each tried with whole-circuit runs; none reached 5 dBm. Widening the cascode to 350 um and the bottom switch to 210 um, with the final inverter scaled by the same 1.4, gives 5.6 dBm and 30.6 % at ss_hot, and 8.8 dBm and 44.6 % at tt. The slow corners keep thin margins; they are the first place to work on.
@@ -44,7 +46,29 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **Stack node at disable.** The gating stage's series node floated to 2.17 V when en fell with rf_in high. A minimum nfet holds it at ground while disabled.
 
+**Limiter running while disabled.** The limiter's input inverter and ramp sat ahead of the enable gating, so with en low and the drive running they switched every cycle and drew 157.7 uA at ff_hot, against 1.64 uA with the drive static (off bench, both drive states). rf_n is now a NAND of rf_in and en, and the running case reads 1.64 uA.
+
+**NAND sizing and the limit.** With 1.3 um series nfets in the NAND the limit at ss_cold fell from 525 to 508 ps (rf_in rising to fresh falling, stress sequence held). 1 um nfets restore it to within 3 ps at ss_cold and ff_hot. At 1 um the gated node overshoots to 1.99 V at ss_cold in the resumed sequence, where the thin devices' margin went from +0.028 to -0.011 V; ss_cold is not a corner of the voltage rows.
+
+**Disabled current with a running drive.** rf_in's edges push 0.2 to 0.3 mA peaks through the supplies, and at a 5 ps step their average read 21 nA low at ff_hot and negative at ss_hot. The off bench holds the step to 2 ps with the drive running, which agrees with a 1 ps step within about 2.5 nA.
+
+**Last turn-on past the record.** At tt the last turn-on of amp's record fell at 14.96 ns, so its falling edge lay beyond the 15 ns record and the on-time could not be read. The record now runs one period longer, and the measured window still ends at 15 ns.
+
 **Trim bank nearly idle.** The search picks code 0 at every corner. Less drain capacitance is better at every corner, because the switch alone gives more shunt than the class-E design point wants, and code 7 costs about 1.9 points of the search's estimated drain efficiency at tt against code 0. The bank moves the drain capacitance by only 6 % of its total, so it cannot track the switch's own spread over the corners.
+
+## Layout
+
+Figures in this section come from `signoff extract signoff/pa_core.toml pa_core` (Magic, capacitance only) and `signoff run signoff/pa_core.toml --only drc,lvs,pex` on the drawing named.
+
+**No cascode extracted.** The first extraction found the drain and mid shorted to the substrate. The guard ring's p+ implant had been drawn as one filled box over the whole thick-oxide area, which turned the cascode's n+ diffusion into p+. The implant is now drawn per side of the ring.
+
+**Contact spacing in Magic.** Magic's full rules gave 168 licon.11 marks from 0.27 um end strips and 322 licon.9 and psdm.5a marks from bar contacts 0.23 um from the ring, none of which the KLayout deck flagged. The end strips are now 0.29 um and the ring sits 0.3 um beyond the bar contacts.
+
+**Wiring on the drain and mid.** The first drawing put 82.6 fF of wiring on the drain and 102.5 fF on mid, against 10 to 30 fF planned. The vcas pads and bus crossed the drain fingers (11.5 fF), the drain and mid fingers overlapped over their full length (32 fF), the mid strap ran over the ring's li1, and the vss fingers lay 0.18 um from the mid fingers. The vcas pads now sit on every other strip with a thinner bus, the ring's top and bottom sides are bare, the vss strips are 0.8 um apart from mid, and met1 stops 1.5 um (cascode) and 1 um (thin rows) short of each finger's far end, which adds under 0.3 ohm. That gave 57.6 fF on the drain and 70.2 fF on mid before the bank was drawn.
+
+**Latch-up spacing.** The final inverter's pfet left p-diffusion more than 15 um from its n-tap (LU.3). It now has n-taps at both ends.
+
+**Drain via current.** One via1 per drain finger carried 0.29 mA against about 0.43 mA of average finger current. There are now two.
 
 ## Thin-device headroom
 
