@@ -6,9 +6,4 @@ xcascode drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=350.0 l=0.5 nf=70 ad=
 * bottom switch
 xbottom mid gate vss vss sky130_fd_pr__nfet_01v8 w=210.0 l=0.15 nf=42 ad=30.45 as=32.48 pd=222.2 ps=237.0 $ about 3.5 ohm, mid near 0.1 v at the current peak
 
-* wire-load estimates
-cwdrain drain vss 5f
-cwmid mid vss 8f
-cwgate gate vss 15f
-
 .ends pa_switch

@@ -50,12 +50,4 @@ xrstack2 stack2 trim2_n vss sky130_fd_pr__res_high_po w=0.35 l=100
 xinvp2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvn2 trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire-load estimates
-cwplate0 plate0 vss 1f
-cwstack0 stack0 vss 0.5f
-cwplate1 plate1 vss 2f
-cwstack1 stack1 vss 0.5f
-cwplate2 plate2 vss 4f
-cwstack2 stack2 vss 0.5f
-
 .ends pa_trim
