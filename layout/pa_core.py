@@ -382,14 +382,15 @@ def draw_core(sheet):
         finger(sheet, bottom, k, y2=mid[3] - 0.1, width=0.23, trim=(THIN_TRIM, 0))
     sheet.label("m1", "mid", centre, (mid[1] + mid[3]) / 2)
 
-    # drain: fingers up across the bar and the ring, via1 onto a strap on metal2 to metal4
+    # drain: fingers up across the bar and the ring, two via1 each onto a strap on metal2 to metal4,
+    # which carries the 15 mA average within the metal3 and metal4 ratings
     strap = (cascode.x0, 12.3, cascode.x1, 13.7)
     sheet.stack("m2", "m4", *strap)
     for k in range(1, cascode.nf + 1, 2):
         x = cascode.centre(k)
-        finger(sheet, cascode, k, y2=strap[1] + 0.45, width=0.23, trim=(CASCODE_TRIM, 0))
-        sheet.box("m1", x - 0.13, strap[1] + 0.05, x + 0.13, strap[1] + 0.45)
-        sheet.cuts("via1", x - 0.075, strap[1] + 0.1, x + 0.075, strap[1] + 0.4, 0.15, 0.17)
+        finger(sheet, cascode, k, y2=strap[1] + 0.7, width=0.23, trim=(CASCODE_TRIM, 0))
+        sheet.box("m1", x - 0.13, strap[1] + 0.05, x + 0.13, strap[1] + 0.7)
+        via1_column(sheet, x, strap[1] + 0.135, strap[1] + 0.615)
     sheet.label("m4", "drain", cascode.x0 + 2.0, (strap[1] + strap[3]) / 2)
 
     # vcas: pads on every other source strip between the drain fingers, a thin metal2 bus over them
