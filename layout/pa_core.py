@@ -205,15 +205,23 @@ def mim(sheet, x, y, side=2.09):
     return dict(capm=capm, m3=grown(capm, 0.2), m4=sheet.box("m4", *grown(capm, -0.1)))
 
 
-def hipo(sheet, x, y, length, legs, pitch=0.7, width=0.35, implants=True):
+def hipo(sheet, x, y, length, legs, pitch=0.7, width=0.35, implants=True, mirror=False):
     """res_high_po folded in vertical legs, the first body's lower left at x, y; returns the heads' li1.
 
     The first leg's head is at its top, the last leg's at its top for an even count and at its bottom
-    for an odd one.
+    for an odd one. Mirrored, the first leg is the rightmost and x is still the outline's left edge.
     """
     # Magic counts each bend as one pitch of length, so the legs are shortened to match
     head = 2.16
     leg = round((length - pitch * (legs - 1)) / legs / 0.005) * 0.005
+    span = pitch * (legs - 1) + width
+    if mirror:
+        def flip(box):
+            x1, y1, x2, y2 = box
+            return (round(2 * x + span - x2, 4), y1, round(2 * x + span - x1, 4), y2)
+    else:
+        def flip(box):
+            return box
     polys = []
     for i in range(legs):
         left = x + i * pitch
@@ -225,6 +233,8 @@ def hipo(sheet, x, y, length, legs, pitch=0.7, width=0.35, implants=True):
     heads = [(x, y + leg, x + width, y + leg + head)]
     heads.append((last, y + leg, last + width, y + leg + head) if legs % 2 == 0 else
                  (last, y - head, last + width, y))
+    polys = [flip(box) for box in polys]
+    heads = [flip(box) for box in heads]
     for box in polys:
         sheet.box("poly", *box)
         sheet.box("polyres", *box)
@@ -288,50 +298,53 @@ def stacked_switch(sheet, x0, y0, units, w=4.0, l=0.5):
         sheet.box("li", x1, licons[1], x2, licons[3])
         sheet.box("npc", x1 - 0.1, licons[1] - 0.1, x2 + 0.1, licons[3] + 0.1)
         row.bars[net] = (x1, licons[1], x2, licons[3])
-    for k in range(len(strips)):
+    # the stacks carry no current, so a few contacts at their middle do, and the plates see less of them
+    middle = (row.y0 + row.y1) / 2
+    for k, net in enumerate(strips):
         x = row.centre(k)
-        licons = sheet.cuts("licon", x - 0.085, row.y0 + 0.06, x + 0.085, row.y1 - 0.06, 0.17, 0.17)
-        row.li = sheet.box("li", x - 0.085, licons[1] - 0.08, x + 0.085, licons[3] + 0.08)[1::2]
+        y1, y2 = (middle - 0.5, middle + 0.5) if net == "stack" else (row.y0 + 0.06, row.y1 - 0.06)
+        licons = sheet.cuts("licon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.17)
+        li = sheet.box("li", x - 0.085, licons[1] - 0.08, x + 0.085, licons[3] + 0.08)[1::2]
+        if net != "stack":
+            row.li = li
     row.nets = strips
     return row
 
 
-def small_inverter(sheet, x0, y0, w=0.42, l=0.25, gap=2.0):
-    """A minimum inverter with its own taps: pfet at y0 in an n-well, nfet above, input pad on top.
+def complement_inverter(sheet, x0, y0, wn=0.42, wp=2.0, l=0.25):
+    """The bit's complement inverter: input pad at y0, nfet above it, pfet on top in its n-well.
 
-    Returns li1 boxes of the input, the output (both drains) and the vdd and vss tap stubs.
+    Drains are on the left, joined on li1 as the output; sources are on the right beside their taps.
+    Returns li1 boxes of the input, the pfet's drain and the vss and vdd taps, and the gate's centre.
     """
-    p = (x0, y0, x0 + 0.29 + l + 0.29, y0 + w)
-    n = (x0, y0 + w + gap, x0 + 0.29 + l + 0.29, y0 + 2 * w + gap)
     gate = (x0 + 0.29, x0 + 0.29 + l)
+    right = gate[1] + 0.29
+    pad = (gate[0] - 0.06, y0, gate[1] + 0.06, y0 + 0.37)
+    n = (x0, pad[3] + 0.25, right, pad[3] + 0.25 + wn)
+    p = (x0, n[3] + 0.7, right, n[3] + 0.7 + wp)
     sheet.box("diff", *n)
     sheet.box("nsdm", *grown(n, 0.125))
     sheet.box("diff", *p)
     sheet.box("psdm", *grown(p, 0.125))
-    ntap = (x0 - 0.56, y0, x0 - 0.27, y0 + w)
-    ptap = (x0 - 0.56, n[1], x0 - 0.27, n[3])
-    tap(sheet, *ntap, implant="nsdm")
-    tap(sheet, *ptap)
-    sheet.box("nwell", ntap[0] - 0.18, y0 - 0.21, p[2] + 0.18, p[3] + 0.21)
-    pad = (gate[0] - 0.06, n[3] + 0.25, gate[1] + 0.06, n[3] + 0.62)
-    sheet.box("poly", gate[0], p[1] - 0.13, gate[1], pad[1])
+    ptap = (right + 0.27, n[1], right + 0.56, n[3])
+    ntap = (right + 0.27, p[1], right + 0.56, p[3])
+    taps = {"vss": tap(sheet, *ptap), "vdd": tap(sheet, *ntap, implant="nsdm")}
+    sheet.box("nwell", x0 - 0.18, p[1] - 0.21, ntap[2] + 0.18, p[3] + 0.21)
+    sheet.box("poly", gate[0], pad[3], gate[1], p[3] + 0.13)
     sheet.box("poly", *pad)
     licon = sheet.box("licon", pad[0] + 0.1, pad[1] + 0.1, pad[2] - 0.1, pad[1] + 0.27)
     sheet.box("npc", *grown(licon, 0.1))
     ends = {}
     for name, box in (("n", n), ("p", p)):
-        for side, x in (("source", box[0] + 0.145), ("drain", box[2] - 0.145)):
-            y = (box[1] + box[3]) / 2
-            sheet.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-            ends[name, side] = sheet.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    output = sheet.box("li", ends["p", "drain"][0], ends["p", "drain"][1], ends["n", "drain"][2], ends["n", "drain"][3])
+        for side, x in (("drain", box[0] + 0.145), ("source", box[2] - 0.145)):
+            licons = sheet.cuts("licon", x - 0.085, box[1] + 0.06, x + 0.085, box[3] - 0.06, 0.17, 0.17)
+            ends[name, side] = sheet.box("li", x - 0.085, licons[1] - 0.08, x + 0.085, licons[3] + 0.08)
+    sheet.box("li", ends["n", "drain"][0], ends["n", "drain"][1], ends["p", "drain"][2], ends["p", "drain"][3])
     inp = sheet.box("li", licon[0] - 0.08, licon[1] - 0.04, licon[2] + 0.08, licon[3] + 0.04)
-    rails = {}
-    for net, key, strip in (("vdd", ("p", "source"), ntap), ("vss", ("n", "source"), ptap)):
+    for net, key in (("vss", ("n", "source")), ("vdd", ("p", "source"))):
         y = (ends[key][1] + ends[key][3]) / 2
-        sheet.box("li", strip[0], y - 0.085, ends[key][2], y + 0.085)
-        rails[net] = (strip[0], y - 0.085, strip[2], y + 0.085)
-    return dict(input=inp, output=output, **rails)
+        sheet.box("li", ends[key][0], y - 0.085, taps[net][2], y + 0.085)
+    return dict(input=inp, drain_p=ends["p", "drain"], gate_x=(gate[0] + gate[1]) / 2, **taps)
 
 
 # the core
@@ -343,6 +356,13 @@ PULLDOWN = dict(nf=11, w=4.455, l=0.15)
 BITS = 3
 BLEED_LENGTH = 50.0
 BIAS_LENGTH = 100.0
+BLEED_LEGS = 8
+BIAS_LEGS = 7
+UNIT_PITCH = 5.6
+# bottom of the bank's bias resistors, which share the bleed resistors' implant, and of the switch
+# rings, which must clear the bleeds' heads by poly.9
+BAND = 22.35
+SWITCH_RING = 22.75
 
 # Metal1 stops short of each finger's far end and li1 carries that end's current, 1.5 um on the
 # cascode and 1 um on the thin rows. Together this adds under 0.3 ohm to the switch's 15.6 ohm and
@@ -354,16 +374,11 @@ SOURCE_GAP = 0.8
 
 
 def draw_core(sheet):
-    # cascode row, the bank's switches beside it, one ring round both
+    # cascode row in its own ring
     cascode = Row(0.0, 6.3, **CASCODE)
     draw_row(sheet, cascode, "nsdm", bar="top")
     sheet.box("hvntm", *grown(cascode.bbox, 0.185))
-    switches = []
-    x = cascode.x1 + 1.15
-    for bit in range(BITS):
-        switches.append(stacked_switch(sheet, x, 6.8, 2 ** bit))
-        x = switches[-1].x1 + 1.6
-    inner = (cascode.x0 - 0.37, cascode.y0 - 0.37, switches[-1].x1 + 0.37, cascode.bar[3] + 0.3)
+    inner = (cascode.x0 - 0.37, cascode.y0 - 0.37, cascode.x1 + 0.37, cascode.bar[3] + 0.3)
     sides = ring(sheet, *inner)
     sheet.box("hvi", *grown((inner[0] - 0.29, inner[1] - 0.29, inner[2] + 0.29, inner[3] + 0.29), 0.18))
     centre = (cascode.x0 + cascode.x1) / 2
@@ -424,11 +439,13 @@ def draw_core(sheet):
     gate = sheet.box("m1", x1 - 0.5, y1 - 0.9, x2 + 0.5, y2 + 0.06)
     sheet.label("m1", "gate", centre, (gate[1] + gate[3]) / 2)
 
-    rail = draw_driver(sheet, centre, gate, vss)
-    draw_bank(sheet, cascode, switches, sides, strap, vss, rail)
+    # vdd climbs to the bank on metal4 beyond the ring's east side
+    trunk = (vss[2] + 0.35, vss[2] + 1.35)
+    rail = draw_driver(sheet, centre, gate, vss, trunk[1])
+    draw_bank(sheet, sides, strap, rail, trunk)
 
 
-def draw_driver(sheet, centre, gate, vss):
+def draw_driver(sheet, centre, gate, vss, east):
     """Final inverter under the gate bus: pfet left in its n-well, nfet right."""
     width_p = Row(0, 0, **PULLUP, source_gap=SOURCE_GAP).x1
     width_n = Row(0, 0, **PULLDOWN, source_gap=SOURCE_GAP).x1
@@ -474,7 +491,7 @@ def draw_driver(sheet, centre, gate, vss):
     strap = (x - 0.6, rails["vss"][1], x + 0.6, rails["vss"][3])
     sheet.via("via2", *strap)
     sheet.box("m3", strap[0], strap[1], strap[2], vss[3])
-    rail = (vss[0], drv[1] - 2.3, vss[2], drv[1] - 0.3)
+    rail = (vss[0], drv[1] - 2.3, east, drv[1] - 0.3)
     sheet.via("via2", *rail)
     sheet.label("m3", "vdd", rail[0] + 0.5, (rail[1] + rail[3]) / 2)
     x = (ntap[0] + ntap[2]) / 2
@@ -482,59 +499,76 @@ def draw_driver(sheet, centre, gate, vss):
     return rail
 
 
-def draw_bank(sheet, cascode, switches, sides, strap, vss, rail):
-    """Unit MIM pairs over the drain strap, stacked switches in the ring, bias resistors at the right."""
-    # the ring's bottom side is contacted under the switches, where no strap crosses it
-    ring_bottom = sides[0]
-    x1, x2 = cascode.x1 + 0.65, sides[3][0]
-    licons = sheet.cuts("licon", x1 + 0.12, ring_bottom[1] + 0.06, x2 - 0.12, ring_bottom[3] - 0.06, 0.17, 0.17)
-    li = sheet.box("li", licons[0] - 0.08, ring_bottom[1], licons[2] + 0.08, ring_bottom[3])
-    mcons = sheet.cuts("mcon", *li, 0.17, 0.19)
-    floor = sheet.box("m1", mcons[0] - 0.06, mcons[1] - 0.03, mcons[2] + 0.06, mcons[3] + 0.03)
+def draw_bank(sheet, sides, strap, rail, trunk):
+    """The trim bank over the drain strap, bit 2 at the west.
 
-    # switch rows: vss down to the ring, stacks on metal2, plates up, vdd and trim bars on metal2
-    plate_x, stack_x, trim_x = [], [], []
-    vdd_bar = switches[0].bars["vdd"]
-    for bit, sw in enumerate(switches):
+    Each bit's unit pairs stand on the strap with their bottom plates on one metal3 sheet, the plate.
+    Above the sheet are the plate resistor, the stacked switch in its own ring and the stack resistor,
+    each resistor's plate or stack head at the bottom; the complement's inverter and decoupling mim
+    sit over the switch, and vdd and vss rails run along the top.
+    """
+    bias_width = 0.7 * (BIAS_LEGS - 1) + 0.35
+    bias_leg = round((BIAS_LENGTH - 0.7 * (BIAS_LEGS - 1)) / BIAS_LEGS / 0.005) * 0.005
+    bias_top = BAND + 2.16 + bias_leg + 2.16
+    unit_width = 0.3 + 0.7 * (BLEED_LEGS - 1) + 0.35
+    bleed_top = 14.3 + round((BLEED_LENGTH - 0.7 * (BLEED_LEGS - 1)) / BLEED_LEGS / 0.005) * 0.005 + 2.16
+    plate_sheet = (19.05, 21.54)
+    rails_y = (bias_top + 0.5, bias_top + 1.7)
+    x = 1.5
+    sheet_end = None
+    implant_x = None
+    clusters = []
+    for bit in reversed(range(BITS)):
+        units = 2 ** bit
+
+        # switch in its ring between the two bias resistors
+        ring_x = x + bias_width + 1.0
+        sw = stacked_switch(sheet, ring_x + 0.66, SWITCH_RING + 1.16, units)
+        inner = (sw.x0 - 0.37, sw.y0 - 0.87, sw.x1 + 0.37, sw.bars["vdd"][3] + 0.4)
+        ring_sides = ring(sheet, *inner)
+        outer = grown(inner, 0.29)
+        sheet.box("hvi", *grown(outer, 0.18))
+        rplate_x, rstack_x = x, outer[2] + 1.0
+        plate_head = hipo(sheet, rplate_x, BAND + 2.16, BIAS_LENGTH, BIAS_LEGS, implants=False)
+        stack_head = hipo(sheet, rstack_x, BAND + 2.16, BIAS_LENGTH, BIAS_LEGS, implants=False, mirror=True)
+        # neighbouring resistors share one implant with each other and the bleeds below, as their gaps
+        # are below rpm.2
+        if implant_x is not None:
+            resistor_implants(sheet, (implant_x, bleed_top, rplate_x + bias_width, bias_top))
+        resistor_implants(sheet, (rplate_x, bleed_top, rplate_x + bias_width, bias_top))
+        implant_x = rstack_x
+        x = rstack_x + bias_width + 1.0
+
+        # units under a sheet that reaches the plate resistor's head and the switch's plate strips
         plates = [k for k, net in enumerate(sw.nets) if net == "plate"]
-        stacks = [k for k, net in enumerate(sw.nets) if net == "stack"]
-        for k, net in enumerate(sw.nets):
-            x = sw.centre(k)
-            if net == "vss":
-                finger(sheet, sw, k, y1=floor[1] + 0.05, width=0.23)
-            elif net == "stack":
-                finger(sheet, sw, k)
-                via1_column(sheet, x, sw.y0 + 1.5, sw.y1 - 1.5)
-                bar_pad(sheet, sw, x, bar="vdd")
-                bar_pad(sheet, sw, x, bar="trim")
-            else:
-                finger(sheet, sw, k, y2=12.35)
-                sheet.cuts("via1", x - 0.075, 11.84, x + 0.075, 12.27, 0.15, 0.17)
-                if 0 < k < len(sw.nets) - 1:
-                    bar_pad(sheet, sw, x, bar="trim")
-        sheet.box("m2", sw.centre(stacks[0]) - 0.13, sw.y0 + 1.4, sw.centre(stacks[-1]) + 0.13, sw.y1 - 1.4)
-        sheet.box("m2", sw.centre(plates[0]) - 0.13, 11.75, sw.centre(plates[-1]) + 0.13, 12.35)
-        y = sw.bars["trim"][3]
-        sheet.box("m2", sw.x0, y - 0.045, sw.x1, y + 0.225)
-        plate_x.append(sw.centre(plates[-1]))
-        stack_x.append(sw.centre(stacks[-1]))
-        trim_x.append(sw.centre(stacks[0]))
-        sheet.stack("m2", "m4", trim_x[-1] - 0.4, 5.45, trim_x[-1] + 0.4, y + 0.225)
-    y = vdd_bar[3]
-    sheet.box("m2", switches[0].x0, y - 0.045, switches[-1].x1, y + 0.225)
-    vdd_x = switches[1].x1 + 0.8
-    sheet.stack("m2", "m4", vdd_x - 0.4, y - 0.3, vdd_x + 0.4, y + 0.5)
-    sheet.box("m4", vdd_x - 0.4, rail[1] + 0.2, vdd_x + 0.4, y + 0.5)
-    sheet.via("via3", vdd_x - 0.4, rail[1] + 0.2, vdd_x + 0.4, rail[3] - 0.2)
+        width = UNIT_PITCH * (units - 1) + unit_width
+        reach = sw.centre(plates[-1]) + 0.2
+        left = max(reach - width, sheet_end + 1.5) if sheet_end is not None else rplate_x
+        assert left <= plate_head[1][0], f"bit {bit}: the sheet misses the plate resistor"
+        sheet_end = left + width
+        draw_units(sheet, left, units, strap)
+        plate = sheet.box("m3", left, plate_sheet[0], sheet_end, plate_sheet[1])
+        clusters.append(dict(bit=bit, sw=sw, inner=inner, outer=outer, sides=ring_sides, plate=plate,
+                             plate_head=plate_head, stack_head=stack_head))
+    resistor_implants(sheet, (implant_x, bleed_top, implant_x + bias_width, bias_top))
 
-    # unit cells over the strap, bit 2 leftmost: top mim on the drain, bottom mim on the plate, bleed under both
-    units = [bit for bit in reversed(range(BITS)) for _ in range(2 ** bit)]
-    pitch = 7.1
-    first = round(cascode.x1 - 0.3 - 6.01 - pitch * (len(units) - 1), 2)
-    buses = {bit: (22.4 + 0.6 * bit, 22.7 + 0.6 * bit) for bit in range(BITS)}
-    bus_x = {}
-    for index, bit in enumerate(units):
-        x = first + index * pitch
+    for c in clusters:
+        draw_bit(sheet, c, rails_y)
+
+    # rails along the top: vss on metal3 down to the ring's east side, vdd on metal2 to the trunk
+    west = 1.0
+    sheet.box("m3", west, rails_y[0], sides[3][2] + 1.0, rails_y[1])
+    sheet.box("m3", sides[3][0], sides[3][1] + 0.35, sides[3][2] + 1.0, rails_y[1])
+    sheet.box("m2", west, rails_y[0], trunk[1], rails_y[1])
+    sheet.stack("m2", "m4", trunk[0], rails_y[0], trunk[1], rails_y[1])
+    sheet.box("m4", trunk[0], rail[1] + 0.2, trunk[1], rails_y[1])
+    sheet.via("via3", trunk[0], rail[1] + 0.2, trunk[1], rail[3] - 0.2)
+
+
+def draw_units(sheet, left, units, strap):
+    """Unit pairs of one bit from x = left: top mim on the drain, bottom mim on the sheet, bleed under both."""
+    for index in range(units):
+        x = left + index * UNIT_PITCH
         top = mim(sheet, x + 0.2, 15.1)
         bottom = mim(sheet, x + 0.2, 19.25)
         sheet.box("m4", x + 0.6, strap[3] - 0.1, x + 1.9, top["m4"][1] + 0.1)
@@ -543,72 +577,117 @@ def draw_bank(sheet, cascode, switches, sides, strap, vss, rail):
         sheet.box("m4", x + 0.235, 17.405, x + 1.265, bottom["m4"][1] + 0.1)
         sheet.cuts("via2", x + 1.55, 17.5, x + 1.75, 17.7, 0.2, 0.2)
         sheet.box("m2", x + 1.465, 17.415, x + 1.835, 17.785)
-        sheet.box("m3", x, bottom["m3"][3], x + 2.49, 22.0)
-        sheet.cuts("via2", x + 1.55, 21.64, x + 1.75, 21.84, 0.2, 0.2)
-        heads = hipo(sheet, x + 0.3, 14.3, BLEED_LENGTH, 8)
+        heads = hipo(sheet, x + 0.3, 14.3, BLEED_LENGTH, BLEED_LEGS, implants=False)
         series, plate = (head_pad(sheet, head) for head in heads)
         sheet.box("m2", x + 0.3, 17.415, x + 0.65, series[3])
         sheet.box("m2", x + 0.3, 17.415, x + 1.835, 17.785)
-        bus_top = buses[bit][1]
-        sheet.box("m2", x + 1.465, 21.555, x + 1.835, bus_top)
-        sheet.box("m2", plate[0], plate[1], plate[2], bus_top)
-        bus_x.setdefault(bit, x + 1.465)
-    for bit in range(BITS):
-        y1, y2 = buses[bit]
-        sheet.box("m2", bus_x[bit], y1, plate_x[bit] + 0.15, y2)
-        sheet.box("m2", plate_x[bit] - 0.15, 11.75, plate_x[bit] + 0.15, y2)
+        sheet.cuts("via2", plate[0] + 0.075, plate[1] + 0.085, plate[2] - 0.075, 21.475, 0.2, 0.2)
+    last = left + UNIT_PITCH * (units - 1)
+    resistor_implants(sheet, (left + 0.3, 14.3 - 0.35, last + 0.3 + 0.7 * (BLEED_LEGS - 1) + 0.35, heads[0][3]))
 
-    # plate and stack resistors at the right, in the order that lets their routes nest
-    x = sides[3][2] + 2.2
-    order = [(bit, kind) for bit in reversed(range(BITS)) for kind in ("stack", "plate")]
-    bottoms = {}
-    for index, (bit, kind) in enumerate(order):
-        up, down = hipo(sheet, x + index * 3.5, -7.2, BIAS_LENGTH, 5, implants=False)
-        pad = head_pad(sheet, up)
-        level = 14.8 + 0.7 * index
-        sheet.cuts("via2", pad[0] + 0.075, pad[3] - 0.45, pad[2] - 0.075, pad[3] - 0.085, 0.2, 0.2)
-        sheet.box("m3", pad[0], pad[3] - 0.5, pad[2], level + 0.175)
-        if kind == "plate":
-            target = plate_x[bit]
-            sheet.cuts("via2", target - 0.1, level - 0.1, target + 0.1, level + 0.1, 0.2, 0.2)
-            sheet.box("m3", target - 0.165, level - 0.175, pad[2], level + 0.175)
+
+def draw_bit(sheet, c, rails_y):
+    sw, inner, outer, sides, bit = c["sw"], c["inner"], c["outer"], c["sides"], c["bit"]
+    stacks = [k for k, net in enumerate(sw.nets) if net == "stack"]
+
+    # ring's far side contacted for the vss fingers
+    top = sides[1]
+    sheet.cuts("licon", inner[0] + 0.12, top[1] + 0.06, inner[2] - 0.12, top[3] - 0.06, 0.17, 0.17)
+    sheet.box("li", *top)
+    mcons = sheet.cuts("mcon", inner[0], top[1], inner[2], top[3], 0.17, 0.19)
+    ceiling = sheet.box("m1", mcons[0] - 0.06, mcons[1] - 0.03, mcons[2] + 0.06, mcons[3] + 0.03)
+
+    # strips: vss up to the ring, plates down to the sheet on metal3, and the stacks, which carry no
+    # current, on li1 with one contact each to a thin metal2 bus, to keep metal away from the plates
+    middle = (sw.y0 + sw.y1) / 2
+    bus = (middle - 0.13, middle + 0.17)
+    for k, net in enumerate(sw.nets):
+        x = sw.centre(k)
+        if net == "vss":
+            finger(sheet, sw, k, y2=ceiling[1] + 0.1, width=0.23)
+        elif net == "stack":
+            sheet.cuts("mcon", x - 0.085, bus[0] - 0.02, x + 0.085, bus[1] + 0.02, 0.17, 0.19)
+            sheet.box("m1", x - 0.13, bus[0] - 0.08, x + 0.13, bus[1] + 0.08)
+            sheet.cuts("via1", x - 0.075, bus[0], x + 0.075, bus[1], 0.15, 0.17)
+            bar_pad(sheet, sw, x, bar="vdd")
         else:
-            target = stack_x[bit]
-            sheet.box("m3", target - 0.175, level - 0.175, pad[2], level + 0.175)
-            sheet.box("m3", target - 0.175, 8.5, target + 0.175, level + 0.175)
-            sheet.box("m2", target - 0.16, 8.5, target + 0.16, 9.1)
-            sheet.cuts("via2", target - 0.1, 8.7, target + 0.1, 8.9, 0.2, 0.2)
-        pad = head_pad(sheet, down)
-        sheet.cuts("via2", pad[0] + 0.075, pad[1] + 0.085, pad[2] - 0.075, pad[1] + 0.45, 0.2, 0.2)
-        bottoms.setdefault(bit, []).append(sheet.box("m3", pad[0], pad[1], pad[2], pad[1] + 0.5))
-    # one implant outline for the block, since the gaps between resistors are below the implant spacing
-    resistor_implants(sheet, (x, down[1], down[2], up[3]))
+            finger(sheet, sw, k, y1=sw.y0 + 0.1)
+            sheet.cuts("via1", x - 0.075, sw.y0 + 0.185, x + 0.075, sw.y0 + 0.85, 0.15, 0.17)
+            sheet.box("m2", x - 0.15, sw.y0 + 0.1, x + 0.15, sw.y0 + 0.935)
+            sheet.cuts("via2", x - 0.1, sw.y0 + 0.185, x + 0.1, sw.y0 + 0.85, 0.2, 0.2)
+            sheet.box("m3", x - 0.2, c["plate"][3] - 0.1, x + 0.2, sw.y0 + 0.935)
 
-    # trim inverters under their switches; the complements run on metal3 to the resistors' lower heads
-    for bit in range(BITS):
-        inverter = small_inverter(sheet, trim_x[bit] - 0.415, -6.4)
-        x = trim_x[bit]
-        box = (x - 0.3, inverter["input"][1] - 0.1, x + 0.3, inverter["input"][3] + 0.35)
-        sheet.cuts("mcon", inverter["input"][0], inverter["input"][1], inverter["input"][2], inverter["input"][3],
-                   0.17, 0.19)
-        sheet.stack("m1", "m4", *box)
-        sheet.box("m4", x - 0.4, box[1], x + 0.4, 5.6)
-        sheet.label("m2", f"trim{bit}", x, (box[1] + box[3]) / 2)
-        for net, far in (("vdd", rail[3] - 0.1), ("vss", vss[1] + 0.3)):
-            x1, y1, x2, y2 = inverter[net]
-            mcons = sheet.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
-            pad = sheet.box("m1", x1 - 0.02, mcons[1] - 0.08, x2 + 0.02, mcons[3] + 0.08)
-            sheet.cuts("via1", pad[0] + 0.055, pad[1] + 0.085, pad[2] - 0.055, pad[3] - 0.085, 0.15, 0.17)
-            sheet.box("m2", pad[0], min(pad[1], far), pad[2], max(pad[3], far))
-        level = -3.9 - 0.75 * bit
-        x1, _, x2, _ = inverter["output"]
-        sheet.cuts("mcon", x1, level - 0.085, x2, level + 0.085, 0.17, 0.19)
-        sheet.stack("m1", "m3", x1 - 0.1, level - 0.19, x2 + 0.1, level + 0.19)
-        pads = bottoms[bit]
-        reach = max(p[2] for p in pads)
-        sheet.box("m3", x1 - 0.1, level - 0.19, reach, level + 0.19)
-        for pad in pads:
-            sheet.box("m3", pad[0], pad[1], pad[2], level + 0.19)
+    # plate resistor's head onto the sheet
+    pad = head_pad(sheet, c["plate_head"][1])
+    vias = sheet.cuts("via2", pad[0] + 0.075, pad[1] + 0.085, pad[2] - 0.075, pad[1] + 0.5, 0.2, 0.2)
+    sheet.box("m3", pad[0], c["plate"][3] - 0.1, pad[2], vias[3] + 0.065)
+
+    # stack bus east to the stack resistor's head
+    pad = head_pad(sheet, c["stack_head"][1])
+    sheet.box("m2", sw.centre(stacks[0]) - 0.16, bus[0], pad[2], bus[1])
+    sheet.box("m2", pad[0], pad[1], pad[2], bus[1])
+
+    # trim leaves the bar's east end and climbs on metal4; the bar has no metal2 along it, which would
+    # pass under the plate's way down; vdd climbs on metal2 to the rail
+    east = outer[2]
+    x = sw.centre(stacks[-1])
+    bar_pad(sheet, sw, x, bar="trim")
+    y = sw.bars["trim"][3]
+    sheet.box("m2", x - 0.16, y - 0.045, east + 0.75, y + 0.225)
+    riser = (east + 0.15, y - 0.2, east + 0.75, y + 0.4)
+    sheet.stack("m2", "m4", *riser)
+    y = sw.bars["vdd"][3]
+    sheet.box("m2", sw.x0, y - 0.045, east + 0.75, y + 0.225)
+    sheet.box("m2", east + 0.35, y - 0.045, east + 0.75, rails_y[0] + 0.1)
+
+    # complement inverter over the ring, input pad nearest the switch
+    inverter_y = outer[3] + 0.4
+    inverter = complement_inverter(sheet, outer[0] + 1.4 - 0.415, inverter_y)
+    gate_x = inverter["gate_x"]
+    sheet.cuts("mcon", *inverter["input"], 0.17, 0.19)
+    trim = (gate_x - 0.3, inverter_y - 0.2, gate_x + 0.3, inverter_y + 0.4)
+    sheet.stack("m1", "m4", *trim)
+    sheet.box("m4", trim[0], trim[1], riser[2], trim[3])
+    sheet.box("m4", riser[0], riser[1], riser[2], trim[3])
+    sheet.label("m4", f"trim{bit}", (riser[0] + riser[2]) / 2, (trim[1] + trim[3]) / 2)
+
+    # vss tap down to the ring, vdd tap east to the riser
+    x1, y1, x2, y2 = inverter["vss"]
+    mcons = sheet.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
+    sheet.box("m1", x1 - 0.02, ceiling[1], x2 + 0.02, mcons[3] + 0.06)
+    x1, y1, x2, y2 = inverter["vdd"]
+    mcons = sheet.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
+    pad = sheet.box("m1", x1 - 0.02, mcons[1] - 0.06, x2 + 0.02, mcons[3] + 0.06)
+    via1_column(sheet, (x1 + x2) / 2, pad[1] + 0.085, pad[3] - 0.085)
+    sheet.box("m2", x1 - 0.02, pad[1], east + 0.75, pad[3])
+
+    # decoupling mim over the inverter, clear of the input's metal3 by capm.2b_a
+    centre = (outer[0] + outer[2]) / 2
+    decap_y = round((trim[3] + 1.4) / 0.05 + 0.5) * 0.05
+    decap = mim(sheet, round(centre - 4.35, 2), decap_y, side=8.7)
+    sheet.box("m3", decap["m3"][0], decap["m3"][3] - 0.1, decap["m3"][2], rails_y[0] + 0.1)
+    corner = (outer[0] - 0.7, ceiling[3] - 0.6, outer[0] - 0.1, ceiling[3])
+    sheet.stack("m1", "m3", *corner)
+    sheet.box("m1", corner[0], ceiling[1], ceiling[0] + 0.2, ceiling[3])
+    sheet.box("m3", corner[0], corner[1], corner[2], decap["m3"][1] + 0.1)
+
+    # complement: inverter output west to the plate resistor's far head, metal4 across the decap's plate
+    x1, y1, x2, y2 = inverter["drain_p"]
+    mcons = sheet.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
+    x1, x2 = x1 - 0.06, x2 + 0.06
+    pad = sheet.box("m1", x1, mcons[1] - 0.06, x2, mcons[3] + 0.06)
+    sheet.box("m2", *pad)
+    via1_column(sheet, (x1 + x2) / 2, pad[1] + 0.085, pad[3] - 0.085)
+    far_plate = head_pad(sheet, c["plate_head"][0])
+    far_stack = head_pad(sheet, c["stack_head"][0])
+    level = (pad[1] + pad[3]) / 2
+    sheet.box("m2", far_plate[0], level - 0.15, x2, level + 0.15)
+    sheet.box("m2", far_plate[0], level - 0.15, far_plate[2], far_plate[3])
+    y = (far_plate[1] + far_plate[3]) / 2
+    for head in (far_plate, far_stack):
+        sheet.stack("m2", "m4", head[0] - 0.125, y - 0.3, head[2] + 0.125, y + 0.3)
+    sheet.box("m4", far_plate[0] - 0.125, y - 0.3, far_stack[2] + 0.125, y + 0.3)
+    sheet.box("m4", decap["m4"][0], decap["m4"][3] - 0.5, decap["m4"][2], y + 0.3)
 
 
 def main(path):
