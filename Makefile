@@ -1,5 +1,4 @@
 PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
@@ -22,10 +21,10 @@ layout: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/pa_core.py $@
+	$(PYTHON) layout/pa_core.py $@
 
 layout-plot: build/gds/pa_core.gds
-	$(PYTHON_EXE) doc/plot_layout.py $< doc/pa_core_layout.png
+	$(PYTHON) doc/plot_layout.py $< doc/pa_core_layout.png
 
 signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

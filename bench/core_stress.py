@@ -1,9 +1,6 @@
 """Device voltages of pa_core alone against their ratings, every trim code, enable to disable."""
 
-import dataclasses
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from bench import pa, stress
 from model import headroom, netlist, trim_search
@@ -12,9 +9,6 @@ from model import headroom, netlist, trim_search
 FIXTURES = [pa.ROOT / "spice" / name for name in ("pa_predrv.spice", "pa_bias.spice", "pa_net.spice",
                                                   "coil.spice")]
 CORE = "xpa.xcore."
-
-# the 32 runs are independent, so four ngspice processes share them, each on one thread
-WORKERS = min(4, os.cpu_count() or 1)
 
 
 def core_devices(corner):
@@ -32,21 +26,9 @@ def main():
     devices = core_devices(corner)
     saves = [f"v({net})" for net in headroom.saved_nets(devices)]
 
-    def rate(case):
-        code, name, (segments, enable_edges, stop) = case
-        run = f"core_stress_{name}_code{code}"
-        folder = dataclasses.replace(corner, workdir=corner.workdir / run)
-        drive = pa.drive_pwl(corner.vdd, segments)
-        enable = pa.level_pwl(corner.vdd, enable_edges)
-        body = pa.stimulus(corner.vdd, code, drive, enable)
-        w = pa.run_deck(folder, run, body, stop, saves, [*FIXTURES, pa.TOP])
-        voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
-        return headroom.least_headroom(devices, voltages, w["time"])
-
     cases = [(code, name, sequence) for code in trim_search.CODES
              for name, sequence in stress.sequences().items()]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        rated = list(pool.map(rate, cases))
+    rated = stress.rate_all(corner, devices, saves, cases, includes=FIXTURES)
 
     results = {}
     for (code, name, _), (overall, by_class) in zip(cases, rated):

@@ -1,6 +1,9 @@
 """Device voltages against their ratings, enable to disable."""
 
+import dataclasses
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from bench import pa
 from model import headroom, netlist
@@ -9,6 +12,9 @@ T_EN = 1e-9
 T_STEADY = 16e-9
 HOLD = 20e-9
 TAIL = 20e-9
+
+# the runs are independent, so up to four ngspice processes share them, each on one thread
+WORKERS = min(4, os.cpu_count() or 1)
 
 
 def sequences():
@@ -30,6 +36,27 @@ def sequences():
     }
 
 
+def rate_all(corner, devices, saves, cases, includes=()):
+    """Least headroom of the devices in each (code, sequence name, sequence) case, in order.
+
+    includes are the schematics that the corner's netlist lacks, ahead of pa_top.
+    """
+
+    def rate(case):
+        code, name, (segments, enable_edges, stop) = case
+        run = f"stress_{name}_code{code}"
+        folder = dataclasses.replace(corner, workdir=corner.workdir / run)
+        drive = pa.drive_pwl(corner.vdd, segments)
+        enable = pa.level_pwl(corner.vdd, enable_edges)
+        body = pa.stimulus(corner.vdd, code, drive, enable)
+        w = pa.run_deck(folder, run, body, stop, saves, [*includes, pa.TOP])
+        voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
+        return headroom.least_headroom(devices, voltages, w["time"])
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(rate, cases))
+
+
 def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
@@ -37,15 +64,10 @@ def main():
     devices = netlist.flatten(text, pa.TOP_INSTANCE)
     saves = [f"v({net})" for net in headroom.saved_nets(devices)]
 
+    cases = [(search.code, name, sequence) for name, sequence in sequences().items()]
     results = {}
-    for name, (segments, enable_edges, stop) in sequences().items():
-        drive = pa.drive_pwl(corner.vdd, segments)
-        enable = pa.level_pwl(corner.vdd, enable_edges)
-        w = pa.run_transient(corner, f"stress_{name}", search.code, drive, enable, stop, saves,
-                             max_step="2p")
-        voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
-        results[name] = headroom.least_headroom(devices, voltages, w["time"])
-        overall, by_class = results[name]
+    for (_, name, _), (overall, by_class) in zip(cases, rate_all(corner, devices, saves, cases)):
+        results[name] = (overall, by_class)
         print(f"{name}: worst {overall.describe()}", file=sys.stderr)
         for group, worst in by_class.items():
             if worst is not None:

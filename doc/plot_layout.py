@@ -1,5 +1,5 @@
 # Generates doc/pa_core_layout.png from build/gds/pa_core.gds (make layout first).
-# Run with $PYTHON_EXE doc/plot_layout.py [GDS] [PNG]; colours are the PDK's KLayout layer properties.
+# Run with `make layout-plot`; colours are the PDK's KLayout layer properties.
 import os
 import sys
 
