@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 20
      - ff_hot: the core's locked voltage row holds the final inverter and the bottom nfet_01v8, which pass 1.98 V for the cause of finding 21, so it fails on every run.
      - serious
-     - ``core_stress`` also prints ``margin_hv_v``, held by a binding row of signoff/pa_core.toml. The locked core row gets its own three recorded attempts on the drawn core.
+     - ``core_stress`` also prints ``margin_hv_v``, held by a binding row of signoff/pa_core.toml (1.147 V on the extracted core). The locked core row has its own three recorded attempts on the drawn core (best -0.047 V, at a PAE below its limit) and stays pending.
      - ``core_stress`` at ff_hot, every code.
    * - 21
      - ff_hot: the 1.8 V devices are rated at the 1.98 V supply itself, so every node that switches passes the rating through its drivers' gate-drain coupling.

@@ -16,7 +16,7 @@ A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a co
 | Block | File | Contents |
 |---|---|---|
 | pa_predrv | spice/pa_predrv.spice | enable gating, switch on-time limit, tapered inverter chain |
-| pa_core | spice/pa_core.spice, pa_drvout.spice, pa_switch.spice, pa_trim.spice | final inverter, bottom switch and cascode, 3-bit shunt trim bank |
+| pa_core | spice/pa_core.spice, pa_drvout.spice, pa_switch.spice, pa_trim.spice; layout/pa_core.py | final inverter, bottom switch and cascode, 3-bit shunt trim bank; drawn and extracted |
 | pa_bias | spice/pa_bias.spice | switched stability resistor and decoupling that set vcas |
 | pa_net | spice/pa_net.spice, spice/coil.spice | choke, series resonator, trap, L-section; lumped coils with Q = 15 |
 | pa_top | spice/pa_top.spice | the macro |
@@ -64,9 +64,11 @@ Run the amplifier at the typical corner and print its figures:
 
     make amp
 
-Run the tests (pytest, then `signoff run` on every configuration in signoff/, then the pending list):
+Run the tests (pytest, the core's layout, then `signoff run` on every configuration in signoff/, then the pending list):
 
     make test
+
+Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py and `make layout-plot` draws doc/pa_core_layout.png from it. `make crossings` runs every bench once at the crossings of process, supply, temperature and passives that the configuration's corners leave out and writes doc/crossings.md, and `make trim-unit` measures the bank alone against the whole core at tt, ss_hot and ff_hot.
 
 `signoff` is the sign-off tool that this project needs. Only SIGNOFF PASS, its last line, is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -75,8 +77,9 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/, th
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file |
-| bench/ | the off deck, the block decks of the trim search and the command benches amp, wake, osc and stress |
+| layout/ | the core's drawing script (klayout.db) |
+| bench/ | the off deck, the block decks of the trim search, the command benches amp, wake, osc, stress and core_stress, and the configuration of the runs outside CI |
 | model/ | trim search, class-E estimate, measurements, device headroom, ngspice runner |
-| signoff/ | configuration, copies of the locked limits, pending list |
-| tests/ | pytest; tests/cases holds inputs written here |
-| doc/ | design review, design notes |
+| signoff/ | the models configuration (every whole-circuit row) and the drawn core's (DRC, LVS, extraction, core_stress), copies of the locked limits, pending list |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults' patches |
+| doc/ | design review, design notes, the three attempts' records of each out-of-reach row, the crossings, the layout plot |

@@ -79,3 +79,5 @@ The thin devices are rated at the specification's supply maximum of 1.98 V, so a
 3. The gating stage was widened for the on-time. Its output now reaches 2.19 V (least headroom -0.208 V); 5 fF more on that node brought it to 2.16 V only, so it was not kept. The wider stage was kept because it gains 3 to 8 points of drain efficiency at the slow corners.
 
 The row stays unmet with these figures. The crossing of the typical process at 1.98 V and -20 C gives -0.234 V for the same cause (doc/crossings.md). The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
+
+The drawn core's own row (core_device_voltage) misses for the same cause at the bottom switch's gate, which the final inverter's gate-drain coupling lifts to 2.045 V when drv rises (core_stress at ff_hot, extracted core). Three attempts are recorded in doc/attempts (core_device_voltage_1.md to _3.md). Slowing both devices of the predriver's last stage to 0.6 times gave -0.051 V for 2.5 points of drain efficiency at tt, and slowing its pull-up alone to 0.4 times gave -0.047 V but stretched the on-time to 77 % and dropped PAE at tt to 14.5 %. Neither was kept.
