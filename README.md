@@ -1,8 +1,8 @@
 # indoorlinkpa
 
-indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. At typical it delivers 8.6 dBm into 50 ohm at 46.5 % drain efficiency, it draws under 2 uA when disabled, and it is back within 1 dB of full output 13 ns after enable (21 ns at the slow corners). These figures come from the schematic; the results below give every corner.
+indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. At typical it delivers 8.6 dBm into 50 ohm at 48.4 % drain efficiency, it draws under 2 uA when disabled, and it is back within 1 dB of full output 14 ns after enable (21 ns at the slow corners). These figures come from the drawn and extracted core with the predriver, bias block and network as schematics; the results below give every corner.
 
-A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a common-gate nfet_g5v0d10v5 whose gate, vcas, is held at the supply). The switch drives a lumped class-E load whose second harmonic alone is terminated at the drain: a choke, a series resonator, a trap in series with the load and an L-section from 100 ohm down to 50 ohm. The switch's own output capacitance is the class-E shunt, and a 3-bit MIM bank trims it. The trim code of each corner is chosen by a trim search that reads block simulations of the core and the network.
+A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a common-gate nfet_g5v0d10v5 whose gate, vcas, is held at the supply). The switch drives a lumped class-E load whose second harmonic alone is terminated at the drain: a choke, a series resonator, a trap in series with the load and an L-section from 100 ohm down to 50 ohm. The switch's own output capacitance is the class-E shunt, and a 3-bit MIM bank trims it. Each bank bit switches its MIMs to ground through two stacked nfet_g5v0d10v5, the upper gate at the supply, and an off bit's plate is biased at the supply from the bit's complement. The trim code of each corner is chosen by a trim search that reads block simulations of the core and the network.
 
 ```
              vdd                              vdd_pa
@@ -35,23 +35,28 @@ A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a co
 
 ## Results
 
-All figures come from the schematic (ngspice on the blocks' SPICE netlists with estimated wire loads, no layout), from `signoff run signoff/indoorlinkpa.toml` as run by `make test`. Each corner's trim code is chosen by the trim search; it is code 0 at every corner. ff_cold (ff, 1.98 V, -20 C, MIMs high) is a corner of the project's own.
+The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff run signoff/pa_core.toml`, as `make test` runs them, with pa_core drawn by layout/pa_core.py and extracted by Magic (capacitance only) and the other blocks as schematics. Each corner's trim code is chosen by the trim search, and it is code 0 at every corner. ff_cold (ff, 1.98 V, -20 C, MIMs high) is a corner of the project's own.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| Output power (dBm) | at least 5 | 8.59 | 6.60 | 5.60 | 9.77 | 9.90 | met |
-| Drain efficiency (%) | at least 30 | 46.5 | 39.6 | 35.5 | 47.5 | 50.6 | met |
-| PAE including the driver (%) | at least 20 | 33.1 | 28.1 | 23.9 | 33.5 | 36.0 | met |
-| Second harmonic (dBc) | at most -30 | -59.7 | -56.4 | -59.4 | -45.9 | -54.1 | met |
-| Total DC power (mW) | at most 45 at tt | 21.8 | | | | | met |
-| Disabled current at 85 C (uA) | at most 5 | 0.144 | 0.014 | 0.014 | 1.64 | 1.64 | met |
-| Enable to within 1 dB (ns) | at most 50 | 13.3 | 20.8 | 20.8 | 9.6 | 12.1 | met |
-| Ringing with static drive (mV) | at most 1 | 0.021 | 0.001 | 0.003 | 0.045 | 0.015 | met |
-| Drain efficiency over mismatch, 8 samples (%) | at least 30 | 45.8 to 46.7 | | | | | met |
-| Least device headroom, all devices (V) | at least 0 | | | | -0.208 | -0.214 | unmet, pending |
-| Least headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | | | 1.24 | 1.80 | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output power (dBm) | at least 5 | 8.59 | 6.59 | 5.63 | 9.77 | 9.86 | extracted core | met |
+| Drain efficiency (%) | at least 30 | 48.4 | 41.0 | 37.3 | 49.1 | 51.9 | extracted core | met |
+| PAE including the driver (%) | at least 20 | 33.4 | 28.3 | 24.4 | 33.7 | 36.0 | extracted core | met |
+| Second harmonic (dBc) | at most -30 | -60.1 | -56.5 | -59.7 | -46.5 | -54.7 | extracted core | met |
+| Total DC power (mW) | at most 45 at tt | 21.6 | | | | | extracted core | met |
+| Disabled current at 85 C (uA) | at most 5 | 0.146 | 0.016 | 0.016 | 1.64 | 1.64 | extracted core | met |
+| Enable to within 1 dB (ns) | at most 50 | 13.8 | 20.8 | 21.3 | 9.6 | 12.1 | extracted core | met |
+| Ringing with static drive (mV) | at most 1 | 0.033 | 0.002 | 0.003 | 0.084 | 0.028 | extracted core | met |
+| Drain efficiency over mismatch, 8 samples (%) | at least 30 | 48.3 to 49.0 | | | | | extracted core | met |
+| Least device headroom, all devices (V) | at least 0 | | | | -0.208 | -0.214 | extracted core | out of reach, pending |
+| Least headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | | | 1.28 | 1.75 | extracted core | met |
+| The same over mismatch, 8 samples (V) | at least 0 | | | | 1.27 to 1.31 | | extracted core | met |
+| Least headroom of the core's devices, every code (V) | at least 0 | | | | -0.065 | | extracted core | out of reach, pending |
+| Least headroom of the core's 5 V devices, every code (V) | at least 0 | | | | 1.15 | | extracted core | met |
 
-At ff_hot with -20 C and the MIMs low, the 5 V devices keep 0.99 V of headroom and all devices -0.213 V. The all-device headroom is set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. The stretch rows read 46.5 % drain efficiency (at least 40, met) and 8.59 dBm (at least 9, missed) at tt. The model's agreement, the control logic and its flow, and the drawn and extracted core are not built yet; signoff/pending lists them.
+The core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 3157 um². Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid. The extracted core is 1.4 to 1.9 points more efficient than the schematic was at every corner, because the drawn diffusions are smaller than the schematic's junction estimates.
+
+At ff_hot with -20 C and the MIMs low, the 5 V devices keep 1.05 V of headroom and all devices -0.214 V. The all-device rows are set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. Three attempts for the whole macro and three for the core are recorded in doc/attempts. The stretch rows read 48.4 % drain efficiency (at least 40, met) and 8.59 dBm (at least 9, missed) at tt. The crossings that the corners leave out meet every binding row (doc/crossings.md, schematic). The model's agreement and the control logic with its flow are not built yet, and signoff/pending lists them.
 
 ## Use
 
