@@ -3,7 +3,7 @@
 import sys
 
 from bench import pa, stress
-from model import headroom, netlist, trim_search
+from model import headroom, trim_search
 
 # the rest of the macro, as schematics, drives and loads the core under test
 FIXTURES = [pa.ROOT / "spice" / name for name in ("pa_predrv.spice", "pa_bias.spice", "pa_net.spice",
@@ -12,9 +12,7 @@ CORE = "xpa.xcore."
 
 
 def core_devices(corner):
-    text = corner.netlist.read_text() + "\n" + "\n".join(path.read_text() for path in FIXTURES)
-    text += "\n" + pa.TOP.read_text()
-    devices = [device for device in netlist.flatten(text, pa.TOP_INSTANCE)
+    devices = [device for device in stress.macro_devices(corner, FIXTURES)
                if device.name.startswith(CORE)]
     if not devices:
         raise RuntimeError(f"no devices under {CORE} in {corner.netlist}")

@@ -108,9 +108,13 @@ def search(corner):
     return result
 
 
-def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p"):
-    """Run pa_top with the given stimulus and return the saved waves."""
-    return run_deck(corner, name, stimulus(corner.vdd, code, drive, enable), stop, saves, [TOP], max_step)
+def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p", includes=()):
+    """Run pa_top with the given stimulus and return the saved waves.
+
+    includes are the schematics that the corner's netlist lacks, ahead of pa_top.
+    """
+    body = stimulus(corner.vdd, code, drive, enable)
+    return run_deck(corner, name, body, stop, saves, [*includes, TOP], max_step)
 
 
 def run_deck(corner, name, body, stop, saves, includes, max_step="2p"):

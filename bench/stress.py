@@ -36,11 +36,14 @@ def sequences():
     }
 
 
-def rate_all(corner, devices, saves, cases, includes=()):
-    """Least headroom of the devices in each (code, sequence name, sequence) case, in order.
+def macro_devices(corner, includes=()):
+    """Kit devices of pa_top flattened from the corner's netlist and the given schematics."""
+    text = "\n".join(path.read_text() for path in (corner.netlist, *includes, pa.TOP))
+    return netlist.flatten(text, pa.TOP_INSTANCE)
 
-    includes are the schematics that the corner's netlist lacks, ahead of pa_top.
-    """
+
+def rate_all(corner, devices, saves, cases, includes=()):
+    """Least headroom of the devices in each (code, sequence name, sequence) case, in order."""
 
     def rate(case):
         code, name, (segments, enable_edges, stop) = case
@@ -48,8 +51,7 @@ def rate_all(corner, devices, saves, cases, includes=()):
         folder = dataclasses.replace(corner, workdir=corner.workdir / run)
         drive = pa.drive_pwl(corner.vdd, segments)
         enable = pa.level_pwl(corner.vdd, enable_edges)
-        body = pa.stimulus(corner.vdd, code, drive, enable)
-        w = pa.run_deck(folder, run, body, stop, saves, [*includes, pa.TOP])
+        w = pa.run_transient(folder, run, code, drive, enable, stop, saves, includes=includes)
         voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
         return headroom.least_headroom(devices, voltages, w["time"])
 
@@ -60,8 +62,7 @@ def rate_all(corner, devices, saves, cases, includes=()):
 def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
-    text = corner.netlist.read_text() + "\n" + pa.TOP.read_text()
-    devices = netlist.flatten(text, pa.TOP_INSTANCE)
+    devices = macro_devices(corner)
     saves = [f"v({net})" for net in headroom.saved_nets(devices)]
 
     cases = [(search.code, name, sequence) for name, sequence in sequences().items()]
