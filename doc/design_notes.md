@@ -70,6 +70,8 @@ Figures in this section come from `signoff extract signoff/pa_core.toml pa_core`
 
 **Drain via current.** One via1 per drain finger carried 0.29 mA against about 0.43 mA of average finger current. There are now two.
 
+**Bench time on the extracted core.** Magic extracts every finger as its own device, so the core has about 150 MOSFETs where the schematic had four, and each transient of the whole macro took about four times as long (16.5 against 4.2 s for amp's transient at tt). The stress bench then ran past its 3-minute limit at ff_hot. stress and core_stress now run their sequences four at a time, each in its own folder, and every bench's minutes were set again from runs on the extracted core. Merging the parallel fingers in a scratch copy gave the same speed as the schematic and figures within 0.02 dB, but the benches keep the netlist as extracted.
+
 ## Thin-device headroom
 
 The thin devices are rated at the specification's supply maximum of 1.98 V, so at ff_hot they have no headroom at rest, and every node that switches overshoots the rail through the gate-drain capacitance of the devices that drive it. Three attempts are recorded in doc/attempts (device_voltage_1.md to _3.md), each re-run from its own commit with `signoff sim signoff/indoorlinkpa.toml stress` at ff_hot and ff_cold.
