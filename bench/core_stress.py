@@ -1,5 +1,6 @@
 """Device voltages of pa_core alone against their ratings, every trim code, enable to disable."""
 
+import os
 import sys
 
 from bench import pa, stress
@@ -9,6 +10,10 @@ from model import headroom, trim_search
 FIXTURES = [pa.ROOT / "spice" / name for name in ("pa_predrv.spice", "pa_bias.spice", "pa_net.spice",
                                                   "coil.spice")]
 CORE = "xpa.xcore."
+
+# The 32 runs share four ngspice processes. The models configuration's stress bench runs its
+# sequences in turn instead, because the sign-off tool already runs its corners side by side.
+WORKERS = min(4, os.cpu_count() or 1)
 
 
 def core_devices(corner):
@@ -26,7 +31,7 @@ def main():
 
     cases = [(code, name, sequence) for code in trim_search.CODES
              for name, sequence in stress.sequences().items()]
-    rated = stress.rate_all(corner, devices, saves, cases, includes=FIXTURES)
+    rated = stress.rate_all(corner, devices, saves, cases, includes=FIXTURES, workers=WORKERS)
 
     results = {}
     for (code, name, _), (overall, by_class) in zip(cases, rated):

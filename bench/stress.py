@@ -1,7 +1,6 @@
 """Device voltages against their ratings, enable to disable."""
 
 import dataclasses
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,9 +11,6 @@ T_EN = 1e-9
 T_STEADY = 16e-9
 HOLD = 20e-9
 TAIL = 20e-9
-
-# the runs are independent, so up to four ngspice processes share them, each on one thread
-WORKERS = min(4, os.cpu_count() or 1)
 
 
 def sequences():
@@ -42,8 +38,11 @@ def macro_devices(corner, includes=()):
     return netlist.flatten(text, pa.TOP_INSTANCE)
 
 
-def rate_all(corner, devices, saves, cases, includes=()):
-    """Least headroom of the devices in each (code, sequence name, sequence) case, in order."""
+def rate_all(corner, devices, saves, cases, includes=(), workers=1):
+    """Least headroom of the devices in each (code, sequence name, sequence) case, in order.
+
+    workers ngspice processes share the cases, each on one thread.
+    """
 
     def rate(case):
         code, name, (segments, enable_edges, stop) = case
@@ -55,7 +54,7 @@ def rate_all(corner, devices, saves, cases, includes=()):
         voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
         return headroom.least_headroom(devices, voltages, w["time"])
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(rate, cases))
 
 

@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 11
      - Two cores: about 40 transients and 30 searches exceed the 30-minute aim.
      - serious
-     - ``amp`` runs 15 ns from the operating point with the switch off, ``osc`` takes 10 ps steps, the search runs its eight codes in one ngspice run. The whole CI run on the schematic took 41 s of wall time on 8 cores. With the extracted core each transient takes about four times as long, so the stress and core_stress benches run their sequences four at a time. On 8 cores the models configuration took 11 min 32 s and the core's configuration 6 min 29 s, each measured while other simulations shared the machine.
+     - ``amp`` runs 15 ns from the operating point with the switch off, ``osc`` takes 10 ps steps, the search runs its eight codes in one ngspice run. The whole CI run on the schematic took 41 s of wall time on 8 cores. With the extracted core each transient takes about four times as long. ``core_stress``, which runs alone, shares its 32 runs among four ngspice processes, and every bench's minutes come from a run on the extracted core. On 8 cores the models configuration took 11 min 32 s and the core's configuration 6 min 29 s, each measured while other simulations shared the machine.
      - The CI run's time; a run on 2 cores is still to be recorded.
    * - 12
      - A stable ``ring_mv`` or a small ``idd_ua`` lies where the sign-off tool suspects a missing unit prefix.

@@ -70,7 +70,7 @@ Figures in this section come from `signoff extract signoff/pa_core.toml pa_core`
 
 **Drain via current.** One via1 per drain finger carried 0.29 mA against about 0.43 mA of average finger current. There are now two.
 
-**Bench time on the extracted core.** Magic extracts every finger as its own device, so the core has about 150 MOSFETs where the schematic had four, and each transient of the whole macro took about four times as long (16.5 against 4.2 s for amp's transient at tt). The stress bench then ran past its 3-minute limit at ff_hot. stress and core_stress now run their sequences four at a time, each in its own folder, and every bench's minutes were set again from runs on the extracted core. Merging the parallel fingers in a scratch copy gave the same speed as the schematic and figures within 0.02 dB, but the benches keep the netlist as extracted.
+**Bench time on the extracted core.** Magic extracts every finger as its own device, so the core has about 150 MOSFETs where the schematic had four, and each transient of the whole macro took about four times as long (16.5 against 4.2 s for amp's transient at tt). The stress bench then ran past its 3-minute limit at ff_hot. Running its sequences four at a time did not help in CI, where the sign-off tool already runs eleven stress runs side by side: the 44 ngspice processes on 8 cores pushed two of them past a 7-minute limit. stress now runs its sequences in turn (4.6 min alone at ff_cold) under a 20-minute limit, and only core_stress, which runs alone, shares its 32 runs among four processes. Every bench's minutes were set again from runs on the extracted core. Merging the parallel fingers in a scratch copy gave the same speed as the schematic and figures within 0.02 dB, but the benches keep the netlist as extracted.
 
 ## Thin-device headroom
 
