@@ -11,15 +11,13 @@ SAVES = ["v(rf_out)", "v(rf_in)", "v(src)", "i(vpa)", "i(vdd)", "v(xpa.drain)", 
 TAIL = pa.PERIOD
 
 
-def main():
-    corner = pa.corner_from_env()
-    search = pa.search(corner)
-    code = search.code
+def transistor_figures(corner, code, name="amp"):
+    """Output, efficiency, harmonic and turn-on of the full transient at one code."""
 
     # the drive starts low, so the operating point has the switch off
     drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")])
     enable = f"dc {corner.vdd}"
-    w = pa.run_transient(corner, "amp", code, drive, enable, STOP + TAIL, SAVES)
+    w = pa.run_transient(corner, name, code, drive, enable, STOP + TAIL, SAVES)
     t = w["time"]
     window = {"periods": PERIODS, "t_end": STOP}
 
@@ -33,7 +31,7 @@ def main():
     turn_on = measure.switch_turn_on(t, w["v(xpa.xcore.gate)"], w["v(xpa.drain)"], corner.vdd,
                                      t_end=STOP)
 
-    pa.report({
+    return {
         "pout_dbm": pout_dbm,
         "drain_eff_pct": measure.drain_efficiency_pct(pout_w, pdc_pa),
         "pae_pct": measure.pae_pct(pout_w, pin_w, pdc_total),
@@ -42,8 +40,13 @@ def main():
         "pdrv_mw": pdc_vdd * 1e3,
         "vdrain_on_v": turn_on.vdrain_v,
         "on_time_pct": turn_on.on_time_pct,
-        **search.figures,
-    })
+    }
+
+
+def main():
+    corner = pa.corner_from_env()
+    search = pa.search(corner)
+    pa.report({**transistor_figures(corner, search.code), **search.figures})
 
 
 if __name__ == "__main__":

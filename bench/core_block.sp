@@ -6,7 +6,7 @@
 .param vpeak={3.56*vdd}
 .csparam vdd_value={vdd}
 .csparam vpeak_value={vpeak}
-.csparam half_period={period/2}
+.csparam period_value={period}
 
 * supplies and trim code
 vsupply vdd 0 {vdd}
@@ -14,101 +14,136 @@ vtrim0 trim0 0 {bit0*vdd}
 vtrim1 trim1 0 {bit1*vdd}
 vtrim2 trim2 0 {bit2*vdd}
 
-* cascode gate from the bias resistor and its decoupling
-vbias bias 0 {vdd}
-rbias bias vcas 2k
-cbias vcas 0 3.8p
+* cascode gate from the bias block, forced for the switch's tables
+xbias vdd vcas vdd 0 pa_bias
+vcas_force vcas_set 0 dc {vdd}
+rcas vcas_set vcas 1g
 
-* drive, 50 ohm source with 40 ps edges
-vdrive source 0 dc 0 pwl(0 0 1n 0)
-rdrive source drv 50
+* drive through the predriver from 50 ohm with 40 ps edges, rising at 0 so the switch turns on
+vdrive source 0 dc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+rdrive source rf_in 50
+xpredrv rf_in vdd drv vdd 0 pa_predrv
 
 * drain forced by the bench
-vdrain drain 0 dc 0 ac 1 pwl(0 0 1n 0)
+vdrain drain 0 dc 0 ac 1 pwl(0 0 {period} {vpeak})
+
+* the switch's gate forced for its current-voltage table, open otherwise
+vgate gate_force 0 dc 0
+rgate gate_force xcore.gate 1g
 
 xcore drv drain vcas trim0 trim1 trim2 vdd 0 pa_core
 
-.save i(vdrain) v(drain) v(xcore.mid)
+.save i(vdrain) v(drain) v(xcore.gate) v(vcas)
 
 .control
 let vdd = vdd_value
-let step = vdd/40
-let t_end = 2*half_period
-let t_rise = 120p
-let t_top = t_rise + half_period
-let t_stop = t_top + 10p
+let gate_step = vdd/12
+let drain_max = 2*vdd
+let drain_step = vdd/16
+let period = period_value
 set vdd_text = "$&vdd"
-set step_text = "$&step"
-set peak_text = "$&vpeak_value"
-set t_end_text = "$&t_end"
-set t_top_text = "$&t_top"
-set t_stop_text = "$&t_stop"
+set gate_step_text = "$&gate_step"
+set drain_step_text = "$&drain_step"
+set drain_max_text = "$&drain_max"
+set period_text = "$&period"
 
-* raised-cosine drain edge from 0 v to the class-e peak in half a period
-let t_list = t_rise + half_period*vector(11)/10
-let v_list = vpeak_value*(1-cos(pi*vector(11)/10))/2
-set drain_pwl = ( 0 0 )
+* switch current against gate and drain voltage up to twice vdd, where the switch turns on,
+* cascode at vdd and 0.2 v below
+* The gate and vcas are forced through 1 mohm rather than 1 gohm, which overrides their drivers.
+alter vdrive dc=0
+alter rgate resistance=1e-3
+alter rcas resistance=1e-3
+foreach cas_drop 0 0.2
+  let vcas_level = vdd - $cas_drop
+  set vcas_text = "$&vcas_level"
+  alter vcas_force dc=$vcas_text
+  dc vdrain 0 $drain_max_text $drain_step_text vgate 0 $vdd_text $gate_step_text
+  let id = -i(vdrain)
+  let vd = v(drain)
+  let vg = v(xcore.gate)
+  let n = length(vd)
+  let j = 0
+  while j < n
+    let vg_point = vg[j]
+    let vd_point = vd[j]
+    let id_point = id[j]
+    echo "core_iv $vcas_text $&vg_point $&vd_point $&id_point"
+    let j = j + 1
+  end
+end
+alter rgate resistance=1e9
+alter rcas resistance=1e9
+
+* drain to vcas coupling through the cascode, switch off
+alter vdrain dc=$vdd_text
+alter @vdrain[pwl] = [ 0 $vdd_text 1 $vdd_text ]
+ac lin 1 2.4e9 2.4e9
+let coupling = real(v(vcas))
+echo "core_vcas $&coupling"
+
+* gate and vcas over the third period of a running drive, drain at vdd
+let t_stop = 3*period
+set t_stop_text = "$&t_stop"
+tran 0.5p $t_stop_text
 let m = 0
-while m < 11
-  let t_point = t_list[m]
-  let v_point = v_list[m]
-  set drain_pwl = ( $drain_pwl $&t_point $&v_point )
+while m < 64
+  let t_point = period*m/64
+  let t_at = 2*period + t_point
+  set t_at_text = "$&t_at"
+  meas tran gate_at find v(xcore.gate) at=$t_at_text
+  meas tran vcas_at find v(vcas) at=$t_at_text
+  echo "core_gate $&t_point $&gate_at $&vcas_at"
   let m = m + 1
 end
 
-* drain current against drain voltage, switch on, cascode at vdd
-alter vdrive dc=0
-dc vdrain 0 $vdd_text $step_text
-let id = -i(vdrain)
-let vd = v(drain)
-let n = length(vd)
-let j = 0
-while j < n
-  let vd_point = vd[j]
-  let id_point = id[j]
-  echo "core_iv $&vd_point $&id_point"
-  let j = j + 1
-end
-
+* drain charge on a linear edge from 0 v to the class-e peak in one period, switch off
+* Mid starts at 0 v as after a switch-on phase, so the charge includes what the cascode passes to it.
 foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
-
-  * large-signal drain capacitance, switch off, from 0 v with mid at 0 v
-  alter @vdrive[pwl] = [ 0 $vdd_text 1 $vdd_text ]
-  alter @vdrain[pwl] = [ 0 0 $t_end_text $peak_text ]
-  tran 1p $t_end_text
-  meas tran charge integ i(vdrain) from=0 to=$t_end_text
-  let cdrain = -charge/$peak_text*1e15
-  set cdrain_text = "$&cdrain"
-
-  * charge through the cascode into mid on a switch-off edge
-  * It is the drain's charge over the edge less that of the same edge with the cascode's gate at
-  * 0 v, because the extracted core has no device to probe.
-  alter @vdrive[pwl] = [ 0 0 50p 0 90p $vdd_text 1 $vdd_text ]
-  alter @vdrain[pwl] = [ $drain_pwl ]
-  tran 0.5p $t_stop_text
-  meas tran qon integ i(vdrain) from=0 to=$t_top_text
-  meas tran vmid find v(xcore.mid) at=$t_top_text
-  set qon_text = "$&qon"
-  set vmid_text = "$&vmid"
-  alter vbias dc=0
-  tran 0.5p $t_stop_text
-  meas tran qoff integ i(vdrain) from=0 to=$t_top_text
-  alter vbias dc=$vdd_text
-  let qmid = (qoff - $qon_text)*1e15
-  set qmid_text = "$&qmid"
+  alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
+  tran 0.5p $period_text
+  let m = 1
+  while m <= 16
+    let t_at = period*m/16
+    let v_at = vpeak_value*m/16
+    set t_at_text = "$&t_at"
+    meas tran q_at integ i(vdrain) from=0 to=$t_at_text
+    let q_fc = -q_at*1e15
+    echo "core_q $k $&v_at $&q_fc"
+    if m = 16
+      let cdrain = q_fc/vpeak_value
+      set cdrain_text = "$&cdrain"
+    end
+    let m = m + 1
+  end
 
   * series resistance at f0, switch off, drain biased at vdd
   alter vdrain dc=$vdd_text
-  alter vdrive dc=$vdd_text
+  alter @vdrain[pwl] = [ 0 $vdd_text 1 $vdd_text ]
   ac lin 1 2.4e9 2.4e9
   let z = -1/i(vdrain)
   let rseries = real(z)
   set rseries_text = "$&rseries"
-  alter vdrain dc=0
-  alter vdrive dc=0
 
-  echo "core_code $k cdrain_ff $cdrain_text rseries_ohm $rseries_text qmid_fc $qmid_text vmid_v $vmid_text"
+  echo "core_code $k cdrain_ff $cdrain_text rseries_ohm $rseries_text"
+end
+
+* the same edge with the cascode's gate at 0 v gives the drain's own charge, without mid
+alterparam code=0
+reset
+alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
+alter vcas_force dc=0
+alter rcas resistance=1e-3
+tran 0.5p $period_text
+let m = 1
+while m <= 16
+  let t_at = period*m/16
+  let v_at = vpeak_value*m/16
+  set t_at_text = "$&t_at"
+  meas tran q_at integ i(vdrain) from=0 to=$t_at_text
+  let q_fc = -q_at*1e15
+  echo "core_qoff $&v_at $&q_fc"
+  let m = m + 1
 end
 .endc

@@ -3,10 +3,15 @@ vsupply vdd_pa 0 dc {vdd}
 rload rf_out 0 50
 
 * A 1 A ac current into the drain, so v(drain) reads directly as the impedance. A voltage source would
-* short the choke at dc.
-idrive 0 drain dc 0 ac 1
+* short the choke at dc. The 1 ma dc current reads the feed's dc resistance.
+idrive 0 drain dc 1m ac 1
+.csparam vdd_value={vdd}
 
 .control
+op
+let rdc = (v(drain) - vdd_value)/1m
+echo net_rdc $&rdc
+
 ac lin 10 2.4e9 24e9
 let freq = real(frequency)
 let z_re = real(v(drain))

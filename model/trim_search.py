@@ -1,4 +1,4 @@
-"""Shunt trim search from the pa_core and pa_net block decks and the class-E estimate."""
+"""Shunt trim search: the pa_core and pa_net block decks, the model of each code, the best code."""
 
 import math
 import os
@@ -19,25 +19,29 @@ CORE_DECK = "core_block.sp"
 NET_DECK = "net_block.sp"
 
 # fields after each line kind (core_code alternates names and values)
-LINE_FIELDS = {"core_code": 9, "core_iv": 2, "net_z": 4, "net_h": 4}
-CODE_KEYS = ("cdrain_ff", "rseries_ohm", "qmid_fc", "vmid_v")
+LINE_FIELDS = {"core_code": 5, "core_iv": 4, "core_vcas": 1, "core_gate": 3, "core_q": 3, "core_qoff": 2,
+               "net_z": 4, "net_h": 4, "net_rdc": 1}
+CODE_KEYS = ("cdrain_ff", "rseries_ohm")
+MIN_POINTS = {"core_iv": 9, "core_gate": 16, "charge": 8}
 
 
 @dataclass
 class CodeData:
     cdrain_ff: float
     rseries_ohm: float
-    qmid_fc: float
-    vmid_v: float
 
 
 @dataclass
 class BlockData:
     codes: dict = field(default_factory=dict)
-    iv_v: list = field(default_factory=list)
-    iv_a: list = field(default_factory=list)
+    iv: list = field(default_factory=list)
+    gate: list = field(default_factory=list)
+    charge: dict = field(default_factory=dict)
+    charge_off: list = field(default_factory=list)
+    coupling: list = field(default_factory=list)
     z_drain: dict = field(default_factory=dict)
     h_load: dict = field(default_factory=dict)
+    r_dc: list = field(default_factory=list)
 
 
 @dataclass
@@ -48,6 +52,7 @@ class CodeScore:
     p_out_dbm: float
     i_dc_ma: float
     v_peak_v: float
+    v_on_v: float
     h2_dbc: float
 
 
@@ -76,6 +81,19 @@ def _whole(text, line):
     return int(value)
 
 
+def _code(text, line):
+    code = _whole(text, line)
+    if code not in CODES:
+        raise ValueError(f"code {code} out of range in '{line}'")
+    return code
+
+
+def _add_point(points, key, value, line):
+    if any(point[:len(key)] == key for point in points):
+        raise ValueError(f"point {key} given twice, again in '{line}'")
+    points.append((*key, *value))
+
+
 def parse_block_output(text, data=None):
     """Collect the block decks' core_ and net_ lines from ngspice output."""
     data = BlockData() if data is None else data
@@ -92,22 +110,34 @@ def parse_block_output(text, data=None):
             raise ValueError(f"'{line}' has {len(fields)} fields, expected {LINE_FIELDS[kind]}")
 
         if kind == "core_code":
-            code = _whole(fields[0], line)
-            if code not in CODES:
-                raise ValueError(f"code {code} out of range in '{line}'")
+            code = _code(fields[0], line)
             if code in data.codes:
                 raise ValueError(f"code {code} given twice")
             names = [name.lower() for name in fields[1::2]]
             if tuple(names) != CODE_KEYS:
                 raise ValueError(f"'{line}' must give {' '.join(CODE_KEYS)} in that order")
-            values = [_number(value, line) for value in fields[2::2]]
-            data.codes[code] = CodeData(*values)
+            data.codes[code] = CodeData(*(_number(value, line) for value in fields[2::2]))
         elif kind == "core_iv":
-            voltage, current = (_number(value, line) for value in fields)
-            if voltage in data.iv_v:
-                raise ValueError(f"IV point at {voltage} V given twice")
-            data.iv_v.append(voltage)
-            data.iv_a.append(current)
+            vcas, vg, vd, current = (_number(value, line) for value in fields)
+            _add_point(data.iv, (vcas, vg, vd), (current,), line)
+        elif kind == "core_vcas":
+            if data.coupling:
+                raise ValueError(f"core_vcas given twice, again in '{line}'")
+            data.coupling.append(_number(fields[0], line))
+        elif kind == "core_gate":
+            t, v, vcas = (_number(value, line) for value in fields)
+            _add_point(data.gate, (t,), (v, vcas), line)
+        elif kind == "core_q":
+            code = _code(fields[0], line)
+            v, q = (_number(value, line) for value in fields[1:])
+            _add_point(data.charge.setdefault(code, []), (v,), (q,), line)
+        elif kind == "core_qoff":
+            v, q = (_number(value, line) for value in fields)
+            _add_point(data.charge_off, (v,), (q,), line)
+        elif kind == "net_rdc":
+            if data.r_dc:
+                raise ValueError(f"net_rdc given twice, again in '{line}'")
+            data.r_dc.append(_number(fields[0], line))
         else:
             n = _whole(fields[0], line)
             frequency, real, imaginary = (_number(value, line) for value in fields[1:])
@@ -127,10 +157,19 @@ def check_core(data):
     if missing:
         raise ValueError(f"core block output lacks code(s) {missing}")
     for code, values in data.codes.items():
-        if values.cdrain_ff <= 0 or values.rseries_ohm < 0 or values.qmid_fc < 0:
+        if values.cdrain_ff <= 0 or values.rseries_ohm < 0:
             raise ValueError(f"code {code}: impossible values {values}")
-    if len(data.iv_v) < 3:
-        raise ValueError(f"core block output has {len(data.iv_v)} IV points, at least 3 needed")
+    if len(data.iv) < MIN_POINTS["core_iv"]:
+        raise ValueError(f"core block output has {len(data.iv)} switch points, at least {MIN_POINTS['core_iv']} needed")
+    if not data.coupling:
+        raise ValueError("core block output lacks core_vcas")
+    if len(data.gate) < MIN_POINTS["core_gate"]:
+        raise ValueError(f"core block output has {len(data.gate)} gate samples, at least {MIN_POINTS['core_gate']} needed")
+    counts = {code: len(data.charge.get(code, [])) for code in CODES}
+    counts["off"] = len(data.charge_off)
+    short = {key: count for key, count in counts.items() if count < MIN_POINTS["charge"]}
+    if short:
+        raise ValueError(f"core block output has too few charge points: {short}")
 
 
 def check_net(data):
@@ -138,6 +177,8 @@ def check_net(data):
         missing = [n for n in HARMONICS if n not in table]
         if missing:
             raise ValueError(f"network output lacks {name} harmonic(s) {missing}")
+    if not data.r_dc:
+        raise ValueError("network output lacks net_rdc")
 
 
 def pick_code(efficiencies, codes=CODES):
@@ -151,36 +192,66 @@ def pick_code(efficiencies, codes=CODES):
     return min(code for code, value in efficiencies.items() if value >= best - TIE_PTS)
 
 
+def switch_of(data):
+    vcas, vg, vd, current = np.array(data.iv).T
+    return classe.SwitchTable(vcas, vg, vd, current, coupling=data.coupling[0])
+
+
+def drive_of(data, vdd):
+    t, v, vcas = np.array(sorted(data.gate)).T
+    return classe.GateWave(t, v, F0, vdd, vcas)
+
+
+def _curve(points, scale=1e-15, rising=True):
+    v, q = np.array(sorted(points)).T
+    return classe.ChargeCurve(v, q * scale, rising=rising)
+
+
+def mid_of(data):
+    """Mid's share of the drain charge: with the cascode biased less with its gate at 0 V."""
+    on = dict(data.charge[0])
+    off = dict(data.charge_off)
+    if set(on) != set(off):
+        raise ValueError("charge points with and without the cascode lie at different voltages")
+    return _curve([(v, on[v] - off[v]) for v in on], rising=False)
+
+
+def network_of(data, r_load=50.0):
+    return classe.Network(z=[data.z_drain[n] for n in HARMONICS], h=[data.h_load[n] for n in HARMONICS],
+                          r_load=r_load, r_choke_dc=data.r_dc[0])
+
+
+def model_inputs(data, vdd, code):
+    """Arguments of classe.solve for one code, all from the block decks."""
+    return {
+        "shunt": _curve(data.charge[code]),
+        "network": network_of(data),
+        "switch": switch_of(data),
+        "drive": drive_of(data, vdd),
+        "mid": mid_of(data),
+        "r_series": data.codes[code].rseries_ohm,
+    }
+
+
 def score_codes(data, vdd):
-    """Class-E estimate of every code with the measured curve, network and losses."""
+    """Model of every code with the measured switch, drive, shunt, network and losses."""
     check_core(data)
     check_net(data)
-    switch = classe.IVCurve(data.iv_v, data.iv_a)
-    z_net = [data.z_drain[n] for n in HARMONICS]
-    h_net = [data.h_load[n] for n in HARMONICS]
     scores = []
     for code in CODES:
-        values = data.codes[code]
-        result = classe.solve(
-            vdd, values.cdrain_ff * 1e-15, z_net, h_net, switch, f0=F0,
-            q_mid=values.qmid_fc * 1e-15, v_mid=values.vmid_v, r_series=values.rseries_ohm,
-        )
-        scores.append(CodeScore(code, values.cdrain_ff, result.drain_eff_pct, result.p_out_dbm,
-                                result.i_dc_a * 1e3, result.v_peak_v, result.h2_dbc))
+        result = classe.solve(vdd, **model_inputs(data, vdd, code), f0=F0)
+        scores.append(CodeScore(code, data.codes[code].cdrain_ff, result.drain_eff_pct, result.p_out_dbm,
+                                result.i_dc_a * 1e3, result.v_peak_v, result.v_on_v, result.h2_dbc))
     return scores
 
 
-def on_resistance(iv_v, iv_a):
-    """Slope of the IV curve at its low end: a line fit over the points below 0.1 V."""
-    voltage, current = np.asarray(iv_v), np.asarray(iv_a)
-    order = np.argsort(voltage)
-    voltage, current = voltage[order], current[order]
-    low = voltage <= voltage[0] + 0.1
-    if np.count_nonzero(low) < 2:
-        low[:2] = True
-    slope = np.polyfit(voltage[low], current[low], 1)[0]
+def on_resistance(switch, vdd):
+    """Slope of the full-gate curve at its low end: a line fit over the points below 0.1 V."""
+    voltage = np.linspace(0.0, 0.1, 11)
+    current = switch.current(np.full_like(voltage, vdd), voltage)
+    slope = np.polyfit(voltage, current, 1)[0]
     if slope <= 0:
-        raise ValueError("IV curve does not rise at its low end")
+        raise ValueError("switch curve does not rise at its low end")
     return 1.0 / slope
 
 
@@ -195,15 +266,15 @@ def zdrain_norm(z_net, n, cdrain, f0=F0):
 
 
 def figures_of(data, scores, code, vdd):
-    switch = classe.IVCurve(data.iv_v, data.iv_a)
+    switch = switch_of(data)
     cdrain = data.codes[code].cdrain_ff * 1e-15
     figures = {
         "trim_code": code,
         "cdrain_code0_ff": data.codes[0].cdrain_ff,
         "cdrain_code7_ff": data.codes[7].cdrain_ff,
-        "isat_ma": float(switch.current(np.array(vdd))) * 1e3,
-        "ron_ohm": on_resistance(data.iv_v, data.iv_a),
-        "est_drain_eff_pct": scores[code].drain_eff_pct,
+        "isat_ma": float(switch.current(np.array([vdd]), np.array([vdd]))[0]) * 1e3,
+        "ron_ohm": on_resistance(switch, vdd),
+        "model_drain_eff_pct": scores[code].drain_eff_pct,
     }
     for n in range(2, 6):
         figures[f"zdrain_norm_h{n}"] = zdrain_norm(data.z_drain[n], n, cdrain)
@@ -230,11 +301,11 @@ def run_search(header, netlist, workdir, vdd, extra_includes=(), bench_dir=None)
 
 
 def format_table(scores):
-    lines = ["code  cdrain_ff  eff_pct  pout_dbm  idc_ma  vpeak_v  h2_dbc"]
+    lines = ["code  cdrain_ff  eff_pct  pout_dbm  idc_ma  vpeak_v  von_v  h2_dbc"]
     for score in scores:
         lines.append(
             f"{score.code:4d}  {score.cdrain_ff:9.2f}  {score.drain_eff_pct:7.2f}  {score.p_out_dbm:8.2f}"
-            f"  {score.i_dc_ma:6.2f}  {score.v_peak_v:7.3f}  {score.h2_dbc:6.1f}"
+            f"  {score.i_dc_ma:6.2f}  {score.v_peak_v:7.3f}  {score.v_on_v:5.2f}  {score.h2_dbc:6.1f}"
         )
     return "\n".join(lines)
 

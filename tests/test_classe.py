@@ -6,6 +6,7 @@ from model import classe
 F0 = 2.4e9
 OMEGA = 2 * np.pi * F0
 R = 100.0
+C_NOMINAL = 0.1836 / (OMEGA * R)
 
 
 def ideal_network():
@@ -14,80 +15,148 @@ def ideal_network():
     z_net[0] = R + 1j * 1.1525 * R
     h_net = np.zeros(10, dtype=complex)
     h_net[0] = R / z_net[0]
-    return z_net, h_net
+    return classe.Network(z_net, h_net, r_load=R)
+
+
+def ideal(vdd=1.8, shunt=C_NOMINAL, r_on=0.05, network=None, **options):
+    return classe.solve(vdd, shunt, network or ideal_network(), classe.LinearSwitch(r_on),
+                        drive=classe.GateWeight(t_edge=2e-12), **options)
 
 
 @pytest.mark.parametrize("vdd", [1.62, 1.8])
 def test_ideal_switch_matches_textbook(vdd):
-    z_net, h_net = ideal_network()
-    result = classe.solve(vdd, 0.1836 / (OMEGA * R), z_net, h_net, classe.LinearSwitch(0.05),
-                          t_edge=2e-12, r_load=R)
+    result = ideal(vdd)
     assert result.p_out_w == pytest.approx(0.5768 * vdd**2 / R, rel=0.02)
     assert result.drain_eff_pct == pytest.approx(100.0, abs=0.5)
     assert result.v_peak_v == pytest.approx(3.562 * vdd, rel=0.02)
+    assert abs(result.v_on_v) < 0.02 * vdd
     assert result.p_dc_w == pytest.approx(vdd * result.i_dc_a)
+
+
+def test_output_power_goes_with_supply_squared():
+    low, high = ideal(1.62), ideal(1.98)
+    assert high.p_out_w / low.p_out_w == pytest.approx((1.98 / 1.62) ** 2, rel=1e-3)
 
 
 def test_on_resistance_costs_efficiency():
     # eta_sw = 1 / (1 + 1.365 Ron / R) to first order
-    z_net, h_net = ideal_network()
-    result = classe.solve(1.8, 0.1836 / (OMEGA * R), z_net, h_net, classe.LinearSwitch(10.0),
-                          t_edge=2e-12, r_load=R)
-    assert result.drain_eff_pct == pytest.approx(100.0 / (1 + 1.365 * 0.1), abs=2.0)
+    assert ideal(r_on=10.0).drain_eff_pct == pytest.approx(100.0 / (1 + 1.365 * 0.1), abs=2.0)
+    assert ideal(r_on=20.0).drain_eff_pct < ideal(r_on=10.0).drain_eff_pct < ideal(r_on=1.0).drain_eff_pct
 
 
-def test_clipping_curve_cuts_output():
-    z_net, h_net = ideal_network()
-    c_shunt = 0.1836 / (OMEGA * R)
-    voltage = np.linspace(0, 4, 41)
-    wide = classe.IVCurve(voltage, voltage / 1.0)
-    clipped = classe.IVCurve(voltage, 8e-3 * np.tanh(voltage / 8e-3))
-    free = classe.solve(1.8, c_shunt, z_net, h_net, wide, r_load=R)
-    limited = classe.solve(1.8, c_shunt, z_net, h_net, clipped, r_load=R)
-    assert limited.p_out_w < 0.6 * free.p_out_w
-    assert limited.drain_eff_pct < free.drain_eff_pct
+def test_shunt_above_nominal_raises_turn_on_voltage():
+    nominal, large = ideal(), ideal(shunt=1.5 * C_NOMINAL)
+    assert large.v_on_v > 0.2 * 1.8 > 10 * abs(nominal.v_on_v)
+    assert large.p_discharge_w == pytest.approx(F0 * 0.5 * 1.5 * C_NOMINAL * large.v_on_v**2, rel=1e-3)
+    assert large.drain_eff_pct < nominal.drain_eff_pct
 
 
-def test_losses_add_to_supply():
-    z_net, h_net = ideal_network()
-    c_shunt = 0.1836 / (OMEGA * R)
-    switch = classe.LinearSwitch(1.0)
-    base = classe.solve(1.8, c_shunt, z_net, h_net, switch, r_load=R)
-    lossy = classe.solve(1.8, c_shunt, z_net, h_net, switch, r_load=R,
-                         q_mid=0.28e-12, v_mid=0.7, r_series=5.0)
-    assert lossy.p_mid_w == pytest.approx(0.28e-12 * 0.7 * F0)
-    current = OMEGA * c_shunt * abs(base.harmonics[0])
-    assert lossy.p_trim_w == pytest.approx(0.5 * current**2 * 5.0)
-    expected = 100 * base.p_out_w / (base.p_dc_w + lossy.p_mid_w + lossy.p_trim_w)
-    assert lossy.drain_eff_pct == pytest.approx(expected)
+def test_energy_balances():
+    network = ideal_network()
+    network.z[0] = network.z[0] + 20.0
+    result = ideal(r_on=5.0, network=network)
+    assert result.p_network_w > 0
+    spent = result.p_out_w + result.p_network_w + result.p_switch_w
+    assert spent == pytest.approx(result.p_dc_w, rel=0.01)
+
+
+def test_series_resistance_loss_adds_to_supply():
+    base = ideal(r_on=1.0)
+    lossy = ideal(r_on=1.0, r_series=5.0)
+    currents = np.arange(1, base.harmonics.size + 1) * OMEGA * C_NOMINAL * np.abs(base.harmonics)
+    assert lossy.p_trim_w == pytest.approx(0.5 * np.sum(currents**2) * 5.0, rel=1e-6)
+    assert lossy.p_trim_w > 0.5 * currents[0] ** 2 * 5.0
+    assert lossy.drain_eff_pct == pytest.approx(100 * base.p_out_w / (base.p_dc_w + lossy.p_trim_w))
+
+
+def test_mid_share_of_turn_on_loss():
+    v = np.linspace(0, 7, 15)
+    v = np.linspace(0, 7, 57)
+    mid = classe.ChargeCurve(v, 100e-15 * np.minimum(v / 0.5, 1.0), rising=False)
+    shunt = classe.ChargeCurve(v, 1.5 * C_NOMINAL * v + 100e-15 * np.minimum(v / 0.5, 1.0))
+    result = ideal(shunt=shunt, mid=mid)
+    assert result.v_on_v > 0.5
+    assert result.p_mid_w == pytest.approx(F0 * 100e-15 * 0.25, rel=0.05)
+    assert result.p_discharge_w == pytest.approx(F0 * 0.5 * 1.5 * C_NOMINAL * result.v_on_v**2, rel=0.02)
 
 
 def test_choke_resistance_lowers_power():
-    z_net, h_net = ideal_network()
-    c_shunt = 0.1836 / (OMEGA * R)
-    switch = classe.LinearSwitch(1.0)
-    base = classe.solve(1.8, c_shunt, z_net, h_net, switch, r_load=R)
-    lossy = classe.solve(1.8, c_shunt, z_net, h_net, switch, r_load=R, r_choke_dc=5.0)
+    base = ideal(r_on=1.0)
+    network = ideal_network()
+    network.r_choke_dc = 5.0
+    lossy = ideal(r_on=1.0, network=network)
     drop = 1.8 - 5.0 * lossy.i_dc_a
     assert lossy.p_out_w == pytest.approx(base.p_out_w * (drop / 1.8) ** 2, rel=1e-3)
+    assert lossy.p_choke_w == pytest.approx(5.0 * lossy.i_dc_a**2)
     assert lossy.drain_eff_pct < base.drain_eff_pct
 
 
 def test_second_harmonic_at_load():
-    z_net, h_net = ideal_network()
-    h_net[1] = 0.01
-    result = classe.solve(1.8, 0.1836 / (OMEGA * R), z_net, h_net, classe.LinearSwitch(0.5), r_load=R)
-    load = h_net[:2] * result.harmonics[:2]
+    network = ideal_network()
+    network.h[1] = 0.01
+    result = ideal(r_on=0.5, network=network)
+    load = network.h[:2] * result.harmonics[:2]
     assert result.h2_dbc == pytest.approx(20 * np.log10(abs(load[1]) / abs(load[0])))
 
 
-def test_iv_curve_shape_and_bad_input():
+def test_clipping_table_cuts_output():
+    voltage = np.linspace(0, 4, 21)
+    gate = np.linspace(0, 1, 5)
+
+    def table(saturation):
+        vg, vd = np.meshgrid(gate, voltage, indexing="ij")
+        current = saturation * np.tanh(vd / 1.0 / saturation) * vg
+        levels = [np.full(vg.size, 0.8), np.full(vg.size, 1.0)]
+        return classe.SwitchTable(np.concatenate(levels), np.tile(vg.ravel(), 2), np.tile(vd.ravel(), 2),
+                                  np.tile(current.ravel(), 2))
+
+    drive = classe.GateWeight(t_edge=2e-12)
+    free = classe.solve(1.8, C_NOMINAL, ideal_network(), table(1.0), drive=drive)
+    limited = classe.solve(1.8, C_NOMINAL, ideal_network(), table(8e-3), drive=drive)
+    assert limited.p_out_w < 0.6 * free.p_out_w
+    assert limited.drain_eff_pct < free.drain_eff_pct
+
+
+def test_cascode_gate_follows_table():
+    vg, vd = np.meshgrid([0.0, 0.9, 1.8], [0.0, 0.5, 1.0, 1.8], indexing="ij")
+    low = 10e-3 * np.tanh(vd / 0.5) * vg / 1.8
+    table = classe.SwitchTable(np.r_[np.full(12, 1.6), np.full(12, 1.8)], np.tile(vg.ravel(), 2),
+                               np.tile(vd.ravel(), 2), np.r_[low.ravel(), 2 * low.ravel()], coupling=0.05)
+    gate = np.array([1.8])
+    at_supply = table.current(gate, np.array([1.8]))
+    assert at_supply == pytest.approx(2 * 10e-3 * np.tanh(3.6))
+    # 0.1 V of ripple down is half way to the lower table
+    assert table.current(gate, np.array([1.8]), -0.1) == pytest.approx(1.5 * 10e-3 * np.tanh(3.6))
+    # a low drain pulls vcas down through the coupling
+    at_low_drain = table.current(gate, np.array([0.5]))
+    direct = 10e-3 * np.tanh(1.0) * (1 + (1.8 + 0.05 * (0.5 - 1.8) - 1.6) / 0.2)
+    assert at_low_drain == pytest.approx(direct)
+
+
+def test_gate_wave_turn_on_and_ripple():
+    t = np.arange(32) / 32 / F0
+    v = np.where((t > 50e-12) & (t < 250e-12), 1.8, 0.0)
+    vcas = 1.8 + 0.01 * np.sin(2 * np.pi * F0 * t)
+    wave = classe.GateWave(t, v, F0, 1.8, vcas)
+    assert 39e-12 < wave.turn_on_time(F0) < 53e-12
+    assert np.max(np.abs(wave.cascode_ripple(t, F0))) == pytest.approx(0.01, rel=0.05)
+    with pytest.raises(ValueError, match="rising 2 times"):
+        classe.GateWave(t, np.where(np.mod(t * F0 * 2, 1) > 0.5, 1.8, 0.0), F0, 1.8)
+    with pytest.raises(ValueError):
+        classe.GateWave(t[:8], v[:8], F0, 1.8)
+
+
+def test_curves_refuse_bad_input():
     curve = classe.IVCurve([0.5, 1.0, 2.0], [10e-3, 15e-3, 20e-3])
-    assert curve.current(np.array([0.0, 3.0, -0.5])) == pytest.approx([0.0, 20e-3, -10e-3])
-    assert curve.conductance(np.array([3.0]))[0] == 0.0
+    assert curve.current(1.0, np.array([0.0, 3.0, -0.5])) == pytest.approx([0.0, 20e-3, -10e-3])
+    assert curve.conductance(1.0, np.array([3.0]))[0] == 0.0
     with pytest.raises(ValueError):
         classe.IVCurve([0, 1, 1], [0, 1e-3, 2e-3])
     with pytest.raises(ValueError):
         classe.IVCurve([0, 1, 2], [0, np.nan, 2e-3])
     with pytest.raises(ValueError):
         classe.IVCurve([0, 1], [0, 1e-3])
+    with pytest.raises(ValueError, match="must rise"):
+        classe.ChargeCurve([0, 1, 2], [0, 2e-13, 1e-13])
+    with pytest.raises(ValueError, match="cascode gate voltages"):
+        classe.SwitchTable(np.full(9, 1.8), np.repeat([0, 0.9, 1.8], 3), np.tile([0, 1, 2], 3), np.ones(9))

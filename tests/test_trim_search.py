@@ -18,9 +18,14 @@ def test_parses_block_output(cases):
     trim_search.check_core(data)
     trim_search.check_net(data)
     assert sorted(data.codes) == list(range(8))
-    assert data.codes[3].cdrain_ff == pytest.approx(115.6)
+    assert data.codes[3].cdrain_ff == pytest.approx(113.2954)
     assert data.codes[3].rseries_ohm == pytest.approx(6.5)
-    assert len(data.iv_v) == 37
+    assert len(data.iv) == 2 * 13 * 33
+    assert len(data.gate) == 64
+    assert data.coupling == [0.03]
+    assert [len(data.charge[code]) for code in range(8)] == [16] * 8
+    assert dict(data.charge_off)[0.801] == pytest.approx(48.06)
+    assert data.r_dc == [0.0]
     assert sorted(data.z_drain) == list(range(1, 11))
     assert data.z_drain[1] == pytest.approx(complex(86.00324, 112.1565))
 
@@ -71,13 +76,18 @@ def test_pick_bad_input_fails(change):
     ("core_code 5 ", "core_cod 5 ", "unknown block line"),
     ("net_z 4 ", "net_q 4 ", "unknown block line"),
     ("rseries_ohm 6.50", "rseries_ohm x6.50", "non-numeric"),
-    ("qmid_fc 280 vmid_v 0.70\ncore_code 4", "vmid_v 0.70 qmid_fc 280\ncore_code 4", "in that order"),
+    ("cdrain_ff 113.2954 rseries_ohm 6.50", "rseries_ohm 6.50 cdrain_ff 113.2954", "in that order"),
     ("core_code 6 ", "core_code 5 ", "code 5 given twice"),
     ("net_h 7 1.680000e+10", "net_h 6 1.440000e+10", "harmonic 6 given twice"),
     ("net_z 3 7.200000e+09", "net_z 3 7.300000e+09", "printed at"),
     ("net_z 2 4.800000e+09 7.907482e+01", "net_z 2 4.800000e+09 nan", "non-finite"),
-    ("core_iv 0.10 ", "core_iv 0.00 ", "given twice"),
-    ("core_iv 0.20 ", "core_iv 0.20 1e-3 ", "fields"),
+    ("core_iv 1.8000 0.1500 0.1125 ", "core_iv 1.8000 0.1500 0.0000 ", "given twice"),
+    ("core_iv 1.8000 0.1500 0.1125 ", "core_iv 0.1500 0.1125 ", "fields"),
+    ("core_gate 2.604167e-11 0.72188 ", "core_gate 0 0.72188 ", "given twice"),
+    ("core_q 2 0.4005 ", "core_q 8 0.4005 ", "out of range"),
+    ("core_qoff 0.8010 48.0600", "core_qoff 0.8010", "fields"),
+    ("core_vcas 0.03", "core_vcas 0.03 0.04", "fields"),
+    ("net_rdc 0", "net_rdc zero", "non-numeric"),
 ])
 def test_garbled_lines_fail(cases, old, new, message):
     text = good_text(cases)
@@ -96,8 +106,25 @@ def test_missing_code_or_harmonic_fails(cases):
     data = trim_search.parse_block_output(without_harmonic)
     with pytest.raises(ValueError, match=r"net_h harmonic\(s\) \[10\]"):
         trim_search.check_net(data)
-    with pytest.raises(ValueError, match="IV points"):
-        trim_search.check_core(trim_search.parse_block_output((cases / GOOD_CORE).read_text().replace("core_iv", "#")))
+    core = (cases / GOOD_CORE).read_text()
+    for kind, message in (("core_iv", "switch points"), ("core_gate", "gate samples"),
+                          ("core_qoff", "charge points"), ("core_vcas", "core_vcas")):
+        with pytest.raises(ValueError, match=message):
+            trim_search.check_core(trim_search.parse_block_output(core.replace(kind, "#")))
+    network = (cases / GOOD_NET).read_text()
+    with pytest.raises(ValueError, match="net_rdc"):
+        trim_search.check_net(trim_search.parse_block_output(network.replace("net_rdc", "#")))
+
+
+def test_model_inputs_come_from_the_decks(cases):
+    data = trim_search.parse_block_output(good_text(cases))
+    inputs = trim_search.model_inputs(data, 1.8, 3)
+    assert inputs["shunt"].charge(0.4005) == pytest.approx(212.6799e-15 - 3.2e-15 * 0.4005)
+    assert inputs["mid"].charge(3.0) == pytest.approx(280e-15 * math.tanh(6.0), rel=1e-3)
+    assert inputs["r_series"] == pytest.approx(6.5)
+    assert inputs["switch"].coupling == pytest.approx(0.03)
+    assert inputs["drive"].turn_on_time(2.4e9) == pytest.approx(30e-12, abs=1e-12)
+    assert inputs["network"].r_choke_dc == 0.0
 
 
 def test_search_runs_block_decks(cases, tmp_path):
@@ -106,11 +133,12 @@ def test_search_runs_block_decks(cases, tmp_path):
     efficiencies = [score.drain_eff_pct for score in result.scores]
     assert result.code == efficiencies.index(max(efficiencies))
     assert result.figures["trim_code"] == result.code
-    assert result.figures["cdrain_code7_ff"] == pytest.approx(128.4)
+    assert result.figures["cdrain_code7_ff"] == pytest.approx(126.0954, abs=1e-3)
     # a 25 ohm, 25 mA tanh curve: 25 mA * tanh(1.8 / 0.625) at vd = vdd
     assert result.figures["isat_ma"] == pytest.approx(24.84, abs=0.01)
-    assert result.figures["ron_ohm"] == pytest.approx(25.0, rel=0.02)
-    assert 20 < result.figures["est_drain_eff_pct"] < 80
+    # 25 ohm with vcas pulled 53 mV down by the 0.03 coupling from a drain near 0 V
+    assert result.figures["ron_ohm"] == pytest.approx(25.0 / (0.6 + 0.4 * (0.2 - 0.03 * 1.75) / 0.2), rel=0.02)
+    assert 20 < result.figures["model_drain_eff_pct"] < 80
 
 
 def test_command_prints_only_figures(cases, tmp_path, monkeypatch, capsys):
@@ -123,7 +151,7 @@ def test_command_prints_only_figures(cases, tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
     assert names == ["trim_code", "cdrain_code0_ff", "cdrain_code7_ff", "isat_ma", "ron_ohm",
-                     "est_drain_eff_pct", "zdrain_norm_h2", "zdrain_norm_h3", "zdrain_norm_h4",
+                     "model_drain_eff_pct", "zdrain_norm_h2", "zdrain_norm_h3", "zdrain_norm_h4",
                      "zdrain_norm_h5"]
     assert all(re.fullmatch(r"\w+ = [-+0-9.e]+", line) for line in lines)
 

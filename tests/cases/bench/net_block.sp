@@ -2,6 +2,7 @@ rdummy a 0 1k
 vdummy a 0 {vdd}
 .control
 op
+echo net_rdc 0
 echo net_z 1 2.400000e+09 8.600324e+01 1.121565e+02
 echo net_z 2 4.800000e+09 7.907482e+01 3.352096e+02
 echo net_z 3 7.200000e+09 7.788205e+01 5.322807e+02

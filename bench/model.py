@@ -1,0 +1,45 @@
+"""The model against the transistors at the searched code: drain efficiency, output power, turn-on."""
+
+
+from bench import amp, pa
+from model import classe, trim_search
+
+
+def agreement(model, transistors):
+    """Model figures beside the transistors' and the absolute efficiency error in points."""
+    for name in ("drain_eff_pct", "pout_dbm", "vdrain_on_v"):
+        if name not in transistors:
+            raise ValueError(f"transistor figures lack {name}")
+    return {
+        "de_error_pts": abs(model.drain_eff_pct - transistors["drain_eff_pct"]),
+        "model_drain_eff_pct": model.drain_eff_pct,
+        "drain_eff_pct": transistors["drain_eff_pct"],
+        "model_pout_dbm": model.p_out_dbm,
+        "pout_dbm": transistors["pout_dbm"],
+        "model_vdrain_on_v": model.v_on_v,
+        "vdrain_on_v": transistors["vdrain_on_v"],
+    }
+
+
+def loss_budget(model):
+    return {
+        "model_pdc_mw": model.p_dc_w * 1e3,
+        "model_pswitch_mw": model.p_switch_w * 1e3,
+        "model_pdischarge_mw": model.p_discharge_w * 1e3,
+        "model_pmid_mw": model.p_mid_w * 1e3,
+        "model_ptrim_mw": model.p_trim_w * 1e3,
+        "model_pnetwork_mw": model.p_network_w * 1e3,
+    }
+
+
+def main():
+    corner = pa.corner_from_env()
+    search = pa.search(corner)
+    inputs = trim_search.model_inputs(search.data, corner.vdd, search.code)
+    model = classe.solve(corner.vdd, **inputs)
+    transistors = amp.transistor_figures(corner, search.code, name="model")
+    pa.report({**agreement(model, transistors), **loss_budget(model), "trim_code": search.code})
+
+
+if __name__ == "__main__":
+    pa.main_guard(main)

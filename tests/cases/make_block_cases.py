@@ -1,0 +1,76 @@
+"""Writes the synthetic block-deck cases: core_block.log, net_block.log and the echo decks in bench/.
+
+The switch is 25 mA tanh(vd / 0.625 V) scaled by (vg / vdd)^2 (25 ohm, 24.84 mA at vd = vdd) with
+vcas at vdd, 0.6 times that with vcas 0.2 V lower, and a coupling of 0.03 from the drain to vcas; the
+gate a 1.8 V trapezoid with 40 ps edges and vcas a 10 mV ripple, the shunt (60 + 3.2 code) fF plus mid's 280 fC tanh(v / 0.5 V),
+and the network the first cut's impedances with a 0 ohm feed.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+VDD = 1.8
+PERIOD = 1 / 2.4e9
+PEAK = 3.56 * VDD
+
+
+def switch_lines():
+    lines = []
+    for vcas, scale in ((VDD, 1.0), (VDD - 0.2, 0.6)):
+        for vg in np.linspace(0, VDD, 13):
+            for vd in np.linspace(0, 2 * VDD, 33):
+                current = scale * 25e-3 * np.tanh(vd / 0.625) * (vg / VDD) ** 2
+                lines.append(f"core_iv {vcas:.4f} {vg:.4f} {vd:.4f} {current:.6e}")
+    return lines + ["core_vcas 0.03"]
+
+
+def gate_lines():
+    lines = []
+    for m in range(64):
+        t = PERIOD * m / 64
+        rise = np.clip((t - 10e-12) / 40e-12, 0, 1)
+        fall = np.clip((t - 218e-12) / 40e-12, 0, 1)
+        vcas = VDD + 0.01 * np.sin(2 * np.pi * m / 64)
+        lines.append(f"core_gate {t:.6e} {VDD * (rise - fall):.5f} {vcas:.5f}")
+    return lines
+
+
+def charge_lines():
+    lines = []
+    for code in range(8):
+        for m in range(1, 17):
+            v = PEAK * m / 16
+            q = (60 + 3.2 * code) * v + 280 * np.tanh(v / 0.5)
+            lines.append(f"core_q {code} {v:.4f} {q:.4f}")
+        cdrain = ((60 + 3.2 * code) * PEAK + 280 * np.tanh(PEAK / 0.5)) / PEAK
+        lines.append(f"core_code {code} cdrain_ff {cdrain:.4f} rseries_ohm {8.0 - 0.5 * code:.2f}")
+    for m in range(1, 17):
+        v = PEAK * m / 16
+        lines.append(f"core_qoff {v:.4f} {60 * v:.4f}")
+    return lines
+
+
+def network_lines():
+    first_cut = (HERE / "net_block.log").read_text().splitlines()
+    kept = [line for line in first_cut if line.startswith(("net_z", "net_h"))]
+    return ["net_rdc 0"] + kept
+
+
+def deck(lines):
+    body = "\n".join(f"echo {line}" for line in lines)
+    return f"rdummy a 0 1k\nvdummy a 0 {{vdd}}\n.control\nop\n{body}\n.endc\n"
+
+
+def main():
+    core = switch_lines() + gate_lines() + charge_lines()
+    network = network_lines()
+    (HERE / "core_block.log").write_text("Circuit: pa_core block deck\n\n" + "\n".join(core) + "\n")
+    (HERE / "net_block.log").write_text("Circuit: pa_net block deck\n\n" + "\n".join(network) + "\n")
+    (HERE / "bench" / "core_block.sp").write_text(deck(core))
+    (HERE / "bench" / "net_block.sp").write_text(deck(network))
+
+
+if __name__ == "__main__":
+    main()
