@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: setup amp bench pytest layout layout-plot signoff test crossings trim-unit clean
+.PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -25,6 +25,9 @@ build/gds/pa_core.gds: layout/pa_core.py
 
 layout-plot: build/gds/pa_core.gds
 	$(PYTHON) doc/plot_layout.py $< doc/pa_core_layout.png
+
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
