@@ -11,17 +11,17 @@ SAVES = ["v(rf_out)", "v(rf_in)", "v(src)", "i(vpa)", "i(vdd)", "v(xpa.drain)", 
 TAIL = pa.PERIOD
 
 
-def transistor_figures(corner, code, name="amp"):
+def transistor_figures(corner, code, name="amp", load_ohm=50.0):
     """Output, efficiency, harmonic and turn-on of the full transient at one code."""
 
     # the drive starts low, so the operating point has the switch off
     drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")])
     enable = f"dc {corner.vdd}"
-    w = pa.run_transient(corner, name, code, drive, enable, STOP + TAIL, SAVES)
+    w = pa.run_transient(corner, name, code, drive, enable, STOP + TAIL, SAVES, load_ohm=load_ohm)
     t = w["time"]
     window = {"periods": PERIODS, "t_end": STOP}
 
-    pout_dbm = measure.output_power_dbm(t, w["v(rf_out)"], **window)
+    pout_dbm = measure.output_power_dbm(t, w["v(rf_out)"], rload=load_ohm, **window)
     pout_w = 10 ** (pout_dbm / 10) * 1e-3
     pdc_pa = measure.average_power(t, 0 * t + corner.vdd, -w["i(vpa)"], **window)
     pdc_vdd = measure.average_power(t, 0 * t + corner.vdd, -w["i(vdd)"], **window)

@@ -1,6 +1,7 @@
+.param load_ohm=50
 xnet drain rf_out vdd_pa 0 pa_net
 vsupply vdd_pa 0 dc {vdd}
-rload rf_out 0 50
+rload rf_out 0 {load_ohm}
 
 * A 1 A ac current into the drain, so v(drain) reads directly as the impedance. A voltage source would
 * short the choke at dc. The 1 ma dc current reads the feed's dc resistance.

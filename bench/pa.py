@@ -79,7 +79,7 @@ def level_pwl(vdd, edges, start_high=False):
     return f"pwl({text})"
 
 
-def stimulus(vdd, code, drive, enable):
+def stimulus(vdd, code, drive, enable, load_ohm=50.0):
     bits = [(code >> k) & 1 for k in range(3)]
     lines = [
         "vpa vdd_pa 0 {vdd}",
@@ -96,7 +96,7 @@ def stimulus(vdd, code, drive, enable):
     for k, bit in enumerate(bits):
         lines.append(f"vt{k} t{k}s 0 {vdd * bit:.4f}")
         lines.append(f"rt{k} t{k}s trim{k} 1k")
-    lines += ["", TOP_INSTANCE, "rload rf_out 0 50"]
+    lines += ["", TOP_INSTANCE, f"rload rf_out 0 {load_ohm:g}"]
     return "\n".join(lines)
 
 
@@ -108,12 +108,12 @@ def search(corner):
     return result
 
 
-def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p", includes=()):
+def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p", includes=(), load_ohm=50.0):
     """Run pa_top with the given stimulus and return the saved waves.
 
     includes are the schematics that the corner's netlist lacks, ahead of pa_top.
     """
-    body = stimulus(corner.vdd, code, drive, enable)
+    body = stimulus(corner.vdd, code, drive, enable, load_ohm)
     return run_deck(corner, name, body, stop, saves, [*includes, TOP], max_step)
 
 

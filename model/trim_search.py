@@ -272,6 +272,7 @@ def figures_of(data, scores, code, vdd):
         "trim_code": code,
         "cdrain_code0_ff": data.codes[0].cdrain_ff,
         "cdrain_code7_ff": data.codes[7].cdrain_ff,
+        "trim_step_ff": (data.codes[7].cdrain_ff - data.codes[0].cdrain_ff) / 7,
         "isat_ma": float(switch.current(np.array([vdd]), np.array([vdd]))[0]) * 1e3,
         "ron_ohm": on_resistance(switch, vdd),
         "model_drain_eff_pct": scores[code].drain_eff_pct,

@@ -134,6 +134,7 @@ def test_search_runs_block_decks(cases, tmp_path):
     assert result.code == efficiencies.index(max(efficiencies))
     assert result.figures["trim_code"] == result.code
     assert result.figures["cdrain_code7_ff"] == pytest.approx(126.0954, abs=1e-3)
+    assert result.figures["trim_step_ff"] == pytest.approx(3.2, abs=1e-3)
     # a 25 ohm, 25 mA tanh curve: 25 mA * tanh(1.8 / 0.625) at vd = vdd
     assert result.figures["isat_ma"] == pytest.approx(24.84, abs=0.01)
     # 25 ohm with vcas pulled 53 mV down by the 0.03 coupling from a drain near 0 V
@@ -150,7 +151,7 @@ def test_command_prints_only_figures(cases, tmp_path, monkeypatch, capsys):
     assert trim_search.main() == 0
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["trim_code", "cdrain_code0_ff", "cdrain_code7_ff", "isat_ma", "ron_ohm",
+    assert names == ["trim_code", "cdrain_code0_ff", "cdrain_code7_ff", "trim_step_ff", "isat_ma", "ron_ohm",
                      "model_drain_eff_pct", "zdrain_norm_h2", "zdrain_norm_h3", "zdrain_norm_h4",
                      "zdrain_norm_h5"]
     assert all(re.fullmatch(r"\w+ = [-+0-9.e]+", line) for line in lines)

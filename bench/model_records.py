@@ -1,0 +1,105 @@
+"""Model records outside CI: figures against supply and trim code, and a load-pull map checked by transients.
+
+python3 -m bench.model_records supply     model at the searched code and at every code
+python3 -m bench.model_records load_pull  drain-plane map over R and X, three loads as full transients
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import amp, pa
+from model import classe, spice, trim_search
+
+MAP_R_OHM = np.arange(40.0, 181.0, 10.0)
+MAP_X_OHM = np.arange(20.0, 221.0, 10.0)
+CHECK_LOADS_OHM = (50.0, 35.0, 75.0)
+
+
+def supply(corner):
+    search = pa.search(corner)
+    figures = {"trim_code": search.code}
+    for score in search.scores:
+        figures[f"model_eff_code{score.code}_pct"] = score.drain_eff_pct
+        figures[f"cdrain_code{score.code}_ff"] = score.cdrain_ff
+    best = search.scores[search.code]
+    figures["model_pout_dbm"] = best.p_out_dbm
+    figures["model_drain_eff_pct"] = best.drain_eff_pct
+    figures["model_vdrain_on_v"] = best.v_on_v
+    return figures
+
+
+def drain_plane(corner, inputs, z1):
+    """Model with the drain's fundamental impedance replaced by z1 and the harmonics kept.
+
+    The output is the fundamental power into z1, so the map leaves out the network's own loss.
+    """
+    network = inputs["network"]
+    z = network.z.copy()
+    z[0] = z1
+    h = network.h.copy()
+    h[0] = np.sqrt(network.r_load * z1.real) / abs(z1)
+    moved = classe.Network(z, h, r_load=network.r_load, r_choke_dc=network.r_choke_dc)
+    return classe.solve(corner.vdd, **{**inputs, "network": moved})
+
+
+def network_with_load(corner, search, load_ohm):
+    body = trim_search.read_body(trim_search.NET_DECK).replace(".param load_ohm=50", f".param load_ohm={load_ohm:g}")
+    if body == trim_search.read_body(trim_search.NET_DECK) and load_ohm != 50:
+        raise RuntimeError("network deck has no load_ohm parameter to set")
+    workdir = corner.workdir / f"net_{load_ohm:g}"
+    log = spice.run(spice.compose("pa_net block deck", corner.header, corner.netlist, body), workdir, "net_block")
+    data = trim_search.parse_block_output(log)
+    trim_search.check_net(data)
+    return trim_search.BlockData(codes=search.data.codes, iv=search.data.iv, gate=search.data.gate,
+                                 charge=search.data.charge, charge_off=search.data.charge_off,
+                                 coupling=search.data.coupling, z_drain=data.z_drain, h_load=data.h_load,
+                                 r_dc=data.r_dc)
+
+
+def load_pull(corner):
+    search = pa.search(corner)
+    inputs = trim_search.model_inputs(search.data, corner.vdd, search.code)
+    rows = []
+    for r in MAP_R_OHM:
+        for x in MAP_X_OHM:
+            result = drain_plane(corner, inputs, complex(r, x))
+            rows.append([r, x, result.p_out_dbm, 100.0 * result.p_out_w / (result.p_dc_w + result.p_trim_w)])
+    z_design = inputs["network"].z[0]
+    design = drain_plane(corner, inputs, z_design)
+    record = {"corner": corner.name, "vdd": corner.vdd, "code": search.code, "map": rows,
+              "design": [z_design.real, z_design.imag, design.p_out_dbm,
+                         100.0 * design.p_out_w / (design.p_dc_w + design.p_trim_w)],
+              "checks": []}
+
+    figures = {"trim_code": search.code, "design_r_ohm": z_design.real, "design_x_ohm": z_design.imag}
+    for k, load_ohm in enumerate(CHECK_LOADS_OHM):
+        data = network_with_load(corner, search, load_ohm)
+        check_inputs = trim_search.model_inputs(data, corner.vdd, search.code)
+        check_inputs["network"].r_load = load_ohm
+        model = classe.solve(corner.vdd, **check_inputs)
+        transistors = amp.transistor_figures(corner, search.code, name=f"check_{load_ohm:g}", load_ohm=load_ohm)
+        z1 = check_inputs["network"].z[0]
+        check = {"load_ohm": load_ohm, "r_ohm": z1.real, "x_ohm": z1.imag,
+                 "model_pout_dbm": model.p_out_dbm, "pout_dbm": transistors["pout_dbm"],
+                 "model_drain_eff_pct": model.drain_eff_pct, "drain_eff_pct": transistors["drain_eff_pct"]}
+        record["checks"].append(check)
+        for key, value in check.items():
+            figures[f"check{k}_{key}"] = value
+        figures[f"check{k}_de_error_pts"] = abs(model.drain_eff_pct - transistors["drain_eff_pct"])
+    (corner.workdir / "load_pull.json").write_text(json.dumps(record, indent=1))
+    return figures
+
+
+def main():
+    modes = {"supply": supply, "load_pull": load_pull}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        raise ValueError(f"usage: python3 -m bench.model_records {'|'.join(modes)}")
+    corner = pa.corner_from_env()
+    pa.report(modes[sys.argv[1]](corner))
+
+
+if __name__ == "__main__":
+    pa.main_guard(main)
