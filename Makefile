@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records
+.PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -51,4 +51,8 @@ clean:
 model-records:
 	-signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records
 	-signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull
-	$(PYTHON) doc/model_records_doc.py build/model_records build/load_pull doc
+	$(PYTHON) doc/model_records_doc.py build/model_records build/load_pull spec/values.csv doc
+
+# waveforms of the last `make amp` run at tt
+waves-plot:
+	$(PYTHON) doc/plot_waves.py build/signoff/indoorlinkpa.sim.amp/spec/amp/tt/amp.dat doc/waves_tt.png

@@ -27,19 +27,21 @@ xpredrv rf_in vdd drv vdd 0 pa_predrv
 * drain forced by the bench
 vdrain drain 0 dc 0 ac 1 pwl(0 0 {period} {vpeak})
 
-* the switch's gate forced for its current-voltage table, open otherwise
+* the switch's gate and mid forced for the current-voltage tables, open otherwise
 vgate gate_force 0 dc 0
 rgate gate_force xcore.gate 1g
+vmid_force mid_force 0 dc 0
+rmid mid_force xcore.mid 1g
 
 xcore drv drain vcas trim0 trim1 trim2 vdd 0 pa_core
 
-.save i(vdrain) v(drain) v(xcore.gate) v(vcas)
+.save i(vdrain) i(vmid_force) v(drain) v(xcore.gate) v(xcore.mid) v(vcas)
 
 .control
 let vdd = vdd_value
 let gate_step = vdd/12
 let drain_max = 2*vdd
-let drain_step = vdd/16
+let drain_step = vdd/12
 let period = period_value
 set vdd_text = "$&vdd"
 set gate_step_text = "$&gate_step"
@@ -47,32 +49,56 @@ set drain_step_text = "$&drain_step"
 set drain_max_text = "$&drain_max"
 set period_text = "$&period"
 
-* switch current against gate and drain voltage up to twice vdd, where the switch turns on,
-* cascode at vdd and 0.2 v below
-* The gate and vcas are forced through 1 mohm rather than 1 gohm, which overrides their drivers.
+* cascode and bottom switch tables, each device forced alone
+* The gate, mid and vcas are forced through 1 mohm rather than 1 gohm, which overrides their drivers,
+* and the tables print the forced values.
 alter vdrive dc=0
 alter rgate resistance=1e-3
 alter rcas resistance=1e-3
+
+* cascode current against drain and mid, bottom switch off, at vcas = vdd and 0.2 v below
+let mid_step = vdd/12
+set mid_step_text = "$&mid_step"
+alter vgate dc=0
+alter rmid resistance=1e-3
 foreach cas_drop 0 0.2
   let vcas_level = vdd - $cas_drop
   set vcas_text = "$&vcas_level"
   alter vcas_force dc=$vcas_text
-  dc vdrain 0 $drain_max_text $drain_step_text vgate 0 $vdd_text $gate_step_text
+  dc vdrain 0 $drain_max_text $drain_step_text vmid_force 0 $vdd_text $mid_step_text
   let id = -i(vdrain)
   let vd = v(drain)
-  let vg = v(xcore.gate)
+  let inner = floor(drain_max/drain_step + 0.5) + 1
   let n = length(vd)
   let j = 0
   while j < n
-    let vg_point = vg[j]
     let vd_point = vd[j]
+    let vm_point = floor(j/inner)*mid_step
     let id_point = id[j]
-    echo "core_iv $vcas_text $&vg_point $&vd_point $&id_point"
+    echo "core_cas $vcas_text $&vd_point $&vm_point $&id_point"
     let j = j + 1
   end
 end
+
+* bottom switch current against gate and mid, cascode off
+alter vcas_force dc=0
+alter vdrain dc=0
+dc vmid_force 0 $vdd_text $mid_step_text vgate 0 $vdd_text $gate_step_text
+let id = -i(vmid_force)
+let inner = floor(vdd/mid_step + 0.5) + 1
+let n = length(id)
+let j = 0
+while j < n
+  let vg_point = floor(j/inner)*gate_step
+  let vm_point = (j - floor(j/inner)*inner)*mid_step
+  let id_point = id[j]
+  echo "core_bot $&vg_point $&vm_point $&id_point"
+  let j = j + 1
+end
+alter vcas_force dc=$vdd_text
 alter rgate resistance=1e9
 alter rcas resistance=1e9
+alter rmid resistance=1e9
 
 * drain to vcas coupling through the cascode, switch off
 alter vdrain dc=$vdd_text
@@ -104,14 +130,18 @@ foreach k 0 1 2 3 4 5 6 7
   alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
   tran 0.5p $period_text
   let m = 1
-  while m <= 16
-    let t_at = period*m/16
-    let v_at = vpeak_value*m/16
+  while m <= 32
+    let t_at = period*m/32
+    let v_at = vpeak_value*m/32
     set t_at_text = "$&t_at"
     meas tran q_at integ i(vdrain) from=0 to=$t_at_text
     let q_fc = -q_at*1e15
     echo "core_q $k $&v_at $&q_fc"
-    if m = 16
+    if $k = 0
+      meas tran vmid_at find v(xcore.mid) at=$t_at_text
+      echo "core_mid $&v_at $&vmid_at"
+    end
+    if m = 32
       let cdrain = q_fc/vpeak_value
       set cdrain_text = "$&cdrain"
     end
@@ -137,9 +167,9 @@ alter vcas_force dc=0
 alter rcas resistance=1e-3
 tran 0.5p $period_text
 let m = 1
-while m <= 16
-  let t_at = period*m/16
-  let v_at = vpeak_value*m/16
+while m <= 32
+  let t_at = period*m/32
+  let v_at = vpeak_value*m/32
   set t_at_text = "$&t_at"
   meas tran q_at integ i(vdrain) from=0 to=$t_at_text
   let q_fc = -q_at*1e15

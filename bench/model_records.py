@@ -42,7 +42,7 @@ def drain_plane(corner, inputs, z1):
     h = network.h.copy()
     h[0] = np.sqrt(network.r_load * z1.real) / abs(z1)
     moved = classe.Network(z, h, r_load=network.r_load, r_choke_dc=network.r_choke_dc)
-    return classe.solve(corner.vdd, **{**inputs, "network": moved})
+    return classe.solve_cascode(corner.vdd, **{**inputs, "network": moved})
 
 
 def network_with_load(corner, search, load_ohm):
@@ -79,7 +79,7 @@ def load_pull(corner):
         data = network_with_load(corner, search, load_ohm)
         check_inputs = trim_search.model_inputs(data, corner.vdd, search.code)
         check_inputs["network"].r_load = load_ohm
-        model = classe.solve(corner.vdd, **check_inputs)
+        model = classe.solve_cascode(corner.vdd, **check_inputs)
         transistors = amp.transistor_figures(corner, search.code, name=f"check_{load_ohm:g}", load_ohm=load_ohm)
         z1 = check_inputs["network"].z[0]
         check = {"load_ohm": load_ohm, "r_ohm": z1.real, "x_ohm": z1.imag,

@@ -8,20 +8,23 @@ with Kirchhoff's current law at the drain at every harmonic n >= 1,
 
     I_sw,n + j n w0 Q_n + V_n / Z_n = 0,
 
-where i_sw(t) = I(g(t), v(t)) is the switch current for the gate drive g and
-the drain voltage, q(v) the charge on the drain (the shunt for the trim code,
-including what the cascode passes to mid), and Z_n the network's impedance at
-the drain (choke included) for the harmonics that it is given at. Above those
-the network is taken as open, so the shunt carries the harmonic. The choke's DC
-current is the mean switch current, I_dc = mean(i_sw), because the shunt's
-current has no mean in steady state.
+where q(v) is the drain's charge (the shunt for the trim code) and Z_n the
+network's impedance at the drain (choke included) at the harmonics that it is
+given at. Above those the network is taken as open, so the shunt carries the
+harmonic. The choke's DC current is the mean switch current, because the
+shunt's current has no mean in steady state.
+
+The switch is either ideal (solve), or the measured cascode over the bottom
+switch with mid between them (solve_cascode), which adds at mid
+
+    i_c(vd, vm, vcas) - i_b(vg, vm) - dq_m/dt = 0   at DC and every harmonic.
 
 The losses follow from the waveform:
 
     P_switch    = mean(v i_sw)
-    P_discharge = f0 * integral(v dq_drain, 0, v_on)   the shunt dumped at turn-on
-    P_mid       = f0 * integral(v dq_mid, 0, v_on)     mid's charge, lost at turn-on
-    P_shunt_r   = sum_n |j n w0 Q_n|^2 R_s / 2         the trim bits' series resistance
+    P_discharge = f0 * integral(v dq, 0, v_on)        the shunt dumped at turn-on
+    P_mid       = f0 * integral(v dq_m, 0, v_mid_on)  mid's charge, dumped at turn-on
+    P_shunt_r   = sum_n |j n w0 Q_n|^2 R_s / 2        the trim bits' series resistance
     P_network   = sum_n |V_n|^2 Re(1/Z_n) / 2 - P_out
     P_choke     = R_choke * I_dc^2
 
@@ -33,7 +36,7 @@ and added to the supply's power.
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import PchipInterpolator, RectBivariateSpline
 
 F0 = 2.4e9
 WAVEFORM_HARMONICS = 128
@@ -52,128 +55,6 @@ class LinearSwitch:
 
     def conductance(self, gate, v, ripple=0.0):
         return gate * np.ones_like(v) / self.r_on
-
-
-class IVCurve:
-    """Measured switch current against drain voltage at full gate, scaled by a gate weight.
-
-    The curve is held at its last current above the measured range (the
-    cascode's saturation) and mirrored through the origin below 0 V.
-    """
-
-    def __init__(self, vd, id_):
-        self.vd, self.id = _monotone_table(vd, id_, "IV curve")
-        if self.id[-1] <= 0:
-            raise ValueError("IV curve carries no forward current")
-        self.v_max = self.vd[-1]
-        self._curve = PchipInterpolator(self.vd, self.id)
-        self._slope = self._curve.derivative()
-
-    def current(self, gate, v, ripple=0.0):
-        magnitude = np.clip(np.abs(v), 0.0, self.v_max)
-        return gate * np.sign(v) * self._curve(magnitude)
-
-    def conductance(self, gate, v, ripple=0.0):
-        magnitude = np.abs(v)
-        slope = np.where(magnitude < self.v_max, self._slope(np.minimum(magnitude, self.v_max)), 0.0)
-        return gate * slope
-
-    def saturation_current(self):
-        return float(self.id[-1])
-
-
-class _GateDrainTable:
-    """Switch current against gate and drain voltage at one cascode gate voltage.
-
-    Each gate row is a monotone curve in the drain voltage, held above the
-    measured range and mirrored below 0 V; rows are interpolated linearly in
-    the gate voltage, which is clipped to the measured range.
-    """
-
-    def __init__(self, vg, vd, id_, label):
-        gates = np.unique(vg)
-        if gates.size < 3:
-            raise ValueError(f"switch table {label} has {gates.size} gate voltages, at least 3 needed")
-        self.gates = gates
-        self.rows = []
-        for gate in gates:
-            row = vg == gate
-            drain, current = _monotone_table(vd[row], id_[row], f"switch table {label} at gate {gate:g} V")
-            curve = PchipInterpolator(drain, current)
-            self.rows.append((drain[-1], curve, curve.derivative()))
-        if self.rows[-1][1](self.rows[-1][0]) <= 0:
-            raise ValueError(f"switch table {label} carries no forward current at full gate")
-
-    def _rows(self, v, derivative):
-        magnitude = np.abs(v)
-        values = []
-        for v_max, curve, slope in self.rows:
-            if derivative:
-                values.append(np.where(magnitude < v_max, slope(np.minimum(magnitude, v_max)), 0.0))
-            else:
-                values.append(np.sign(v) * curve(np.minimum(magnitude, v_max)))
-        return np.array(values)
-
-    def evaluate(self, gate, v, derivative=False):
-        gate = np.clip(gate, self.gates[0], self.gates[-1])
-        index = np.clip(np.searchsorted(self.gates, gate, side="right") - 1, 0, self.gates.size - 2)
-        fraction = (gate - self.gates[index]) / (self.gates[index + 1] - self.gates[index])
-        rows = self._rows(v, derivative)
-        samples = np.arange(np.size(v))
-        return (1 - fraction) * rows[index, samples] + fraction * rows[index + 1, samples]
-
-    def saturation_current(self):
-        v_max, curve, _ = self.rows[-1]
-        return float(curve(v_max))
-
-
-class SwitchTable:
-    """Measured switch current against cascode gate, switch gate and drain voltage.
-
-    The cascode's gate is not held. It follows the drain through the cascode's
-    capacitance into the bias block's decoupling, and mid through the cascode's
-    gate-source capacitance as the switch turns on and off:
-    vcas = vcas_dc + coupling (v - vcas_dc) + ripple(t), with the drain's part
-    taken about the supply as the drain's mean and the ripple measured with the
-    drain held. The current is linear in vcas between the two measured levels,
-    and beyond them.
-    """
-
-    def __init__(self, vcas, vg, vd, id_, coupling=0.0):
-        arrays = [np.asarray(values, dtype=float) for values in (vcas, vg, vd, id_)]
-        if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
-            raise ValueError("switch table needs matching cascode, gate, drain and current points")
-        if not all(np.all(np.isfinite(array)) for array in arrays):
-            raise ValueError("switch table holds NaN or infinite values")
-        if not (np.isfinite(coupling) and 0 <= coupling < 0.5):
-            raise ValueError(f"cascode coupling {coupling} out of range")
-        vcas, vg, vd, id_ = arrays
-        levels = np.unique(vcas)
-        if levels.size != 2:
-            raise ValueError(f"switch table has {levels.size} cascode gate voltages, not 2")
-        self.levels = levels
-        self.tables = [_GateDrainTable(vg[vcas == level], vd[vcas == level], id_[vcas == level],
-                                       f"at vcas {level:g} V") for level in levels]
-        self.vcas_dc = float(levels[-1])
-        self.coupling = float(coupling)
-
-    def _vcas_fraction(self, v, ripple):
-        vcas = self.vcas_dc + self.coupling * (v - self.vcas_dc) + ripple
-        return (vcas - self.levels[0]) / (self.levels[1] - self.levels[0])
-
-    def current(self, gate, v, ripple=0.0):
-        low, high = (table.evaluate(gate, v) for table in self.tables)
-        return low + self._vcas_fraction(v, ripple) * (high - low)
-
-    def conductance(self, gate, v, ripple=0.0):
-        low, high = (table.evaluate(gate, v) for table in self.tables)
-        low_slope, high_slope = (table.evaluate(gate, v, derivative=True) for table in self.tables)
-        fraction = self._vcas_fraction(v, ripple)
-        fraction_slope = self.coupling / (self.levels[1] - self.levels[0])
-        return low_slope + fraction * (high_slope - low_slope) + fraction_slope * (high - low)
-
-    def saturation_current(self):
-        return self.tables[-1].saturation_current()
 
 
 def _monotone_table(x, y, name):
@@ -346,6 +227,7 @@ class ClassEResult:
     v_drain: np.ndarray
     time_s: np.ndarray
     harmonics: np.ndarray
+    state: np.ndarray = None
 
     @property
     def p_out_dbm(self):
@@ -410,20 +292,54 @@ def _solve_waveform(v0, grid, switch, gate, ripple, shunt, admittance_block, sta
     raise RuntimeError("class-E harmonic balance did not converge")
 
 
-def solve(vdd, shunt, network, switch, drive=None, mid=None, r_series=0.0, f0=F0,
-          harmonics=WAVEFORM_HARMONICS):
-    """Periodic steady state of the drain and the figures that follow from it.
-
-    shunt is the drain's charge curve or capacitance (a number), mid the part
-    of it that the cascode passes to mid (None for none), r_series the shunt's
-    series resistance at f0.
-    """
+def _checked(vdd, shunt, r_series):
     if not vdd > 0:
         raise ValueError(f"supply must be positive, not {vdd}")
-    if not isinstance(shunt, (LinearCharge, ChargeCurve)):
-        shunt = LinearCharge(shunt)
     if r_series < 0:
         raise ValueError(f"series resistance must not be negative, not {r_series}")
+    return shunt if isinstance(shunt, (LinearCharge, ChargeCurve)) else LinearCharge(shunt)
+
+
+def _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series, p_mid=0.0):
+    """Output, harmonic and losses of a solved drain waveform."""
+    harmonics = grid.n.size
+    load = network.h[:2] * drain[:2]
+    p_out = 0.5 * abs(load[0]) ** 2 / network.r_load
+    with np.errstate(divide="ignore"):
+        h2_dbc = 20.0 * np.log10(abs(load[1]) / abs(load[0]))
+
+    # losses
+    given = min(harmonics, network.z.size)
+    p_into_network = float(np.sum(0.5 * np.abs(drain[:given]) ** 2 * np.real(1.0 / network.z[:given])))
+    v = v0 + grid.basis @ np.concatenate([drain.real, drain.imag])
+    charge = grid.projection @ shunt.charge(v)
+    shunt_current = grid.n * grid.omega * np.abs(charge[:harmonics] + 1j * charge[harmonics:])
+    p_trim = float(0.5 * np.sum(shunt_current**2) * r_series)
+
+    # waveform and turn-on
+    fine_time = np.arange(8 * grid.time.size) / (8 * grid.time.size * grid.f0)
+    fine_v = v0 + np.real(np.exp(1j * grid.omega * np.outer(fine_time, grid.n)) @ drain)
+    t_on = drive.turn_on_time(grid.f0)
+    v_on = float(v0 + np.real(np.exp(1j * grid.omega * grid.n * t_on) @ drain))
+    p_dc = vdd * i_dc
+
+    return ClassEResult(
+        i_dc_a=i_dc, p_dc_w=p_dc, p_out_w=p_out, p_switch_w=switch_power,
+        p_discharge_w=grid.f0 * shunt.energy_to(v_on), p_mid_w=p_mid, p_trim_w=p_trim,
+        p_network_w=p_into_network - p_out, p_choke_w=network.r_choke_dc * i_dc**2,
+        drain_eff_pct=100.0 * p_out / (p_dc + p_trim), h2_dbc=float(h2_dbc),
+        v_peak_v=float(fine_v.max()), v_on_v=v_on,
+        v_drain=fine_v, time_s=fine_time, harmonics=drain,
+    )
+
+
+def solve(vdd, shunt, network, switch, drive=None, r_series=0.0, f0=F0, harmonics=WAVEFORM_HARMONICS):
+    """Periodic steady state of the drain with a switch of one node, and its figures.
+
+    shunt is the drain's charge curve or capacitance (a number), r_series the
+    shunt's series resistance at f0.
+    """
+    shunt = _checked(vdd, shunt, r_series)
     drive = GateWeight() if drive is None else drive
 
     grid = _Grid(f0, harmonics)
@@ -446,35 +362,220 @@ def solve(vdd, shunt, network, switch, drive=None, mid=None, r_series=0.0, f0=F0
     else:
         raise RuntimeError("choke DC drop did not converge")
 
-    # output and harmonic
     drain = unknowns[:harmonics] + 1j * unknowns[harmonics:]
-    load = network.h[:2] * drain[:2]
-    p_out = 0.5 * abs(load[0]) ** 2 / network.r_load
-    with np.errstate(divide="ignore"):
-        h2_dbc = 20.0 * np.log10(abs(load[1]) / abs(load[0]))
+    switch_power = float(np.mean(v * switch.current(gate, v, ripple)))
+    return _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series)
 
-    # losses
-    given = min(harmonics, network.z.size)
-    p_into_network = float(np.sum(0.5 * np.abs(drain[:given]) ** 2 * np.real(1.0 / network.z[:given])))
-    charge = grid.projection @ shunt.charge(v)
-    shunt_current = grid.n * grid.omega * np.abs(charge[:harmonics] + 1j * charge[harmonics:])
-    p_trim = float(0.5 * np.sum(shunt_current**2) * r_series)
-    p_switch = float(np.mean(v * switch.current(gate, v, ripple)))
 
-    fine_time = np.arange(8 * grid.time.size) / (8 * grid.time.size * f0)
-    fine_v = v0 + np.real(np.exp(1j * grid.omega * np.outer(fine_time, grid.n)) @ drain)
-    t_on = drive.turn_on_time(f0)
-    v_on = float(v0 + np.real(np.exp(1j * grid.omega * grid.n * t_on) @ drain))
+class _Grid2D:
+    """Interpolating spline of a current over a regular grid, clipped to the grid."""
 
-    e_total = shunt.energy_to(v_on)
-    e_mid = mid.energy_to(v_on) if mid is not None else 0.0
-    p_dc = vdd * i_dc
+    def __init__(self, x, y, current, label):
+        points = {}
+        for xi, yi, ci in zip(x, y, current):
+            points[round(float(xi), 9), round(float(yi), 9)] = float(ci)
+        xs = np.array(sorted({key[0] for key in points}))
+        ys = np.array(sorted({key[1] for key in points}))
+        if xs.size < 4 or ys.size < 4:
+            raise ValueError(f"{label} needs at least 4 values of each voltage, has {xs.size} and {ys.size}")
+        missing = [(a, b) for a in xs for b in ys if (a, b) not in points]
+        if missing:
+            raise ValueError(f"{label} lacks {len(missing)} grid points, first at {missing[0]}")
+        values = np.array([[points[a, b] for b in ys] for a in xs])
+        self.x_range = (xs[0], xs[-1])
+        self.y_range = (ys[0], ys[-1])
+        self.spline = RectBivariateSpline(xs, ys, values, kx=3, ky=3)
 
-    return ClassEResult(
-        i_dc_a=i_dc, p_dc_w=p_dc, p_out_w=p_out, p_switch_w=p_switch,
-        p_discharge_w=f0 * (e_total - e_mid), p_mid_w=f0 * e_mid, p_trim_w=p_trim,
-        p_network_w=p_into_network - p_out, p_choke_w=network.r_choke_dc * i_dc**2,
-        drain_eff_pct=100.0 * p_out / (p_dc + p_trim), h2_dbc=float(h2_dbc),
-        v_peak_v=float(fine_v.max()), v_on_v=v_on,
-        v_drain=fine_v, time_s=fine_time, harmonics=drain,
-    )
+    def evaluate(self, x, y, dx=0, dy=0):
+        inside_x = np.clip(x, *self.x_range)
+        inside_y = np.clip(y, *self.y_range)
+        value = self.spline.ev(inside_x, inside_y, dx=dx, dy=dy)
+        if dx:
+            value = np.where((x > self.x_range[0]) & (x < self.x_range[1]), value, 0.0)
+        if dy:
+            value = np.where((y > self.y_range[0]) & (y < self.y_range[1]), value, 0.0)
+        return value
+
+
+class CascodeSwitch:
+    """Bottom switch under a cascode, each from its own measured table, with mid between them.
+
+    The cascode carries i_c(vd, vm, vcas) from the drain to mid, the bottom
+    switch i_b(vg, vm) from mid to ground, and mid holds the charge q_m(vm).
+    vcas follows the drain and mid as for SwitchTable. The bottom switch's
+    current is odd in vm, so a mid pulled below ground is pulled back.
+    """
+
+    def __init__(self, cascode_points, bottom_points, mid_charge, coupling=0.0):
+        vcas, vd, vm, current = (np.asarray(values, dtype=float) for values in zip(*cascode_points))
+        levels = np.unique(vcas)
+        if levels.size != 2:
+            raise ValueError(f"cascode table has {levels.size} vcas levels, not 2")
+        if not (np.isfinite(coupling) and 0 <= coupling < 0.5):
+            raise ValueError(f"cascode coupling {coupling} out of range")
+        self.levels = levels
+        self.cascode = [_Grid2D(vd[vcas == level], vm[vcas == level], current[vcas == level],
+                                f"cascode table at vcas {level:g} V") for level in levels]
+        vg, vm_bottom, current_bottom = (np.asarray(values, dtype=float) for values in zip(*bottom_points))
+        self.bottom = _Grid2D(vg, vm_bottom, current_bottom, "bottom switch table")
+        self.mid_charge = mid_charge
+        self.vcas_dc = float(levels[-1])
+        self.coupling = float(coupling)
+
+    def _fraction(self, vd, ripple):
+        vcas = self.vcas_dc + self.coupling * (vd - self.vcas_dc) + ripple
+        return (vcas - self.levels[0]) / (self.levels[1] - self.levels[0])
+
+    def cascode_current(self, vd, vm, ripple=0.0, slopes=True):
+        """Current and, with slopes, its slopes against vd and vm."""
+        low, high = self.cascode
+        fraction = self._fraction(vd, ripple)
+        at_low, at_high = low.evaluate(vd, vm), high.evaluate(vd, vm)
+        current = at_low + fraction * (at_high - at_low)
+        if not slopes:
+            return current
+        low_d, high_d = low.evaluate(vd, vm, dx=1), high.evaluate(vd, vm, dx=1)
+        low_m, high_m = low.evaluate(vd, vm, dy=1), high.evaluate(vd, vm, dy=1)
+        slope_d = (low_d + fraction * (high_d - low_d)
+                   + self.coupling / (self.levels[1] - self.levels[0]) * (at_high - at_low))
+        slope_m = low_m + fraction * (high_m - low_m)
+        return current, slope_d, slope_m
+
+    def bottom_current(self, vg, vm):
+        """Current and its slope against vm, odd in vm."""
+        sign = np.sign(vm)
+        magnitude = np.abs(vm)
+        return sign * self.bottom.evaluate(vg, magnitude), self.bottom.evaluate(vg, magnitude, dy=1)
+
+    def settled_mid(self, vg, vd, ripple=0.0):
+        """Mid where the cascode's current equals the bottom switch's, by bisection."""
+        vd = np.asarray(vd, dtype=float)
+        low = np.minimum(vd, 0.0)
+        high = np.maximum(vd, 0.0)
+        for _ in range(36):
+            vm = 0.5 * (low + high)
+            excess = self.cascode_current(vd, vm, ripple, slopes=False) - self.bottom_current(vg, vm)[0]
+            low = np.where(excess > 0, vm, low)
+            high = np.where(excess > 0, high, vm)
+        return 0.5 * (low + high)
+
+    def dc_current(self, vg, vd, ripple=0.0):
+        """Drain current with mid settled."""
+        return self.cascode_current(vd, self.settled_mid(vg, vd, ripple), ripple, slopes=False)
+
+
+class _SettledSwitch:
+    """A CascodeSwitch with mid settled at every instant, the start for the two-node solution."""
+
+    def __init__(self, switch):
+        self.switch = switch
+
+    def current(self, gate, v, ripple=0.0):
+        return self.switch.dc_current(gate, v, ripple)
+
+    def conductance(self, gate, v, ripple=0.0):
+        step = 1e-3
+        return (self.current(gate, v + step, ripple) - self.current(gate, v - step, ripple)) / (2 * step)
+
+
+def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmonics=WAVEFORM_HARMONICS,
+                  start=None):
+    """Periodic steady state of the drain and mid with a CascodeSwitch, and its figures.
+
+    shunt is the drain's own charge (the bank's for the code and the drain's
+    junctions and overlaps), mid's charge is the switch's. Kirchhoff's law at
+    mid holds at DC too, which sets mid's mean. start is an earlier result
+    of a nearby circuit, whose state the Newton iterations start from.
+    """
+    shunt = _checked(vdd, shunt, r_series)
+    grid = _Grid(f0, harmonics)
+    size = 2 * harmonics
+    admittance_block = grid.admittance_block(network)
+    gate = drive.gate(grid.time, f0)
+    ripple = drive.cascode_ripple(grid.time, f0)
+    mean_row = np.full(grid.time.size, 1.0 / grid.time.size)
+
+    def voltages(x, v0):
+        return v0 + grid.basis @ x[:size], x[size] + grid.basis @ x[size + 1:]
+
+    def residual(x, v0):
+        vd, vm = voltages(x, v0)
+        i_c = switch.cascode_current(vd, vm, ripple)[0]
+        i_b = switch.bottom_current(gate, vm)[0]
+        drain = (grid.projection @ i_c + grid.derivative @ (grid.projection @ shunt.charge(vd))
+                 + admittance_block @ x[:size])
+        mid_dc = mean_row @ (i_c - i_b)
+        mid = grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ switch.mid_charge.charge(vm))
+        return np.concatenate([drain, [mid_dc], mid])
+
+    def jacobian(x, v0):
+        vd, vm = voltages(x, v0)
+        _, gc_d, gc_m = switch.cascode_current(vd, vm, ripple)
+        _, gb_m = switch.bottom_current(gate, vm)
+        c_d = shunt.capacitance_at(vd)
+        c_m = switch.mid_charge.capacitance_at(vm)
+        with_dc = np.hstack([np.ones((grid.time.size, 1)), grid.basis])
+        top_d = (grid.projection @ (gc_d[:, None] * grid.basis)
+                 + grid.derivative @ (grid.projection @ (c_d[:, None] * grid.basis)) + admittance_block)
+        top_m = grid.projection @ (gc_m[:, None] * with_dc)
+        mid_rows = np.vstack([mean_row, grid.projection])
+        derivative = np.vstack([np.zeros((1, size)), grid.derivative])
+        bottom_d = mid_rows @ (gc_d[:, None] * grid.basis)
+        bottom_m = (mid_rows @ ((gc_m - gb_m)[:, None] * with_dc)
+                    - derivative @ (grid.projection @ (c_m[:, None] * with_dc)))
+        return np.block([[top_d, top_m], [bottom_d, bottom_m]])
+
+    def newton(x, v0):
+        error = residual(x, v0)
+        for _ in range(300):
+            step = np.linalg.solve(jacobian(x, v0), -error)
+            scale = 1.0
+            while True:
+                trial = x + scale * step
+                trial_error = residual(trial, v0)
+                if np.linalg.norm(trial_error) < np.linalg.norm(error) or scale < 1e-4:
+                    break
+                scale *= 0.5
+            x, error = trial, trial_error
+            if np.max(np.abs(scale * step)) < 1e-9 * max(1.0, v0):
+                return x
+        raise RuntimeError("harmonic balance of the drain and mid did not converge")
+
+    def settled_start():
+        settled = solve(vdd, shunt, network, _SettledSwitch(switch), drive, f0=f0, harmonics=harmonics)
+        start_d = np.concatenate([settled.harmonics.real, settled.harmonics.imag])
+        mid = switch.settled_mid(gate, vdd + grid.basis @ start_d, ripple)
+        return np.concatenate([start_d, [np.mean(mid)], grid.projection @ mid])
+
+    # an earlier state is tried first, then the drain with mid settled at every instant
+    starts = [settled_start]
+    if start is not None and start.state is not None and start.state.size == 2 * size + 1:
+        starts.insert(0, lambda: start.state.copy())
+    for index, make_start in enumerate(starts):
+        try:
+            x = make_start()
+            i_dc = 0.0
+            for _ in range(50):
+                v0 = vdd - network.r_choke_dc * i_dc
+                x = newton(x, v0)
+                vd, vm = voltages(x, v0)
+                i_dc_new = float(np.mean(switch.cascode_current(vd, vm, ripple)[0]))
+                converged = abs(i_dc_new - i_dc) <= 1e-9 + 1e-7 * abs(i_dc_new)
+                i_dc = i_dc_new
+                if network.r_choke_dc == 0 or converged:
+                    break
+            else:
+                raise RuntimeError("choke DC drop did not converge")
+            break
+        except RuntimeError:
+            if index == len(starts) - 1:
+                raise
+
+    i_c = switch.cascode_current(vd, vm, ripple)[0]
+    drain = x[:harmonics] + 1j * x[harmonics:size]
+    mid = x[size + 1:size + 1 + harmonics] + 1j * x[size + 1 + harmonics:]
+    vm_on = float(x[size] + np.real(np.exp(1j * grid.omega * grid.n * drive.turn_on_time(f0)) @ mid))
+    result = _result(vdd, v0, i_dc, drain, float(np.mean(vd * i_c)), shunt, network, grid, drive, r_series,
+                     p_mid=f0 * switch.mid_charge.energy_to(vm_on))
+    result.state = x
+    return result

@@ -19,10 +19,10 @@ CORE_DECK = "core_block.sp"
 NET_DECK = "net_block.sp"
 
 # fields after each line kind (core_code alternates names and values)
-LINE_FIELDS = {"core_code": 5, "core_iv": 4, "core_vcas": 1, "core_gate": 3, "core_q": 3, "core_qoff": 2,
-               "net_z": 4, "net_h": 4, "net_rdc": 1}
+LINE_FIELDS = {"core_code": 5, "core_cas": 4, "core_bot": 3, "core_vcas": 1, "core_gate": 3, "core_q": 3,
+               "core_qoff": 2, "core_mid": 2, "net_z": 4, "net_h": 4, "net_rdc": 1}
 CODE_KEYS = ("cdrain_ff", "rseries_ohm")
-MIN_POINTS = {"core_iv": 9, "core_gate": 16, "charge": 8}
+MIN_POINTS = {"core_cas": 32, "core_bot": 16, "core_gate": 16, "charge": 8}
 
 
 @dataclass
@@ -34,7 +34,9 @@ class CodeData:
 @dataclass
 class BlockData:
     codes: dict = field(default_factory=dict)
-    iv: list = field(default_factory=list)
+    cascode: list = field(default_factory=list)
+    bottom: list = field(default_factory=list)
+    mid: list = field(default_factory=list)
     gate: list = field(default_factory=list)
     charge: dict = field(default_factory=dict)
     charge_off: list = field(default_factory=list)
@@ -117,9 +119,15 @@ def parse_block_output(text, data=None):
             if tuple(names) != CODE_KEYS:
                 raise ValueError(f"'{line}' must give {' '.join(CODE_KEYS)} in that order")
             data.codes[code] = CodeData(*(_number(value, line) for value in fields[2::2]))
-        elif kind == "core_iv":
-            vcas, vg, vd, current = (_number(value, line) for value in fields)
-            _add_point(data.iv, (vcas, vg, vd), (current,), line)
+        elif kind == "core_cas":
+            vcas, vd, vm, current = (_number(value, line) for value in fields)
+            _add_point(data.cascode, (vcas, vd, vm), (current,), line)
+        elif kind == "core_bot":
+            vg, vm, current = (_number(value, line) for value in fields)
+            _add_point(data.bottom, (vg, vm), (current,), line)
+        elif kind == "core_mid":
+            vd, vm = (_number(value, line) for value in fields)
+            _add_point(data.mid, (vd,), (vm,), line)
         elif kind == "core_vcas":
             if data.coupling:
                 raise ValueError(f"core_vcas given twice, again in '{line}'")
@@ -159,8 +167,11 @@ def check_core(data):
     for code, values in data.codes.items():
         if values.cdrain_ff <= 0 or values.rseries_ohm < 0:
             raise ValueError(f"code {code}: impossible values {values}")
-    if len(data.iv) < MIN_POINTS["core_iv"]:
-        raise ValueError(f"core block output has {len(data.iv)} switch points, at least {MIN_POINTS['core_iv']} needed")
+    for kind, points in (("core_cas", data.cascode), ("core_bot", data.bottom)):
+        if len(points) < MIN_POINTS[kind]:
+            raise ValueError(f"core block output has {len(points)} {kind} points, at least {MIN_POINTS[kind]} needed")
+    if len(data.mid) < MIN_POINTS["charge"]:
+        raise ValueError(f"core block output has {len(data.mid)} core_mid points, at least {MIN_POINTS['charge']} needed")
     if not data.coupling:
         raise ValueError("core block output lacks core_vcas")
     if len(data.gate) < MIN_POINTS["core_gate"]:
@@ -192,9 +203,26 @@ def pick_code(efficiencies, codes=CODES):
     return min(code for code, value in efficiencies.items() if value >= best - TIE_PTS)
 
 
+def mid_charge_of(data):
+    """Mid's charge against its own voltage, from the drain's ramp with and without the cascode.
+
+    Points are kept while mid still rises by a millivolt a step, so that the charge
+    the cascode's channel takes above mid's clamp is not read as mid's.
+    """
+    on, off, mid_voltage = dict(data.charge[0]), dict(data.charge_off), dict(data.mid)
+    if not (set(on) == set(off) == set(mid_voltage)):
+        raise ValueError("charge and mid points lie at different drain voltages")
+    points, last = [], 0.0
+    for vd in sorted(on):
+        vm, q = mid_voltage[vd], on[vd] - off[vd]
+        if vm > last + 1e-3 and (not points or q > points[-1][1]):
+            points.append((vm, q))
+            last = vm
+    return _curve(points)
+
+
 def switch_of(data):
-    vcas, vg, vd, current = np.array(data.iv).T
-    return classe.SwitchTable(vcas, vg, vd, current, coupling=data.coupling[0])
+    return classe.CascodeSwitch(data.cascode, data.bottom, mid_charge_of(data), coupling=data.coupling[0])
 
 
 def drive_of(data, vdd):
@@ -207,13 +235,12 @@ def _curve(points, scale=1e-15, rising=True):
     return classe.ChargeCurve(v, q * scale, rising=rising)
 
 
-def mid_of(data):
-    """Mid's share of the drain charge: with the cascode biased less with its gate at 0 V."""
-    on = dict(data.charge[0])
-    off = dict(data.charge_off)
-    if set(on) != set(off):
-        raise ValueError("charge points with and without the cascode lie at different voltages")
-    return _curve([(v, on[v] - off[v]) for v in on], rising=False)
+def drain_charge_of(data, code):
+    """The drain's own charge at a code: the code's less code 0's, plus code 0's with the cascode off."""
+    on, zero, off = dict(data.charge[code]), dict(data.charge[0]), dict(data.charge_off)
+    if not (set(on) == set(zero) == set(off)):
+        raise ValueError("charge points of the codes lie at different voltages")
+    return _curve([(v, on[v] - zero[v] + off[v]) for v in on])
 
 
 def network_of(data, r_load=50.0):
@@ -224,11 +251,10 @@ def network_of(data, r_load=50.0):
 def model_inputs(data, vdd, code):
     """Arguments of classe.solve for one code, all from the block decks."""
     return {
-        "shunt": _curve(data.charge[code]),
+        "shunt": drain_charge_of(data, code),
         "network": network_of(data),
         "switch": switch_of(data),
         "drive": drive_of(data, vdd),
-        "mid": mid_of(data),
         "r_series": data.codes[code].rseries_ohm,
     }
 
@@ -238,8 +264,9 @@ def score_codes(data, vdd):
     check_core(data)
     check_net(data)
     scores = []
+    result = None
     for code in CODES:
-        result = classe.solve(vdd, **model_inputs(data, vdd, code), f0=F0)
+        result = classe.solve_cascode(vdd, **model_inputs(data, vdd, code), f0=F0, start=result)
         scores.append(CodeScore(code, data.codes[code].cdrain_ff, result.drain_eff_pct, result.p_out_dbm,
                                 result.i_dc_a * 1e3, result.v_peak_v, result.v_on_v, result.h2_dbc))
     return scores
@@ -248,7 +275,7 @@ def score_codes(data, vdd):
 def on_resistance(switch, vdd):
     """Slope of the full-gate curve at its low end: a line fit over the points below 0.1 V."""
     voltage = np.linspace(0.0, 0.1, 11)
-    current = switch.current(np.full_like(voltage, vdd), voltage)
+    current = switch.dc_current(np.full_like(voltage, vdd), voltage)
     slope = np.polyfit(voltage, current, 1)[0]
     if slope <= 0:
         raise ValueError("switch curve does not rise at its low end")
@@ -273,7 +300,7 @@ def figures_of(data, scores, code, vdd):
         "cdrain_code0_ff": data.codes[0].cdrain_ff,
         "cdrain_code7_ff": data.codes[7].cdrain_ff,
         "trim_step_ff": (data.codes[7].cdrain_ff - data.codes[0].cdrain_ff) / 7,
-        "isat_ma": float(switch.current(np.array([vdd]), np.array([vdd]))[0]) * 1e3,
+        "isat_ma": float(switch.dc_current(np.array([vdd]), np.array([vdd]))[0]) * 1e3,
         "ron_ohm": on_resistance(switch, vdd),
         "model_drain_eff_pct": scores[code].drain_eff_pct,
     }

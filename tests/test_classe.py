@@ -69,17 +69,6 @@ def test_series_resistance_loss_adds_to_supply():
     assert lossy.drain_eff_pct == pytest.approx(100 * base.p_out_w / (base.p_dc_w + lossy.p_trim_w))
 
 
-def test_mid_share_of_turn_on_loss():
-    v = np.linspace(0, 7, 15)
-    v = np.linspace(0, 7, 57)
-    mid = classe.ChargeCurve(v, 100e-15 * np.minimum(v / 0.5, 1.0), rising=False)
-    shunt = classe.ChargeCurve(v, 1.5 * C_NOMINAL * v + 100e-15 * np.minimum(v / 0.5, 1.0))
-    result = ideal(shunt=shunt, mid=mid)
-    assert result.v_on_v > 0.5
-    assert result.p_mid_w == pytest.approx(F0 * 100e-15 * 0.25, rel=0.05)
-    assert result.p_discharge_w == pytest.approx(F0 * 0.5 * 1.5 * C_NOMINAL * result.v_on_v**2, rel=0.02)
-
-
 def test_choke_resistance_lowers_power():
     base = ideal(r_on=1.0)
     network = ideal_network()
@@ -99,38 +88,44 @@ def test_second_harmonic_at_load():
     assert result.h2_dbc == pytest.approx(20 * np.log10(abs(load[1]) / abs(load[0])))
 
 
-def test_clipping_table_cuts_output():
-    voltage = np.linspace(0, 4, 21)
-    gate = np.linspace(0, 1, 5)
+def resistor_pair(r_cascode, r_bottom, c_mid):
+    """A cascode and a bottom switch that are plain resistors, the bottom's scaled by the gate weight."""
+    drain, mid, gate = np.linspace(-1, 8, 19), np.linspace(-1, 8, 19), np.linspace(0, 1, 5)
+    cascode = [(level, vd, vm, (vd - vm) / r_cascode) for level in (1.6, 1.8) for vd in drain for vm in mid]
+    bottom = [(vg, vm, vg * vm / r_bottom) for vg in gate for vm in np.linspace(0, 8, 17)]
+    return classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(c_mid))
 
-    def table(saturation):
-        vg, vd = np.meshgrid(gate, voltage, indexing="ij")
-        current = saturation * np.tanh(vd / 1.0 / saturation) * vg
-        levels = [np.full(vg.size, 0.8), np.full(vg.size, 1.0)]
-        return classe.SwitchTable(np.concatenate(levels), np.tile(vg.ravel(), 2), np.tile(vd.ravel(), 2),
-                                  np.tile(current.ravel(), 2))
 
+def cascode_case(c_mid):
     drive = classe.GateWeight(t_edge=2e-12)
-    free = classe.solve(1.8, C_NOMINAL, ideal_network(), table(1.0), drive=drive)
-    limited = classe.solve(1.8, C_NOMINAL, ideal_network(), table(8e-3), drive=drive)
-    assert limited.p_out_w < 0.6 * free.p_out_w
-    assert limited.drain_eff_pct < free.drain_eff_pct
+    return classe.solve_cascode(1.8, C_NOMINAL, ideal_network(), resistor_pair(2.0, 3.0, c_mid), drive)
 
 
-def test_cascode_gate_follows_table():
-    vg, vd = np.meshgrid([0.0, 0.9, 1.8], [0.0, 0.5, 1.0, 1.8], indexing="ij")
-    low = 10e-3 * np.tanh(vd / 0.5) * vg / 1.8
-    table = classe.SwitchTable(np.r_[np.full(12, 1.6), np.full(12, 1.8)], np.tile(vg.ravel(), 2),
-                               np.tile(vd.ravel(), 2), np.r_[low.ravel(), 2 * low.ravel()], coupling=0.05)
-    gate = np.array([1.8])
-    at_supply = table.current(gate, np.array([1.8]))
-    assert at_supply == pytest.approx(2 * 10e-3 * np.tanh(3.6))
-    # 0.1 V of ripple down is half way to the lower table
-    assert table.current(gate, np.array([1.8]), -0.1) == pytest.approx(1.5 * 10e-3 * np.tanh(3.6))
-    # a low drain pulls vcas down through the coupling
-    at_low_drain = table.current(gate, np.array([0.5]))
-    direct = 10e-3 * np.tanh(1.0) * (1 + (1.8 + 0.05 * (0.5 - 1.8) - 1.6) / 0.2)
-    assert at_low_drain == pytest.approx(direct)
+def test_cascode_of_resistors_matches_one_switch():
+    pair = cascode_case(1e-18)
+    single = ideal(r_on=5.0)
+    assert pair.p_out_w == pytest.approx(single.p_out_w, rel=0.01)
+    assert pair.drain_eff_pct == pytest.approx(single.drain_eff_pct, abs=0.5)
+    assert pair.p_mid_w < 1e-6 * pair.p_dc_w
+
+
+def test_mid_charge_is_lost_at_turn_on():
+    light, heavy = cascode_case(1e-18), cascode_case(100e-15)
+    assert heavy.p_mid_w > 0.01 * heavy.p_dc_w
+    assert heavy.drain_eff_pct < light.drain_eff_pct - 1.0
+
+
+def test_cascode_table_refuses_bad_input():
+    drain, mid = np.linspace(0, 2, 5), np.linspace(0, 1, 5)
+    cascode = [(1.8, vd, vm, vd - vm) for vd in drain for vm in mid]
+    bottom = [(vg, vm, vg * vm) for vg in np.linspace(0, 1.8, 5) for vm in mid]
+    with pytest.raises(ValueError, match="vcas levels"):
+        classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(1e-15))
+    both = cascode + [(1.6, *point[1:]) for point in cascode]
+    with pytest.raises(ValueError, match="lacks 1 grid points"):
+        classe.CascodeSwitch(both[:-1], bottom, classe.LinearCharge(1e-15))
+    with pytest.raises(ValueError, match="coupling"):
+        classe.CascodeSwitch(both, bottom, classe.LinearCharge(1e-15), coupling=0.7)
 
 
 def test_gate_wave_turn_on_and_ripple():
@@ -146,17 +141,16 @@ def test_gate_wave_turn_on_and_ripple():
         classe.GateWave(t[:8], v[:8], F0, 1.8)
 
 
-def test_curves_refuse_bad_input():
-    curve = classe.IVCurve([0.5, 1.0, 2.0], [10e-3, 15e-3, 20e-3])
-    assert curve.current(1.0, np.array([0.0, 3.0, -0.5])) == pytest.approx([0.0, 20e-3, -10e-3])
-    assert curve.conductance(1.0, np.array([3.0]))[0] == 0.0
+def test_charge_curves():
+    curve = classe.ChargeCurve([0.5, 1.0, 2.0], [1e-13, 1.5e-13, 2e-13])
+    assert curve.charge(np.array([0.0, 1.0])) == pytest.approx([0.0, 1.5e-13])
+    assert curve.capacitance_at(np.array([3.0]))[0] == pytest.approx(curve.capacitance_at(np.array([2.0]))[0])
+    assert classe.LinearCharge(1e-13).energy_to(2.0) == pytest.approx(2e-13)
     with pytest.raises(ValueError):
-        classe.IVCurve([0, 1, 1], [0, 1e-3, 2e-3])
+        classe.ChargeCurve([0, 1, 1], [0, 1e-13, 2e-13])
     with pytest.raises(ValueError):
-        classe.IVCurve([0, 1, 2], [0, np.nan, 2e-3])
+        classe.ChargeCurve([0, 1, 2], [0, np.nan, 2e-13])
     with pytest.raises(ValueError):
-        classe.IVCurve([0, 1], [0, 1e-3])
+        classe.ChargeCurve([0, 1], [0, 1e-13])
     with pytest.raises(ValueError, match="must rise"):
         classe.ChargeCurve([0, 1, 2], [0, 2e-13, 1e-13])
-    with pytest.raises(ValueError, match="cascode gate voltages"):
-        classe.SwitchTable(np.full(9, 1.8), np.repeat([0, 0.9, 1.8], 3), np.tile([0, 1, 2], 3), np.ones(9))

@@ -1,6 +1,7 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
 from model import trim_search
@@ -18,12 +19,14 @@ def test_parses_block_output(cases):
     trim_search.check_core(data)
     trim_search.check_net(data)
     assert sorted(data.codes) == list(range(8))
-    assert data.codes[3].cdrain_ff == pytest.approx(113.2954)
+    assert data.codes[3].cdrain_ff == pytest.approx(112.5144)
     assert data.codes[3].rseries_ohm == pytest.approx(6.5)
-    assert len(data.iv) == 2 * 13 * 33
+    assert len(data.cascode) == 2 * 13 * 25
+    assert len(data.bottom) == 13 * 13
+    assert len(data.mid) == 32
     assert len(data.gate) == 64
     assert data.coupling == [0.03]
-    assert [len(data.charge[code]) for code in range(8)] == [16] * 8
+    assert [len(data.charge[code]) for code in range(8)] == [32] * 8
     assert dict(data.charge_off)[0.801] == pytest.approx(48.06)
     assert data.r_dc == [0.0]
     assert sorted(data.z_drain) == list(range(1, 11))
@@ -76,13 +79,15 @@ def test_pick_bad_input_fails(change):
     ("core_code 5 ", "core_cod 5 ", "unknown block line"),
     ("net_z 4 ", "net_q 4 ", "unknown block line"),
     ("rseries_ohm 6.50", "rseries_ohm x6.50", "non-numeric"),
-    ("cdrain_ff 113.2954 rseries_ohm 6.50", "rseries_ohm 6.50 cdrain_ff 113.2954", "in that order"),
+    ("cdrain_ff 112.5144 rseries_ohm 6.50", "rseries_ohm 6.50 cdrain_ff 112.5144", "in that order"),
     ("core_code 6 ", "core_code 5 ", "code 5 given twice"),
     ("net_h 7 1.680000e+10", "net_h 6 1.440000e+10", "harmonic 6 given twice"),
     ("net_z 3 7.200000e+09", "net_z 3 7.300000e+09", "printed at"),
     ("net_z 2 4.800000e+09 7.907482e+01", "net_z 2 4.800000e+09 nan", "non-finite"),
-    ("core_iv 1.8000 0.1500 0.1125 ", "core_iv 1.8000 0.1500 0.0000 ", "given twice"),
-    ("core_iv 1.8000 0.1500 0.1125 ", "core_iv 0.1500 0.1125 ", "fields"),
+    ("core_cas 1.8000 0.1500 0.0000 ", "core_cas 1.8000 0.0000 0.0000 ", "given twice"),
+    ("core_cas 1.8000 0.1500 0.0000 ", "core_cas 0.1500 0.0000 ", "fields"),
+    ("core_bot 1.8000 0.1500 1.386351e-02", "core_bot 1.8000 0.1500 1.38x", "non-numeric"),
+    ("core_mid 0.4005 0.38369", "core_mid 0.4005", "fields"),
     ("core_gate 2.604167e-11 0.72188 ", "core_gate 0 0.72188 ", "given twice"),
     ("core_q 2 0.4005 ", "core_q 8 0.4005 ", "out of range"),
     ("core_qoff 0.8010 48.0600", "core_qoff 0.8010", "fields"),
@@ -107,7 +112,8 @@ def test_missing_code_or_harmonic_fails(cases):
     with pytest.raises(ValueError, match=r"net_h harmonic\(s\) \[10\]"):
         trim_search.check_net(data)
     core = (cases / GOOD_CORE).read_text()
-    for kind, message in (("core_iv", "switch points"), ("core_gate", "gate samples"),
+    for kind, message in (("core_cas", "core_cas points"), ("core_bot", "core_bot points"),
+                          ("core_mid", "core_mid points"), ("core_gate", "gate samples"),
                           ("core_qoff", "charge points"), ("core_vcas", "core_vcas")):
         with pytest.raises(ValueError, match=message):
             trim_search.check_core(trim_search.parse_block_output(core.replace(kind, "#")))
@@ -119,12 +125,38 @@ def test_missing_code_or_harmonic_fails(cases):
 def test_model_inputs_come_from_the_decks(cases):
     data = trim_search.parse_block_output(good_text(cases))
     inputs = trim_search.model_inputs(data, 1.8, 3)
-    assert inputs["shunt"].charge(0.4005) == pytest.approx(212.6799e-15 - 3.2e-15 * 0.4005)
-    assert inputs["mid"].charge(3.0) == pytest.approx(280e-15 * math.tanh(6.0), rel=1e-3)
+    # the drain's own charge: 60 fF plus the bank's 3.2 fF a code, mid's share taken out
+    assert inputs["shunt"].charge(0.4005) == pytest.approx((60 + 3 * 3.2) * 0.4005e-15, rel=1e-3)
+    # mid holds 250 fF at its own voltage
+    assert inputs["switch"].mid_charge.charge(0.5) == pytest.approx(125e-15, rel=1e-3)
     assert inputs["r_series"] == pytest.approx(6.5)
     assert inputs["switch"].coupling == pytest.approx(0.03)
     assert inputs["drive"].turn_on_time(2.4e9) == pytest.approx(30e-12, abs=1e-12)
     assert inputs["network"].r_choke_dc == 0.0
+
+
+def series_switch(vdd):
+    """The synthetic cascode over the bottom switch, solved for mid by bisection, at full gate."""
+    def cascode(vd, vm):
+        vcas = vdd + 0.03 * (vd - vdd)
+        fraction = (vcas - (vdd - 0.2)) / 0.2
+        at = [40e-3 * (max(level - 0.7 - vm, 0) / 1.1) ** 2 * math.tanh((vd - vm) / 0.5)
+              for level in (vdd - 0.2, vdd)]
+        return at[0] + fraction * (at[1] - at[0])
+
+    def current(vd):
+        low, high = 0.0, vd
+        for _ in range(60):
+            vm = 0.5 * (low + high)
+            if cascode(vd, vm) > 30e-3 * math.tanh(vm / 0.3):
+                low = vm
+            else:
+                high = vm
+        return cascode(vd, 0.5 * (low + high))
+
+    voltage = [0.01 * k for k in range(11)]
+    slope = np.polyfit(voltage, [current(v) if v > 0 else 0.0 for v in voltage], 1)[0]
+    return current(vdd), 1.0 / slope
 
 
 def test_search_runs_block_decks(cases, tmp_path):
@@ -133,12 +165,11 @@ def test_search_runs_block_decks(cases, tmp_path):
     efficiencies = [score.drain_eff_pct for score in result.scores]
     assert result.code == efficiencies.index(max(efficiencies))
     assert result.figures["trim_code"] == result.code
-    assert result.figures["cdrain_code7_ff"] == pytest.approx(126.0954, abs=1e-3)
+    assert result.figures["cdrain_code7_ff"] == pytest.approx(125.3144, abs=1e-3)
     assert result.figures["trim_step_ff"] == pytest.approx(3.2, abs=1e-3)
-    # a 25 ohm, 25 mA tanh curve: 25 mA * tanh(1.8 / 0.625) at vd = vdd
-    assert result.figures["isat_ma"] == pytest.approx(24.84, abs=0.01)
-    # 25 ohm with vcas pulled 53 mV down by the 0.03 coupling from a drain near 0 V
-    assert result.figures["ron_ohm"] == pytest.approx(25.0 / (0.6 + 0.4 * (0.2 - 0.03 * 1.75) / 0.2), rel=0.02)
+    isat, ron = series_switch(1.8)
+    assert result.figures["isat_ma"] == pytest.approx(isat * 1e3, rel=1e-3)
+    assert result.figures["ron_ohm"] == pytest.approx(ron, rel=0.02)
     assert 20 < result.figures["model_drain_eff_pct"] < 80
 
 

@@ -1,8 +1,9 @@
 """Writes the synthetic block-deck cases: core_block.log, net_block.log and the echo decks in bench/.
 
-The switch is 25 mA tanh(vd / 0.625 V) scaled by (vg / vdd)^2 (25 ohm, 24.84 mA at vd = vdd) with
-vcas at vdd, 0.6 times that with vcas 0.2 V lower, and a coupling of 0.03 from the drain to vcas; the
-gate a 1.8 V trapezoid with 40 ps edges and vcas a 10 mV ripple, the shunt (60 + 3.2 code) fF plus mid's 280 fC tanh(v / 0.5 V),
+The cascode is 40 mA tanh((vd - vm) / 0.5 V) scaled by ((vcas - 0.7 V - vm) / 1.1 V)^2 at vcas = vdd
+and 0.2 V lower, with a coupling of 0.03 from the drain to vcas; the bottom switch 30 mA tanh(vm / 0.3 V)
+scaled by (vg / vdd)^2; mid follows the drain up to the cascode's cut-off as 1.1 V tanh(vd / 1.1 V); the gate a 1.8 V
+trapezoid with 40 ps edges and vcas a 10 mV ripple, the shunt (60 + 3.2 code) fF plus mid's 250 fF at its own voltage,
 and the network the first cut's impedances with a 0 ohm feed.
 """
 
@@ -16,13 +17,24 @@ PERIOD = 1 / 2.4e9
 PEAK = 3.56 * VDD
 
 
+def cascode(vcas, vd, vm):
+    overdrive = max(vcas - 0.7 - vm, 0.0) / 1.1
+    return 40e-3 * overdrive**2 * np.tanh((vd - vm) / 0.5)
+
+
+def bottom(vg, vm):
+    return 30e-3 * np.tanh(vm / 0.3) * (vg / VDD) ** 2
+
+
 def switch_lines():
     lines = []
-    for vcas, scale in ((VDD, 1.0), (VDD - 0.2, 0.6)):
-        for vg in np.linspace(0, VDD, 13):
-            for vd in np.linspace(0, 2 * VDD, 33):
-                current = scale * 25e-3 * np.tanh(vd / 0.625) * (vg / VDD) ** 2
-                lines.append(f"core_iv {vcas:.4f} {vg:.4f} {vd:.4f} {current:.6e}")
+    for vcas in (VDD, VDD - 0.2):
+        for vm in np.linspace(0, VDD, 13):
+            for vd in np.linspace(0, 2 * VDD, 25):
+                lines.append(f"core_cas {vcas:.4f} {vd:.4f} {vm:.4f} {cascode(vcas, vd, vm):.6e}")
+    for vg in np.linspace(0, VDD, 13):
+        for vm in np.linspace(0, VDD, 13):
+            lines.append(f"core_bot {vg:.4f} {vm:.4f} {bottom(vg, vm):.6e}")
     return lines + ["core_vcas 0.03"]
 
 
@@ -40,14 +52,16 @@ def gate_lines():
 def charge_lines():
     lines = []
     for code in range(8):
-        for m in range(1, 17):
-            v = PEAK * m / 16
-            q = (60 + 3.2 * code) * v + 280 * np.tanh(v / 0.5)
+        for m in range(1, 33):
+            v = PEAK * m / 32
+            q = (60 + 3.2 * code) * v + 250 * 1.1 * np.tanh(v / 1.1)
             lines.append(f"core_q {code} {v:.4f} {q:.4f}")
-        cdrain = ((60 + 3.2 * code) * PEAK + 280 * np.tanh(PEAK / 0.5)) / PEAK
+            if code == 0:
+                lines.append(f"core_mid {v:.4f} {1.1 * np.tanh(v / 1.1):.5f}")
+        cdrain = ((60 + 3.2 * code) * PEAK + 250 * 1.1 * np.tanh(PEAK / 1.1)) / PEAK
         lines.append(f"core_code {code} cdrain_ff {cdrain:.4f} rseries_ohm {8.0 - 0.5 * code:.2f}")
-    for m in range(1, 17):
-        v = PEAK * m / 16
+    for m in range(1, 33):
+        v = PEAK * m / 32
         lines.append(f"core_qoff {v:.4f} {60 * v:.4f}")
     return lines
 

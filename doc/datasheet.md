@@ -1,0 +1,141 @@
+# indoorlinkpa datasheet
+
+indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. It delivers about 8.6 dBm into 50 ohm at 48 % drain efficiency from a 1.8 V supply, draws under 2 uA while disabled, and returns to within 1 dB of full output about 14 ns after its enable rises. A small controller, pa_ctrl, holds the shunt trim code and sequences the enable from a transmit request on the 32 MHz reference clock.
+
+## Block diagram
+
+```
+                 vdd                                      vdd_pa
+                  |                                         |
+ rf_in ------[pa_predrv]--drv--[pa_core]--drain--[pa_net]---+---- rf_out (50 ohm)
+                  |                |   |    |
+ clk      +--------+  en      trim[2:0] |   vcas
+ rst_n -->|        |---------+----------+    |
+ tx_en -->|pa_ctrl |--trim---+     +----[pa_bias]
+ trim_* ->|        |--ready-->
+          +--------+
+```
+
+| Block | Function |
+|---|---|
+| pa_ctrl | trim register and wake-up sequencer (SystemVerilog, sky130_fd_sc_hd) |
+| pa_predrv | enable gating of the drive, on-time limit of 280 to 490 ps, tapered inverter chain |
+| pa_core | final inverter, thin bottom switch under a thick-oxide cascode, 3-bit MIM shunt trim bank (drawn) |
+| pa_bias | switched stability resistor and decoupling that set the cascode gate vcas |
+| pa_net | choke, series resonator, second-harmonic trap, L-section to 50 ohm (coils of Q = 15) |
+
+The switch's own output capacitance forms the class-E shunt. The load is a class-E load with the second harmonic alone terminated at the drain, sized for about 100 ohm and 115 ohm inductive at f0.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | input | 2.4 GHz drive at CMOS levels |
+| clk | input | 32 MHz reference clock of pa_ctrl |
+| rst_n | input | asynchronous active-low reset of pa_ctrl, released on a clock edge |
+| tx_en | input | transmit request, synchronous to clk |
+| trim_wdata[2:0], trim_we | input | trim code write, taken on a clock edge |
+| ready | output | high two clocks (62.5 ns) after the amplifier is enabled |
+| rf_out | output | 50 ohm load, DC at 0 V |
+| vdd_pa | supply | drain supply through the choke, 1.62 to 1.98 V |
+| vdd | supply | driver, bias, trim and logic supply, 1.62 to 1.98 V |
+| vss | ground | |
+
+The analog macro alone (pa_top) takes en and trim0 to trim2 in place of the controller's pins, as the controller's outputs drive them.
+
+## Electrical characteristics
+
+Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Runs: A is `signoff run signoff/indoorlinkpa.toml` as CI ran it on commit b2ff82c; B is `signoff sim signoff/indoorlinkpa.toml model --corner tt` on commit 3724150; C is `signoff sim signoff/indoorlinkpa.toml ctrl flow --corner tt` on the branches merged in 627b282; D is `signoff run signoff/pa_core.toml` on commit b2ff82c.
+
+| Parameter | Limit | Typical (tt) | Worst | Worst corner | Source | Run |
+|---|---|---|---|---|---|---|
+| Output power (dBm) | at least 5 | 8.59 | 5.63 | ss_hot | extracted | A |
+| Drain efficiency (%) | at least 30 | 48.4 | 37.3 | ss_hot | extracted | A |
+| PAE including the driver (%) | at least 20 | 33.4 | 24.4 | ss_hot | extracted | A |
+| Second harmonic (dBc) | at most -30 | -60.1 | -46.5 | ff_hot | extracted | A |
+| Total DC power (mW) | at most 45 at tt | 21.6 | | | extracted | A |
+| Disabled current at 85 C (uA) | at most 5 | 0.146 | 1.64 | ff_hot | extracted | A |
+| Enable to within 1 dB (ns) | at most 50 | 13.8 | 21.3 | ss_hot | extracted | A |
+| Ringing with the drive static (mV) | at most 1 | 0.033 | 0.084 | ff_hot | extracted | A |
+| Drain efficiency over 8 mismatch samples (%) | at least 30 | 48.3 to 49.0 | | | extracted | A |
+| Headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | 1.05 | ff_hot at -20 C | extracted | A |
+| Headroom of every device (V) | at least 0 | | -0.214 | ff_cold | extracted | A, out of reach |
+| Headroom of the core's devices, every code (V) | at least 0 | | -0.065 | ff_hot | extracted | D, out of reach |
+| Shunt trim step (fF) | 2.0 to 3.4 | 2.58 | | | extracted | A |
+| Model against transistors, drain efficiency (points) | at most 4 | 2.8 | | | model and extracted | B |
+| Turn-on drain voltage, model / transistors (V) | | 2.38 / 2.50 | | | model and extracted | B |
+| Output power, model / transistors (dBm) | | 8.76 / 8.59 | | | model and extracted | B |
+| pa_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | C |
+| pa_ctrl worst slack, slow / fast with 5 % derate (ns) | at least 0 | 0.39 / 0.099 | | | routed netlist | C |
+| pa_ctrl routing violations | 0 | 0 | | | routed layout | C |
+
+The thin 1.8 V devices are rated at the supply's 1.98 V maximum, so at ff every switching CMOS node overshoots that rating by up to 0.21 V through its drivers' gate-drain coupling. Three attempts are recorded for the macro and three for the core (doc/attempts). The 5 V devices keep at least 1.05 V of headroom.
+
+## Area
+
+pa_core covers 3156.7 um² (layout/pa_core.py). Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid. pa_ctrl routes on a 37.8 um square die with 156 instances, of which 12 are flip-flops. The predriver, bias block and network are not drawn.
+
+![pa_core layout](pa_core_layout.png)
+
+## Operation
+
+![drain, gate and output at tt](waves_tt.png)
+
+The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the switch node in periodic steady state with the switch's current against its gate, drain and cascode gate voltage, the gate waveform through the predriver, the drain's charge per code with mid's share, the network's impedance at ten harmonics and the shunt's series resistance, all from the block decks at the bench's corner. At tt it places 1.52 mW in the shunt's discharge, 1.02 mW in mid and 0.12 mW in the trim bank's resistance (run B).
+
+![model output power and drain efficiency against supply](model_supply.png)
+
+Output power against supply and the load-pull map are model records from `make model-records` (doc/model_records.md, extracted core). The points are the transistors at each corner's own supply (run A). The model is within 4 points at tt and reads high at the slow corners, by 8.5 points at ss_hot, where mid discharges through the bottom switch ahead of the drain at turn-on, which a model of one switch node ties to the drain.
+
+![load-pull map](load_pull.png)
+
+## Trim
+
+The bank has three binary bits of two series MIM units each, switched to ground by two stacked nfet_g5v0d10v5. The search scores all eight codes with the model and runs only the best, the lower code on a tie. The table gives the drain's large-signal capacitance and the model's drain efficiency of each code (`make model-records`, extracted core, each corner at its own supply).
+
+TRIM_TABLE
+
+![model drain efficiency against trim code](model_trim_codes.png)
+
+## Control and wake-up
+
+pa_ctrl registers tx_en into pa_en, the analog enable. A trim write goes to a pending register and reaches trim[2:0] only on a clock edge where pa_en and tx_en are both low, so the shunt never changes under a packet or at the edge that enables it. ready rises two clocks after pa_en and falls with it. Reset clears pa_en and ready and sets trim to code 0, and its release passes through a two-flop synchroniser, so the outputs respond from the third clock edge after rst_n rises.
+
+| Register | Width | Reset | Written by |
+|---|---|---|---|
+| trim_pending | 3 | 0 | trim_we with trim_wdata |
+| trim | 3 | 0 | trim_pending, while idle |
+| pa_en | 1 | 0 | tx_en, every edge |
+| count, ready | 1, 1 | 0, 0 | the wake-up sequencer |
+
+```
+clk        _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+rst_n      ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+trim_we    _________|‾‾‾|_____________________
+trim[2:0]  ==0==============X==code===========
+tx_en      _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
+pa_en, en  _________________________|‾‾‾‾‾‾‾‾‾
+vcas       ________________________/‾‾‾‾‾‾‾‾‾  (rises through 1.25 kohm, 96 % in 24 ns at ss_hot)
+rf_out     ~~~~~~~~~~~~~~~~~~~~~~~~~<|||||||||  (within 1 dB 14 ns after en at tt, 21 ns at ss_hot)
+ready      _________________________________|‾  (two clocks, 62.5 ns, after pa_en)
+```
+
+The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that the sign-off tool applies to a copy of the project, and it must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| limiter_enable_to_vdd | the limiter's enable gate tied to vdd, so the drive runs through a disabled macro | disabled_current (off bench) |
+| driver_drains_short_of_gate | the final inverter's drains drawn short of the gate line | LVS of pa_core |
+| trim_unit_undersized | every trim unit MIM drawn and netlisted at 1.48 um a side instead of 2.09 um, half the area; the step falls from 2.58 to 1.09 fF and the model's efficiency at code 0 rises from 51.2 to 51.6 % at tt | trim_step (amp bench) |
+| trim_follows_writes | the trim register follows writes at once while pa_en is high | logic_bench (ctrl bench, 13583 failures) |
+
+## Not run
+
+- The crossings of `make crossings` were run on the schematic core before it was drawn.
+- The model's load-pull map leaves out the network's own loss, and the map's harmonic impedances stay the design network's.
+- The noise of the amplifier, which a constant-envelope transmitter at this power does not need.
+- A CI run on fewer than 8 cores.
