@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, and 16 to 22 from the review of the first whole circuit on transistors. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, and 23 to 28 from the review of the model and the control logic. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,33 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The wake bench will reset pa_ctrl, write the searched code and then raise tx_en. Not built yet, since pa_ctrl is not built.
      - Pending with pa_ctrl.
+   * - 23
+     - ss_hot: a model of one switch node, with the core's current against gate, drain and vcas, reads 45.8 % drain efficiency against 37.3 % on the transistors, because mid discharges through the bottom switch before the drain falls.
+     - serious
+     - The model solves the drain and mid together, with the cascode's and the bottom switch's tables measured each alone and mid's charge against its own voltage. It reads 35.1 % at ss_hot and 45.2 % at tt (48.4 % on the transistors).
+     - ``model`` at tt (row model_agreement); ``make model-records`` compares the model with full transients at three loads at tt and ss_hot (doc/model_records.md).
+   * - 24
+     - tt: the block deck drove the core from an ideal 50 ohm source, which gave the model a 1.1 % shorter on-time and a flat vcas.
+     - minor
+     - The core block deck drives rf_in through pa_predrv and takes vcas from pa_bias.
+     - ``model`` at tt.
+   * - 25
+     - A trim write in the clock in which tx_en rises would change the shunt at the edge that enables the amplifier.
+     - serious
+     - A write goes to a pending register, which reaches trim only on an edge where pa_en and tx_en are both low.
+     - ``ctrl`` directed cases (a write in the clock in which tx_en rises or falls) and its random sequences; the planted fault ``trim_follows_writes``.
+   * - 26
+     - rst_n released from a power-on reset near a clock edge: some flops leave reset a clock after others, so pa_en could rise while trim still holds its reset code.
+     - serious
+     - rst_n is asserted at once and released through a two-flop synchroniser; the outputs respond from the third clock edge after release.
+     - ``ctrl`` reset test and its resets in the middle of a packet; ``flow`` times recovery and removal at the slow and fast views.
+   * - 27
+     - Hold at the fast corner judged hot only: at 1.95 V the cold view is faster (0.0986 against 0.111 ns of slack).
+     - minor
+     - The flow repairs and times at the slow and fast views, hot and cold.
+     - ``flow`` (rows logic_slack_slow and logic_slack_fast).
+   * - 28
+     - Every corner: a trim unit drawn at the wrong size in the schematic and the layout alike passes LVS and moves the shunt, and no row held the bank's step.
+     - minor
+     - The project row trim_step holds the step from code 0 to code 7 between 2.0 and 3.4 fF at tt (2.58 fF as drawn).
+     - ``amp`` at tt; the planted fault ``trim_unit_undersized``.

@@ -34,19 +34,25 @@ def compose(title, header, netlist, body, includes=()):
 
 
 def run(deck_text, workdir, name="deck", timeout_s=3600):
-    """Run a deck in batch in workdir and return the log text (stdout and stderr)."""
+    """Run a deck in batch in workdir and return its standard output.
+
+    ngspice's notes go to standard error, which is kept in its own file, because
+    written into the same file they can land inside an echoed line. Both are
+    searched for failures.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
+    errors = workdir / f"{name}.err"
     deck.write_text(deck_text)
 
-    with log.open("w") as handle:
+    with log.open("w") as out, errors.open("w") as err:
         try:
             completed = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                stderr=subprocess.STDOUT, timeout=timeout_s, check=False,
+                ["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=err,
+                timeout=timeout_s, check=False,
             )
         except FileNotFoundError:
             raise RuntimeError("ngspice is not on the PATH") from None
@@ -54,11 +60,13 @@ def run(deck_text, workdir, name="deck", timeout_s=3600):
             raise RuntimeError(f"{deck}: ngspice ran longer than {timeout_s} s, log in {log}") from None
 
     text = log.read_text(errors="replace")
+    error_text = errors.read_text(errors="replace")
     if completed.returncode != 0:
-        raise RuntimeError(f"{deck}: ngspice exited with {completed.returncode}, log in {log}\n{tail(text)}")
-    failures = failure_lines(text)
+        raise RuntimeError(f"{deck}: ngspice exited with {completed.returncode}, log in {log}\n"
+                           f"{tail(text + error_text)}")
+    failures = failure_lines(text) + failure_lines(error_text)
     if failures:
-        raise RuntimeError(f"{deck}: ngspice reported failures, log in {log}\n" + "\n".join(failures[:10]))
+        raise RuntimeError(f"{deck}: ngspice reported failures, log in {log} and {errors}\n" + "\n".join(failures[:10]))
     return text
 
 

@@ -44,3 +44,17 @@ def test_failed_measure_raises(tmp_path):
 def test_run_returns_log(tmp_path):
     log = spice.run("echo deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho net_z_probe 5\n.endc\n.end\n", tmp_path)
     assert "net_z_probe 5" in log
+
+
+def test_notes_stay_out_of_the_returned_log(tmp_path):
+    deck = "note deck\nr1 a 0 1k\nv1 a 0 dc 1 pwl(0 0 1n 1)\n.control\ntran 10p 1n\necho net_z_probe 5\n.endc\n.end\n"
+    log = spice.run(deck, tmp_path)
+    assert "net_z_probe 5" in log
+    assert "dc value used" not in log
+    assert "dc value used" in (tmp_path / "deck.err").read_text()
+
+
+def test_failure_on_standard_error_raises(tmp_path):
+    deck = "error deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet x = nofunction(3)\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="failures"):
+        spice.run(deck, tmp_path)

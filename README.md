@@ -1,37 +1,29 @@
 # indoorlinkpa
 
-indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. At typical it delivers 8.6 dBm into 50 ohm at 48.4 % drain efficiency, it draws under 2 uA when disabled, and it is back within 1 dB of full output 14 ns after enable (21 ns at the slow corners). These figures come from the drawn and extracted core with the predriver, bias block and network as schematics; the results below give every corner.
+indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. At typical it delivers 8.6 dBm into 50 ohm at 48.4 % drain efficiency, it draws under 2 uA when disabled, and it is back within 1 dB of full output 14 ns after enable (21 ns at the slow corners). A small controller, pa_ctrl, holds the trim code and raises the enable from a transmit request on the 32 MHz reference clock. doc/datasheet.md is the reference manual.
 
-A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a common-gate nfet_g5v0d10v5 whose gate, vcas, is held at the supply). The switch drives a lumped class-E load whose second harmonic alone is terminated at the drain: a choke, a series resonator, a trap in series with the load and an L-section from 100 ohm down to 50 ohm. The switch's own output capacitance is the class-E shunt, and a 3-bit MIM bank trims it. Each bank bit switches its MIMs to ground through two stacked nfet_g5v0d10v5, the upper gate at the supply, and an off bit's plate is biased at the supply from the bit's complement. The trim code of each corner is chosen by a trim search that reads block simulations of the core and the network.
+A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a common-gate nfet_g5v0d10v5 whose gate, vcas, is held at the supply). The switch drives a lumped class-E load whose second harmonic alone is terminated at the drain: a choke, a series resonator, a trap in series with the load and an L-section from 100 ohm down to 50 ohm. The switch's own output capacitance is the class-E shunt, and a 3-bit MIM bank trims it. Each bank bit switches its MIMs to ground through two stacked nfet_g5v0d10v5, the upper gate at the supply, and an off bit's plate is biased at the supply from the bit's complement. The trim code of each corner is chosen by a trim search that scores every code with the model, from block simulations of the core and the network at that corner.
 
 ```
-             vdd                              vdd_pa
-              |                                 |
- rf_in --+--[pa_predrv]--drv--[pa_core]--drain--+--[pa_net]-- rf_out (50 ohm)
- en -----+      |                 |  |    |
-              en|          trim[2:0] |  vcas
-                +--------[pa_bias]---+
+                 vdd                                      vdd_pa
+                  |                                         |
+ rf_in ------[pa_predrv]--drv--[pa_core]--drain--[pa_net]---+---- rf_out (50 ohm)
+                  |                |   |    |
+ clk      +--------+  en      trim[2:0] |   vcas
+ rst_n -->|        |---------+----------+    |
+ tx_en -->|pa_ctrl |--trim---+     +----[pa_bias]
+ trim_* ->|        |--ready-->
+          +--------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
+| pa_ctrl | rtl/pa_ctrl.sv; flow/ | trim register and wake-up sequencer, placed and routed on sky130_fd_sc_hd |
 | pa_predrv | spice/pa_predrv.spice | enable gating, switch on-time limit, tapered inverter chain |
 | pa_core | spice/pa_core.spice, pa_drvout.spice, pa_switch.spice, pa_trim.spice; layout/pa_core.py | final inverter, bottom switch and cascode, 3-bit shunt trim bank; drawn and extracted |
 | pa_bias | spice/pa_bias.spice | switched stability resistor and decoupling that set vcas |
 | pa_net | spice/pa_net.spice, spice/coil.spice | choke, series resonator, trap, L-section; lumped coils with Q = 15 |
-| pa_top | spice/pa_top.spice | the macro |
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| rf_in | input | 2.4 GHz drive at CMOS levels |
-| en | input | high runs the amplifier; low holds the bottom switch on and pulls vcas to 0 |
-| trim0, trim1, trim2 | input | shunt trim code, trim2 is the most significant bit |
-| rf_out | output | 50 ohm load, DC at 0 V |
-| vdd_pa | supply | drain supply through the choke |
-| vdd | supply | driver, bias and trim supply |
-| vss | ground | |
+| pa_top | spice/pa_top.spice | the analog macro |
 
 ## Results
 
@@ -53,16 +45,47 @@ The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff
 | The same over mismatch, 8 samples (V) | at least 0 | | | | 1.27 to 1.31 | | extracted core | met |
 | Least headroom of the core's devices, every code (V) | at least 0 | | | | -0.065 | | extracted core | out of reach, pending |
 | Least headroom of the core's 5 V devices, every code (V) | at least 0 | | | | 1.15 | | extracted core | met |
+| Shunt trim step, code 0 to 7 (fF) | 2.0 to 3.4 | 2.58 | | | | | extracted core | met |
+| Model against transistors, drain efficiency (points) | at most 4 | 3.2 | | | | | model and extracted core | met |
+| pa_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | RTL in Icarus | met |
+| pa_ctrl worst slack, slow and fast views with 5 % derate (ns) | at least 0 | 0.39, 0.099 | | | | | routed netlist | met |
+| pa_ctrl routing violations | 0 | 0 | | | | | routed layout | met |
 
-The core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 3157 um². Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid. The extracted core is 1.4 to 1.9 points more efficient than the schematic was at every corner, because the drawn diffusions are smaller than the schematic's junction estimates.
+The core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 3157 um². Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid.
 
-At ff_hot with -20 C and the MIMs low, the 5 V devices keep 1.05 V of headroom and all devices -0.214 V. The all-device rows are set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. Three attempts for the whole macro and three for the core are recorded in doc/attempts. The stretch rows read 48.4 % drain efficiency (at least 40, met) and 8.59 dBm (at least 9, missed) at tt. The crossings that the corners leave out meet every binding row (doc/crossings.md, schematic). The model's agreement and the control logic with its flow are not built yet, and signoff/pending lists them.
+The model (model/classe.py) solves the drain and mid in periodic steady state from the block decks of each corner. At tt it is within 3.2 points of the transistors' drain efficiency. `make model-records` gives its output power and efficiency against supply at every corner and a load-pull map checked by full transients (doc/model_records.md). The all-device voltage rows are set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. Three attempts for the whole macro and three for the core are recorded in doc/attempts, and these rows stay in signoff/pending.
+
+## Ports
+
+The analog macro, pa_top:
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | 2.4 GHz drive at CMOS levels |
+| en | input | high runs the amplifier; low holds the bottom switch on and pulls vcas to 0 |
+| trim0, trim1, trim2 | input | shunt trim code, trim2 is the most significant bit |
+| rf_out | output | 50 ohm load, DC at 0 V |
+| vdd_pa | supply | drain supply through the choke |
+| vdd | supply | driver, bias, trim and logic supply |
+| vss | ground | |
+
+pa_ctrl, whose pa_en and trim[2:0] drive en and trim0 to trim2:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz reference clock |
+| rst_n | input | asynchronous active-low reset, released on a clock edge |
+| tx_en | input | transmit request, synchronous to clk |
+| trim_wdata[2:0], trim_we | input | trim code write; the code reaches trim[2:0] only while pa_en and tx_en are low |
+| pa_en | output | tx_en registered, the analog enable |
+| trim[2:0] | output | active trim code, 0 after reset |
+| ready | output | high two clocks (62.5 ns) after pa_en, low with it |
 
 ## Use
 
-Set-up on a fresh machine, which must already have ngspice 45, the SKY130 kit under PDK_ROOT and `signoff` (the Python packages come from requirements.txt):
+Set-up on a fresh machine, which must already have ngspice 45, Magic, Netgen, KLayout, Yosys, OpenROAD with ORFS in FLOW_HOME, the SKY130 kit under PDK_ROOT and `signoff` (the Python packages come from requirements.txt; scikit-rf is not used, because the network block deck gives the harmonic impedances directly):
 
-    apt-get update && apt-get install -y make
+    apt-get update && apt-get install -y make iverilog
     make setup
 
 Run the amplifier at the typical corner and print its figures:
@@ -73,7 +96,7 @@ Run the tests (pytest, the core's layout, then `signoff run` on every configurat
 
     make test
 
-Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py and `make layout-plot` draws doc/pa_core_layout.png from it. `make crossings` runs every bench once at the crossings of process, supply, temperature and passives that the configuration's corners leave out and writes doc/crossings.md, and `make trim-unit` measures the bank alone against the whole core at tt, ss_hot and ff_hot.
+Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py and `make layout-plot` draws doc/pa_core_layout.png from it. `make flow` runs pa_ctrl through the kit's stock OpenROAD flow into build/flow. `make model-records` writes doc/model_records.md and the model's plots, and `make waves-plot` draws doc/waves_tt.png from the last `make amp`. `make crossings` runs every bench once at the crossings of process, supply, temperature and passives that the configuration's corners leave out and writes doc/crossings.md, and `make trim-unit` measures the bank alone against the whole core at tt, ss_hot and ff_hot.
 
 `signoff` is the sign-off tool that this project needs. Only SIGNOFF PASS, its last line, is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -83,8 +106,10 @@ Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py an
 |---|---|
 | spice/ | one block a file |
 | layout/ | the core's drawing script (klayout.db) |
-| bench/ | the off deck, the block decks of the trim search, the command benches amp, wake, osc, stress and core_stress, and the configuration of the runs outside CI |
-| model/ | trim search, class-E estimate, measurements, device headroom, ngspice runner |
+| rtl/ | pa_ctrl (SystemVerilog) |
+| flow/ | pa_ctrl's OpenROAD flow script, its configuration, constraints and timing script |
+| bench/ | the off deck, the block decks of the trim search, the command benches amp, wake, osc, stress, model, ctrl, flow and core_stress, pa_ctrl's testbench, and the configuration of the runs outside CI |
+| model/ | the model of the switch node, the trim search, measurements, device headroom, the gate-netlist converter, the ngspice runner |
 | signoff/ | the models configuration (every whole-circuit row) and the drawn core's (DRC, LVS, extraction, core_stress), copies of the locked limits, pending list |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults' patches |
-| doc/ | design review, design notes, the three attempts' records of each out-of-reach row, the crossings, the layout plot |
+| doc/ | datasheet, design review, design notes, the three attempts' records of each out-of-reach row, the crossings, the model records, plots and their scripts |

@@ -83,3 +83,27 @@ The thin devices are rated at the specification's supply maximum of 1.98 V, so a
 The row stays unmet with these figures. The crossing of the typical process at 1.98 V and -20 C gives -0.234 V for the same cause (doc/crossings.md). The 5 V transistors, MIMs and resistors are held apart by the project's own rows and keep at least 0.99 V of headroom.
 
 The drawn core's own row (core_device_voltage) misses for the same cause at the bottom switch's gate, which the final inverter's gate-drain coupling lifts to 2.045 V when drv rises (core_stress at ff_hot, extracted core). Three attempts are recorded in doc/attempts (core_device_voltage_1.md to _3.md). Slowing both devices of the predriver's last stage to 0.6 times gave -0.051 V for 2.5 points of drain efficiency at tt, and slowing its pull-up alone to 0.4 times gave -0.047 V but stretched the on-time to 77 % and dropped PAE at tt to 14.5 %. Neither was kept.
+
+## Model
+
+**Mid's charge counted twice.** The first estimate charged mid's loss as q_mid v_mid f0 on top of a shunt whose measured charge already held mid's share. At tt it added 2.4 mW and read 41.6 % against 48.4 % on the transistors. The drain's charge on a ramp from 0 V with mid starting at 0 V is the one curve that the drain sees, so the loss of mid's charge is part of what the switch dumps at turn-on and is no extra supply power.
+
+**A linear shunt.** With the drain's charge as one capacitance (cdrain, charge to the class-E peak over the peak) the estimate matched the transistors at tt (48.5 %), but the waveform did not: the drain peaked at 4.04 V against 4.37 V. The drain holds 1227 fC at 2.5 V, not the 814 fC that 325.6 fF gives, because mid's 700 fC arrive below 1.5 V. The block deck now prints the charge at 32 points of the ramp for each code, and the model uses the curve.
+
+**A drive from an ideal source.** The block deck drove drv from 50 ohm with 40 ps edges, which gave an on-time of 50.0 % against 51.1 % through the predriver. The deck now drives rf_in through the predriver and takes vcas from the bias block, so the model's gate waveform and vcas ripple are the macro's.
+
+**One switch node at the slow corner.** With the whole core as one measured switch at the drain (current against gate, drain and vcas) the model read 51.2 % at tt against 48.4 % and 45.8 % at ss_hot against 37.3 %. The current at the drain, rebuilt from the transistor waveform, was delayed by about 20 ps at turn-on and then rose above the DC table's saturation, because mid discharges through the bottom switch before the cascode can pull the drain down. The model now solves mid as a node of its own, with the cascode's and the bottom switch's tables measured each alone and mid's charge taken from the drain's ramp against mid's voltage. It reads 45.2 % at tt and 35.1 % at ss_hot, and its waveforms follow the transistors' at both (`signoff sim signoff/indoorlinkpa.toml model --corner tt`, extracted core).
+
+**Newton from rest.** The two-node solution stalled from a zero start on a test case whose mid went past its measured charge curve. It now starts from the drain's solution with mid settled at every instant, and each trim code starts from the code before, so the eight codes take 3.7 s at tt.
+
+**A note inside a figure line.** An ngspice note on stderr, "dc value used for op", was written into the middle of an echoed core_iv line and the parser refused the log. The source's DC value now equals its PWL's first value wherever an analysis starts.
+
+## Control logic
+
+**Icarus 12.** The testbench used return inside a task and fork with join_none in an automatic task. Icarus 13 ran it; Icarus 12, which CI installs from the distribution, refused the first and aborted in vvp on the second. The check is an if block, and the stimulus loop asserts and releases rst_n itself between clock edges.
+
+**Cold is slower at 1.60 V.** The slow Liberty views give a worst setup slack of 18.19 ns hot and 17.95 ns cold, and the fast views a hold slack of 0.111 ns hot and 0.0986 ns cold. The flow therefore repairs and times at all four views, not at slow hot and fast cold alone.
+
+**Stale flow results.** ORFS rebuilds by file date, so results from an earlier configuration were kept. flow/run.py empties its work folder before every run.
+
+**Hold at the inputs.** The 0.5 ns minimum input delay is about the clock tree's latency, and removal is tight on the synchronised reset's fanout. The flow inserts 13 delay cells during clock tree synthesis, after which no hold check fails.
