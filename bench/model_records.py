@@ -4,6 +4,7 @@ python3 -m bench.model_records supply     model at the searched code and at ever
 python3 -m bench.model_records load_pull  drain-plane map over R and X, three loads as full transients
 """
 
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -31,7 +32,7 @@ def supply(corner):
     return figures
 
 
-def drain_plane(corner, inputs, z1):
+def drain_plane(corner, inputs, z1, start=None):
     """Model with the drain's fundamental impedance replaced by z1 and the harmonics kept.
 
     The output is the fundamental power into z1, so the map leaves out the network's own loss.
@@ -42,7 +43,7 @@ def drain_plane(corner, inputs, z1):
     h = network.h.copy()
     h[0] = np.sqrt(network.r_load * z1.real) / abs(z1)
     moved = classe.Network(z, h, r_load=network.r_load, r_choke_dc=network.r_choke_dc)
-    return classe.solve_cascode(corner.vdd, **{**inputs, "network": moved})
+    return classe.solve_cascode(corner.vdd, **{**inputs, "network": moved}, start=start)
 
 
 def network_with_load(corner, search, load_ohm):
@@ -53,19 +54,17 @@ def network_with_load(corner, search, load_ohm):
     log = spice.run(spice.compose("pa_net block deck", corner.header, corner.netlist, body), workdir, "net_block")
     data = trim_search.parse_block_output(log)
     trim_search.check_net(data)
-    return trim_search.BlockData(codes=search.data.codes, iv=search.data.iv, gate=search.data.gate,
-                                 charge=search.data.charge, charge_off=search.data.charge_off,
-                                 coupling=search.data.coupling, z_drain=data.z_drain, h_load=data.h_load,
-                                 r_dc=data.r_dc)
+    return dataclasses.replace(search.data, z_drain=data.z_drain, h_load=data.h_load, r_dc=data.r_dc)
 
 
 def load_pull(corner):
     search = pa.search(corner)
     inputs = trim_search.model_inputs(search.data, corner.vdd, search.code)
     rows = []
+    result = None
     for r in MAP_R_OHM:
         for x in MAP_X_OHM:
-            result = drain_plane(corner, inputs, complex(r, x))
+            result = drain_plane(corner, inputs, complex(r, x), start=result)
             rows.append([r, x, result.p_out_dbm, 100.0 * result.p_out_w / (result.p_dc_w + result.p_trim_w)])
     z_design = inputs["network"].z[0]
     design = drain_plane(corner, inputs, z_design)

@@ -156,6 +156,20 @@ def write_markdown(records, load_pull, points, out):
             f = records.get((corner, vdd))
             cells.append(f"{f['model_pout_dbm']:.2f} dBm, {f['model_drain_eff_pct']:.1f} %" if f else "not run")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += ["", "## Trim table (model, each corner at its own supply)", "",
+              "Each cell gives the drain's large-signal capacitance and the model's drain efficiency; the",
+              "search's choice is marked with an asterisk.", "",
+              "| Code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for code in range(8):
+        cells = []
+        for corner in CORNERS:
+            f = records.get((corner, corner_vdd(records, corner)))
+            if f is None:
+                cells.append("not run")
+                continue
+            mark = " *" if int(f["trim_code"]) == code else ""
+            cells.append(f"{f[f'cdrain_code{code}_ff']:.1f} fF, {f[f'model_eff_code{code}_pct']:.1f} %{mark}")
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
     lines += ["", "## Load-pull checks against full transients", "",
               "Each check changes the load at rf_out, which moves the drain's fundamental impedance, and runs",
               "the model and the full transient at the searched code.", "",
