@@ -132,7 +132,7 @@ def plot_load_pull(records, out):
     fig.savefig(out, dpi=80)
 
 
-def write_markdown(records, load_pull, points, out):
+def write_markdown(records, load_pull, values_csv, out):
     lines = [
         "# Model records",
         "",
@@ -144,6 +144,9 @@ def write_markdown(records, load_pull, points, out):
         "    signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold"
         " --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records",
         "    signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull",
+        "",
+        f"The transistor points of model_supply.png are the output power and drain efficiency rows in {values_csv},",
+        "the figures of a `signoff run signoff/indoorlinkpa.toml` on the same circuit.",
         "",
         "## Output power and drain efficiency against supply (model)",
         "",
@@ -193,7 +196,7 @@ def main(supply_run, load_pull_run, values_csv, out_dir):
     plot_supply(records, points, out_dir / "model_supply.png")
     plot_codes(records, out_dir / "model_trim_codes.png")
     plot_load_pull(load_pull, out_dir / "load_pull.png")
-    write_markdown(records, load_pull, points, out_dir / "model_records.md")
+    write_markdown(records, load_pull, values_csv, out_dir / "model_records.md")
 
 
 if __name__ == "__main__":
