@@ -45,7 +45,7 @@ The analog macro alone (pa_top) takes en and trim0 to trim2 in place of the cont
 
 ## Electrical characteristics
 
-Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Runs: A is `signoff run signoff/indoorlinkpa.toml` as CI ran it on commit b2ff82c; B is `signoff sim signoff/indoorlinkpa.toml model --corner tt` on commit 3724150; C is `signoff sim signoff/indoorlinkpa.toml ctrl flow --corner tt` on the branches merged in 627b282; D is `signoff run signoff/pa_core.toml` on commit b2ff82c.
+Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Runs: A is `signoff run signoff/indoorlinkpa.toml` as CI ran it on commit b2ff82c, whose circuit is the one described here; B is `signoff sim signoff/indoorlinkpa.toml model --corner tt` on commit 2ede462; C is `signoff sim signoff/indoorlinkpa.toml ctrl flow --corner tt` on the branches merged in 627b282; D is `signoff run signoff/pa_core.toml` on commit b2ff82c.
 
 | Parameter | Limit | Typical (tt) | Worst | Worst corner | Source | Run |
 |---|---|---|---|---|---|---|
@@ -62,9 +62,10 @@ Every figure below is after trim, with the code that the trim search chose at th
 | Headroom of every device (V) | at least 0 | | -0.214 | ff_cold | extracted | A, out of reach |
 | Headroom of the core's devices, every code (V) | at least 0 | | -0.065 | ff_hot | extracted | D, out of reach |
 | Shunt trim step (fF) | 2.0 to 3.4 | 2.58 | | | extracted | A |
-| Model against transistors, drain efficiency (points) | at most 4 | 2.8 | | | model and extracted | B |
-| Turn-on drain voltage, model / transistors (V) | | 2.38 / 2.50 | | | model and extracted | B |
-| Output power, model / transistors (dBm) | | 8.76 / 8.59 | | | model and extracted | B |
+| Model against transistors, drain efficiency (points) | at most 4 | 3.2 | | | model and extracted | B |
+| Drain efficiency, model / transistors (%) | | 45.2 / 48.4 | | | model and extracted | B |
+| Turn-on drain voltage, model / transistors (V) | | 2.56 / 2.50 | | | model and extracted | B |
+| Output power, model / transistors (dBm) | | 8.40 / 8.59 | | | model and extracted | B |
 | pa_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | C |
 | pa_ctrl worst slack, slow / fast with 5 % derate (ns) | at least 0 | 0.39 / 0.099 | | | routed netlist | C |
 | pa_ctrl routing violations | 0 | 0 | | | routed layout | C |
@@ -81,11 +82,23 @@ pa_core covers 3156.7 um² (layout/pa_core.py). Its extraction adds 63.4 fF of w
 
 ![drain, gate and output at tt](waves_tt.png)
 
-The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the switch node in periodic steady state with the switch's current against its gate, drain and cascode gate voltage, the gate waveform through the predriver, the drain's charge per code with mid's share, the network's impedance at ten harmonics and the shunt's series resistance, all from the block decks at the bench's corner. At tt it places 1.52 mW in the shunt's discharge, 1.02 mW in mid and 0.12 mW in the trim bank's resistance (run B).
+The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the drain and mid together in periodic steady state. It takes the cascode's current against drain, mid and vcas, the bottom switch's against gate and mid, the gate waveform and vcas ripple through the predriver and bias block, the drain's and mid's charge curves, each code's series resistance and the network's impedance at ten harmonics, all from the block decks at the bench's corner. At tt it draws 15.3 mW from vdd_pa and places 5.9 mW in the switch, of which 1.75 mW is the shunt dumped at turn-on and 0.57 mW mid's charge, 2.4 mW in the network and 0.05 mW in the trim bank's resistance (run B).
 
 ![model output power and drain efficiency against supply](model_supply.png)
 
-Output power against supply and the load-pull map are model records from `make model-records` (doc/model_records.md, extracted core). The points are the transistors at each corner's own supply (run A). The model is within 4 points at tt and reads high at the slow corners, by 8.5 points at ss_hot, where mid discharges through the bottom switch ahead of the drain at turn-on, which a model of one switch node ties to the drain.
+Output power against supply and the load-pull map are model records from `make model-records` (doc/model_records.md, extracted core). The points are the transistors at each corner's own supply (run A). The model reads 2.3 to 3.2 points below the transistors at every corner. Output power rises faster than VDD² with supply, by 2.9 dB from 1.62 to 1.98 V at tt against 1.7 dB, because the supply also drives the switch's gate and the cascode's.
+
+The load-pull map gives the power into the drain's fundamental impedance, so it leaves out the network's own loss, and keeps the design network's impedance at the harmonics. Three loads at rf_out (50, 35 and 75 ohm) move the drain's impedance to the white points, where the model and full transients compare as follows (`make model-records`, extracted core):
+
+| Corner | Load (ohm) | Z at drain (ohm) | Pout model / transistors (dBm) | DE model / transistors (%) | Error (points) |
+|---|---|---|---|---|---|
+| ss_hot | 50 | 93.9 + j119.5 | 5.45 / 5.63 | 35.1 / 37.3 | 2.2 |
+| ss_hot | 35 | 100.2 + j143.9 | 5.22 / 5.43 | 36.7 / 39.6 | 2.9 |
+| ss_hot | 75 | 80.5 + j97.9 | 5.16 / 5.29 | 30.0 / 31.3 | 1.3 |
+| tt | 50 | 99.7 + j114.4 | 8.40 / 8.59 | 45.2 / 48.4 | 3.2 |
+| tt | 35 | 97.7 + j140.3 | 7.65 / 7.85 | 44.0 / 47.5 | 3.5 |
+| tt | 75 | 92.4 + j86.1 | 8.77 / 8.97 | 42.3 / 44.9 | 2.6 |
+
 
 ![load-pull map](load_pull.png)
 
@@ -93,7 +106,18 @@ Output power against supply and the load-pull map are model records from `make m
 
 The bank has three binary bits of two series MIM units each, switched to ground by two stacked nfet_g5v0d10v5. The search scores all eight codes with the model and runs only the best, the lower code on a tie. The table gives the drain's large-signal capacitance and the model's drain efficiency of each code (`make model-records`, extracted core, each corner at its own supply).
 
-TRIM_TABLE
+| Code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 0 | 325.7 fF, 45.2 % * | 313.1 fF, 38.7 % * | 327.5 fF, 35.1 % * | 335.2 fF, 45.9 % * | 330.4 fF, 49.3 % * |
+| 1 | 327.5 fF, 45.0 % | 315.3 fF, 38.6 % | 329.5 fF, 35.0 % | 336.7 fF, 45.8 % | 332.8 fF, 49.0 % |
+| 2 | 330.7 fF, 44.7 % | 319.0 fF, 38.4 % | 333.0 fF, 34.9 % | 339.4 fF, 45.6 % | 336.8 fF, 48.6 % |
+| 3 | 332.5 fF, 44.6 % | 321.2 fF, 38.3 % | 335.1 fF, 34.9 % | 340.8 fF, 45.4 % | 339.2 fF, 48.3 % |
+| 4 | 336.9 fF, 44.2 % | 326.3 fF, 38.1 % | 339.9 fF, 34.7 % | 344.5 fF, 45.2 % | 344.5 fF, 47.7 % |
+| 5 | 338.8 fF, 44.1 % | 328.5 fF, 37.9 % | 341.9 fF, 34.7 % | 346.0 fF, 45.0 % | 346.9 fF, 47.5 % |
+| 6 | 341.9 fF, 43.8 % | 332.2 fF, 37.8 % | 345.4 fF, 34.6 % | 348.7 fF, 44.8 % | 350.8 fF, 47.0 % |
+| 7 | 343.7 fF, 43.7 % | 334.3 fF, 37.6 % | 347.4 fF, 34.5 % | 350.1 fF, 44.7 % | 353.2 fF, 46.8 % |
+
+The search chose code 0 at every corner: the switch's own capacitance already exceeds the class-E shunt for the load, so each added femtofarad raises the turn-on voltage and costs efficiency.
 
 ![model drain efficiency against trim code](model_trim_codes.png)
 
@@ -130,12 +154,11 @@ Each fault is a patch in tests/faults that the sign-off tool applies to a copy o
 |---|---|---|
 | limiter_enable_to_vdd | the limiter's enable gate tied to vdd, so the drive runs through a disabled macro | disabled_current (off bench) |
 | driver_drains_short_of_gate | the final inverter's drains drawn short of the gate line | LVS of pa_core |
-| trim_unit_undersized | every trim unit MIM drawn and netlisted at 1.48 um a side instead of 2.09 um, half the area; the step falls from 2.58 to 1.09 fF and the model's efficiency at code 0 rises from 51.2 to 51.6 % at tt | trim_step (amp bench) |
+| trim_unit_undersized | every trim unit MIM drawn and netlisted at 1.48 um a side instead of 2.09 um, half the area; the step falls from 2.58 to 1.09 fF and the model's efficiency at code 0 rises from 45.2 to 45.4 % at tt (cdrain at code 0 falls from 325.6 to 318.3 fF) | trim_step (amp bench) |
 | trim_follows_writes | the trim register follows writes at once while pa_en is high | logic_bench (ctrl bench, 13583 failures) |
 
 ## Not run
 
 - The crossings of `make crossings` were run on the schematic core before it was drawn.
-- The model's load-pull map leaves out the network's own loss, and the map's harmonic impedances stay the design network's.
 - The noise of the amplifier, which a constant-envelope transmitter at this power does not need.
 - A CI run on fewer than 8 cores.
