@@ -260,9 +260,29 @@ class _Grid:
         ])
 
 
+def _newton(residual, jacobian, start, tolerance, what, iterations=300):
+    """Damped Newton iterations from start until the step falls below tolerance."""
+    x = start.copy()
+    error = residual(x)
+    for _ in range(iterations):
+        step = np.linalg.solve(jacobian(x), -error)
+
+        # halve the step until the residual falls, since the clipped curves can overshoot
+        scale = 1.0
+        while True:
+            trial = x + scale * step
+            trial_error = residual(trial)
+            if np.linalg.norm(trial_error) < np.linalg.norm(error) or scale < 1e-4:
+                break
+            scale *= 0.5
+        x, error = trial, trial_error
+        if np.max(np.abs(scale * step)) < tolerance:
+            return x
+    raise RuntimeError(f"harmonic balance of {what} did not converge")
+
+
 def _solve_waveform(v0, grid, switch, gate, ripple, shunt, admittance_block, start):
     """Newton iterations on the real and imaginary drain harmonics."""
-    unknowns = start.copy()
 
     def residual(values):
         v = v0 + grid.basis @ values
@@ -270,26 +290,13 @@ def _solve_waveform(v0, grid, switch, gate, ripple, shunt, admittance_block, sta
         shunt_part = grid.derivative @ (grid.projection @ shunt.charge(v))
         return switch_part + shunt_part + admittance_block @ values
 
-    error = residual(unknowns)
-    for _ in range(200):
-        v = v0 + grid.basis @ unknowns
-        jacobian = (grid.projection @ (switch.conductance(gate, v, ripple)[:, None] * grid.basis)
-                    + grid.derivative @ (grid.projection @ (shunt.capacitance_at(v)[:, None] * grid.basis))
-                    + admittance_block)
-        step = np.linalg.solve(jacobian, -error)
+    def jacobian(values):
+        v = v0 + grid.basis @ values
+        return (grid.projection @ (switch.conductance(gate, v, ripple)[:, None] * grid.basis)
+                + grid.derivative @ (grid.projection @ (shunt.capacitance_at(v)[:, None] * grid.basis))
+                + admittance_block)
 
-        # halve the step until the residual falls, since the clipped curve can overshoot
-        scale = 1.0
-        while True:
-            trial = unknowns + scale * step
-            trial_error = residual(trial)
-            if np.linalg.norm(trial_error) < np.linalg.norm(error) or scale < 1e-4:
-                break
-            scale *= 0.5
-        unknowns, error = trial, trial_error
-        if np.max(np.abs(scale * step)) < 1e-9 * max(1.0, v0):
-            return unknowns
-    raise RuntimeError("class-E harmonic balance did not converge")
+    return _newton(residual, jacobian, start, 1e-9 * max(1.0, v0), "the drain")
 
 
 def _checked(vdd, shunt, r_series):
@@ -525,22 +532,6 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
                     - derivative @ (grid.projection @ (c_m[:, None] * with_dc)))
         return np.block([[top_d, top_m], [bottom_d, bottom_m]])
 
-    def newton(x, v0):
-        error = residual(x, v0)
-        for _ in range(300):
-            step = np.linalg.solve(jacobian(x, v0), -error)
-            scale = 1.0
-            while True:
-                trial = x + scale * step
-                trial_error = residual(trial, v0)
-                if np.linalg.norm(trial_error) < np.linalg.norm(error) or scale < 1e-4:
-                    break
-                scale *= 0.5
-            x, error = trial, trial_error
-            if np.max(np.abs(scale * step)) < 1e-9 * max(1.0, v0):
-                return x
-        raise RuntimeError("harmonic balance of the drain and mid did not converge")
-
     def settled_start():
         settled = solve(vdd, shunt, network, _SettledSwitch(switch), drive, f0=f0, harmonics=harmonics)
         start_d = np.concatenate([settled.harmonics.real, settled.harmonics.imag])
@@ -557,7 +548,8 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
             i_dc = 0.0
             for _ in range(50):
                 v0 = vdd - network.r_choke_dc * i_dc
-                x = newton(x, v0)
+                x = _newton(lambda y: residual(y, v0), lambda y: jacobian(y, v0), x,
+                            1e-9 * max(1.0, v0), "the drain and mid")
                 vd, vm = voltages(x, v0)
                 i_dc_new = float(np.mean(switch.cascode_current(vd, vm, ripple)[0]))
                 converged = abs(i_dc_new - i_dc) <= 1e-9 + 1e-7 * abs(i_dc_new)
