@@ -265,7 +265,10 @@ def _newton(residual, jacobian, start, tolerance, what, iterations=300):
     x = start.copy()
     error = residual(x)
     for _ in range(iterations):
-        step = np.linalg.solve(jacobian(x), -error)
+        try:
+            step = np.linalg.solve(jacobian(x), -error)
+        except np.linalg.LinAlgError:
+            step = np.linalg.lstsq(jacobian(x), -error, rcond=None)[0]
 
         # halve the step until the residual falls, since the clipped curves can overshoot
         scale = 1.0
@@ -375,7 +378,7 @@ def solve(vdd, shunt, network, switch, drive=None, r_series=0.0, f0=F0, harmonic
 
 
 class _Grid2D:
-    """Interpolating spline of a current over a regular grid, clipped to the grid."""
+    """Interpolating spline of a current over a regular grid."""
 
     def __init__(self, x, y, current, label):
         points = {}
@@ -394,14 +397,16 @@ class _Grid2D:
         self.spline = RectBivariateSpline(xs, ys, values, kx=3, ky=3)
 
     def evaluate(self, x, y, dx=0, dy=0):
+        """Value or first slope, continued linearly outside the grid with the edge's slopes."""
         inside_x = np.clip(x, *self.x_range)
         inside_y = np.clip(y, *self.y_range)
-        value = self.spline.ev(inside_x, inside_y, dx=dx, dy=dy)
+        slope_x = self.spline.ev(inside_x, inside_y, dx=1)
+        slope_y = self.spline.ev(inside_x, inside_y, dy=1)
         if dx:
-            value = np.where((x > self.x_range[0]) & (x < self.x_range[1]), value, 0.0)
+            return slope_x
         if dy:
-            value = np.where((y > self.y_range[0]) & (y < self.y_range[1]), value, 0.0)
-        return value
+            return slope_y
+        return self.spline.ev(inside_x, inside_y) + slope_x * (x - inside_x) + slope_y * (y - inside_y)
 
 
 class CascodeSwitch:
