@@ -86,18 +86,18 @@ The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its 
 
 ![model output power and drain efficiency against supply](model_supply.png)
 
-Output power against supply and the load-pull map are model records from `make model-records` (doc/model_records.md, extracted core). The points are the transistors at each corner's own supply (run A). The model reads 2.3 to 3.2 points below the transistors at every corner. Output power rises faster than VDD² with supply, by 2.9 dB from 1.62 to 1.98 V at tt against 1.7 dB, because the supply also drives the switch's gate and the cascode's.
+Output power against supply and the load-pull map are model records from `make model-records` (doc/model_records.md, extracted core). The points are the transistors at each corner's own supply (run A). The model reads 2.2 to 3.3 points below the transistors at every corner. Output power rises faster than VDD² with supply, by 2.9 dB from 1.62 to 1.98 V at tt against 1.7 dB, because the supply also drives the switch's gate and the cascode's.
 
 The load-pull map gives the power into the drain's fundamental impedance, so it leaves out the network's own loss, and keeps the design network's impedance at the harmonics. Three loads at rf_out (50, 35 and 75 ohm) move the drain's impedance to the white points, where the model and full transients compare as follows (`make model-records`, extracted core):
 
 | Corner | Load (ohm) | Z at drain (ohm) | Pout model / transistors (dBm) | DE model / transistors (%) | Error (points) |
 |---|---|---|---|---|---|
-| ss_hot | 50 | 93.9 + j119.5 | 5.45 / 5.63 | 35.1 / 37.3 | 2.2 |
-| ss_hot | 35 | 100.2 + j143.9 | 5.22 / 5.43 | 36.7 / 39.6 | 2.9 |
-| ss_hot | 75 | 80.5 + j97.9 | 5.16 / 5.29 | 30.0 / 31.3 | 1.3 |
-| tt | 50 | 99.7 + j114.4 | 8.40 / 8.59 | 45.2 / 48.4 | 3.2 |
-| tt | 35 | 97.7 + j140.3 | 7.65 / 7.85 | 44.0 / 47.5 | 3.5 |
-| tt | 75 | 92.4 + j86.1 | 8.77 / 8.97 | 42.3 / 44.9 | 2.6 |
+| ss_hot | 50 | 93.9 + j119.5 | 5.47 / 5.63 | 35.2 / 37.3 | 2.1 |
+| ss_hot | 35 | 100.2 + j143.9 | 5.23 / 5.43 | 36.8 / 39.6 | 2.8 |
+| ss_hot | 75 | 80.5 + j97.9 | 5.19 / 5.29 | 30.1 / 31.3 | 1.2 |
+| tt | 50 | 99.7 + j114.4 | 8.40 / 8.59 | 45.1 / 48.4 | 3.3 |
+| tt | 35 | 97.7 + j140.3 | 7.65 / 7.85 | 43.9 / 47.5 | 3.6 |
+| tt | 75 | 92.4 + j86.1 | 8.78 / 8.97 | 42.3 / 44.9 | 2.6 |
 
 
 ![load-pull map](load_pull.png)
@@ -108,14 +108,14 @@ The bank has three binary bits of two series MIM units each, switched to ground 
 
 | Code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 0 | 325.7 fF, 45.2 % * | 313.1 fF, 38.7 % * | 327.5 fF, 35.1 % * | 335.2 fF, 45.9 % * | 330.4 fF, 49.3 % * |
-| 1 | 327.5 fF, 45.0 % | 315.3 fF, 38.6 % | 329.5 fF, 35.0 % | 336.7 fF, 45.8 % | 332.8 fF, 49.0 % |
-| 2 | 330.7 fF, 44.7 % | 319.0 fF, 38.4 % | 333.0 fF, 34.9 % | 339.4 fF, 45.6 % | 336.8 fF, 48.6 % |
-| 3 | 332.5 fF, 44.6 % | 321.2 fF, 38.3 % | 335.1 fF, 34.9 % | 340.8 fF, 45.4 % | 339.2 fF, 48.3 % |
-| 4 | 336.9 fF, 44.2 % | 326.3 fF, 38.1 % | 339.9 fF, 34.7 % | 344.5 fF, 45.2 % | 344.5 fF, 47.7 % |
-| 5 | 338.8 fF, 44.1 % | 328.5 fF, 37.9 % | 341.9 fF, 34.7 % | 346.0 fF, 45.0 % | 346.9 fF, 47.5 % |
-| 6 | 341.9 fF, 43.8 % | 332.2 fF, 37.8 % | 345.4 fF, 34.6 % | 348.7 fF, 44.8 % | 350.8 fF, 47.0 % |
-| 7 | 343.7 fF, 43.7 % | 334.3 fF, 37.6 % | 347.4 fF, 34.5 % | 350.1 fF, 44.7 % | 353.2 fF, 46.8 % |
+| 0 | 325.7 fF, 45.1 % * | 313.1 fF, 38.8 % * | 327.5 fF, 35.2 % * | 335.2 fF, 45.8 % * | 330.4 fF, 49.2 % * |
+| 1 | 327.5 fF, 45.0 % | 315.3 fF, 38.7 % | 329.5 fF, 35.1 % | 336.7 fF, 45.7 % | 332.8 fF, 49.0 % |
+| 2 | 330.7 fF, 44.7 % | 319.0 fF, 38.5 % | 333.0 fF, 35.0 % | 339.4 fF, 45.5 % | 336.8 fF, 48.5 % |
+| 3 | 332.5 fF, 44.5 % | 321.2 fF, 38.4 % | 335.1 fF, 35.0 % | 340.8 fF, 45.4 % | 339.2 fF, 48.2 % |
+| 4 | 336.9 fF, 44.2 % | 326.3 fF, 38.2 % | 339.9 fF, 34.8 % | 344.5 fF, 45.1 % | 344.5 fF, 47.7 % |
+| 5 | 338.8 fF, 44.0 % | 328.5 fF, 38.1 % | 341.9 fF, 34.8 % | 346.0 fF, 45.0 % | 346.9 fF, 47.4 % |
+| 6 | 341.9 fF, 43.8 % | 332.2 fF, 37.9 % | 345.4 fF, 34.7 % | 348.7 fF, 44.8 % | 350.8 fF, 47.0 % |
+| 7 | 343.7 fF, 43.6 % | 334.3 fF, 37.8 % | 347.4 fF, 34.6 % | 350.1 fF, 44.7 % | 353.2 fF, 46.7 % |
 
 The search chose code 0 at every corner: the switch's own capacitance already exceeds the class-E shunt for the load, so each added femtofarad raises the turn-on voltage and costs efficiency.
 
