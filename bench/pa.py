@@ -1,6 +1,7 @@
 """Stimulus and deck composition shared by the pa_top command benches."""
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,20 +68,33 @@ def drive_pwl(vdd, segments):
     return f"pwl({text})"
 
 
-def level_pwl(vdd, edges, start_high=False):
-    """PWL of a logic level toggled at the given times, 100 ps edges."""
+def level_pwl(vdd, edges, start_high=False, edge=100e-12):
+    """PWL of a logic level toggled at the given times, each ramp starting there."""
     level = vdd if start_high else 0.0
     points = [(0.0, level)]
     for t in edges:
         points.append((t, level))
         level = 0.0 if level else vdd
-        points.append((t + 100e-12, level))
+        points.append((t + edge, level))
     text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
     return f"pwl({text})"
 
 
-def stimulus(vdd, code, drive, enable):
-    bits = [(code >> k) & 1 for k in range(3)]
+def ideal_control(vdd, code, enable):
+    """en and the trim code from ideal sources through the controller's output resistance."""
+    lines = [
+        "* enable and trim code from the controller's outputs",
+        f"ven ens 0 {enable}",
+        "ren ens en 500",
+    ]
+    for k in range(3):
+        lines.append(f"vt{k} t{k}s 0 {vdd * ((code >> k) & 1):.4f}")
+        lines.append(f"rt{k} t{k}s trim{k} 1k")
+    return lines
+
+
+def stimulus(vdd, drive, control):
+    """Supplies, drive and load of pa_top, with control the lines that drive en and trim."""
     lines = [
         "vpa vdd_pa 0 {vdd}",
         "vdd vdd 0 {vdd}",
@@ -89,14 +103,11 @@ def stimulus(vdd, code, drive, enable):
         f"vsrc src 0 {drive}",
         "rsrc src rf_in 50",
         "",
-        "* enable and trim code from the controller's outputs",
-        f"ven ens 0 {enable}",
-        "ren ens en 500",
+        *control,
+        "",
+        TOP_INSTANCE,
+        "rload rf_out 0 50",
     ]
-    for k, bit in enumerate(bits):
-        lines.append(f"vt{k} t{k}s 0 {vdd * bit:.4f}")
-        lines.append(f"rt{k} t{k}s trim{k} 1k")
-    lines += ["", TOP_INSTANCE, "rload rf_out 0 50"]
     return "\n".join(lines)
 
 
@@ -113,26 +124,51 @@ def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p",
 
     includes are the schematics that the corner's netlist lacks, ahead of pa_top.
     """
-    body = stimulus(corner.vdd, code, drive, enable)
+    body = stimulus(corner.vdd, drive, ideal_control(corner.vdd, code, enable))
     return run_deck(corner, name, body, stop, saves, [*includes, TOP], max_step)
 
 
-def run_deck(corner, name, body, stop, saves, includes, max_step="2p"):
-    """Run a transient of the circuit in body and return the saved waves."""
+def run_deck(corner, name, body, stop, saves, includes, max_step="2p", keep_state=False):
+    """Run a transient of the circuit in body and return the saved waves.
+
+    With keep_state every vector is kept, and the node voltages at the stop time go to
+    NAME_state.dat for a following run's initial conditions.
+    """
     data = corner.workdir / f"{name}.dat"
+    step = f"{stop * 1e9 / 2:.4f}n" if keep_state else "1p"
     control = [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(saves),
-        f"tran 1p {stop * 1e9:.4f}n 0 {max_step}",
+        "save all" if keep_state else "save " + " ".join(saves),
+        f"tran {step} {stop * 1e9:.4f}n 0 {max_step}",
         f"wrdata {data.name} " + " ".join(saves),
-        ".endc",
     ]
+    if keep_state:
+        # with the print step at half the run, linearize leaves three points of every vector
+        control += ["linearize", f"wrdata {name}_state.dat all"]
+    control.append(".endc")
     deck = spice.compose(f"indoorlinkpa {name}", corner.header, corner.netlist,
                          body + "\n\n" + "\n".join(control), includes=includes)
     spice.run(deck, corner.workdir, name)
     return waves.read(data, saves)
+
+
+def initial_conditions(corner, name, stop):
+    """.nodeset lines of every circuit node at its voltage at the end of the run name.
+
+    A nodeset only guides the operating point, which then holds the latches' states and sets
+    every inductor current and device-internal node itself. An .ic would clamp the nodes at both
+    ends of an inductor to values a rounding apart, and the operating point put amperes through it.
+    """
+    time, values = waves.read_final(corner.workdir / f"{name}_state.dat")
+    if abs(time - stop) > 1e-12:
+        raise ValueError(f"{name}: state at {time:.6g} s, not at the stop time {stop:.6g} s")
+    lines = [f".nodeset v({node})={value:.10g}" for node, value in values.items()
+             if "#branch" not in node and not re.match(r"[a-wyz]\.", node)]
+    if not lines:
+        raise ValueError(f"{name}: no node voltages in the state")
+    return lines
 
 
 def report(figures):

@@ -1,26 +1,193 @@
-"""Wake-up: drive running, en rises at 5 ns, time to within 1 dB of the final output."""
+"""Wake-up through pa_ctrl's gates: reset, trim write and tx_en from the bench, en and trim from the cells."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
 
 from bench import pa
-from model import measure
+from model import gates, measure
 
-T_EN = 5e-9
-STOP = 70e-9
-SAVES = ["v(rf_out)", "v(en)"]
+RTL = pa.ROOT / "rtl" / "pa_ctrl.sv"
+CELLS = "sky130_fd_sc_hd"
+TIE_CELL = f"{CELLS}__conb_1"
+PORTS = ["clk", "rst_n", "tx_en", "trim_we", "trim_wdata0", "trim_wdata1", "trim_wdata2",
+         "pa_en", "trim0", "trim1", "trim2", "ready"]
+CONTROLLER = "xctrl clk rst_n tx_en trim_we trim_wdata0 trim_wdata1 trim_wdata2 en trim0 trim1 trim2 ready vdd 0 pa_ctrl"
+
+# clock and bench registers
+CLOCK = 1 / 32e6
+CLOCK_EDGE = 300e-12
+FIRST_EDGE = 4e-9
+RESET_RELEASE = 2e-9
+LAUNCH = CLOCK / 4
+INPUT_EDGE = 100e-12
+
+# rising clock edges by number: two release the reset, then write, apply, enable and ready
+WRITE_EDGE = 2
+APPLY_EDGE = 3
+ENABLE_EDGE = 4
+READY_EDGE = ENABLE_EDGE + 2
+
+# The run is split ahead of the enabling edge. The first part, with the macro disabled, runs with a
+# 20 ps step ceiling, and the second, with the drive's 2 ps ceiling, starts from an operating point
+# guided by the node voltages at the end of the first.
+SPLIT = FIRST_EDGE + ENABLE_EDGE * CLOCK - 6e-9
+STOP = FIRST_EDGE + READY_EDGE * CLOCK + 2e-9
+DRIVE_START = 0.1e-9
+MIN_DRIVE_AHEAD = 5e-9
+LOGIC_STEP = "20p"
+
+EN_SETTLE = 1e-9
+TRIM_WINDOW = 5e-9
+HANDOFF_V = 0.01
+SAVES = ["v(rf_out)", "v(en)", "v(tx_en)", "v(ready)", "v(trim0)", "v(trim1)", "v(trim2)"]
+
+
+def edge(number):
+    return FIRST_EDGE + number * CLOCK
+
+
+def input_edges(code):
+    """Level at time 0 and the 50 % times of each bench input."""
+    write = [edge(WRITE_EDGE - 1) + LAUNCH, edge(WRITE_EDGE) + LAUNCH]
+    inputs = {
+        "rst_n": (False, [RESET_RELEASE]),
+        "tx_en": (False, [edge(APPLY_EDGE) + LAUNCH]),
+        "trim_we": (False, write),
+    }
+    # the bus carries the complement outside the write, so a write taken at the wrong edge shows
+    for bit in range(3):
+        inputs[f"trim_wdata{bit}"] = (not ((code >> bit) & 1), write)
+    return inputs
+
+
+def clock_edges():
+    times = []
+    number = 0
+    while edge(number) - CLOCK / 2 < STOP:
+        times += [edge(number) - CLOCK / 2, edge(number)]
+        number += 1
+    return times[1:] if times[0] < 0 else times
+
+
+def source_pwl(vdd, start_high, times, ramp, t0):
+    """PWL of a level from t0 on, with its ramps centred on the given times."""
+    level = start_high
+    later = []
+    for t in times:
+        begin = t - ramp / 2 - t0
+        if begin < 0 and begin + ramp > 0:
+            raise ValueError(f"a ramp at {t:.4g} s crosses the start {t0:.4g} s of a run")
+        if begin < 0:
+            level = not level
+        else:
+            later.append(begin)
+    if not later:
+        return f"dc {vdd if level else 0.0:.4f}"
+    return pa.level_pwl(vdd, later, start_high=level, edge=ramp)
+
+
+def control(vdd, code, t0):
+    """pa_ctrl and its inputs for a run that starts at t0 of the sequence."""
+    lines = [
+        "* clock and bench registers from real sources",
+        f"vclk clks 0 {source_pwl(vdd, False, clock_edges(), CLOCK_EDGE, t0)}",
+        "rclk clks clk 50",
+    ]
+    for name, (start_high, times) in input_edges(code).items():
+        lines.append(f"v{name} {name}_s 0 {source_pwl(vdd, start_high, times, INPUT_EDGE, t0)}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+    return lines + ["", "* the controller's outputs drive the macro's inputs directly", CONTROLLER]
+
+
+def controller_netlist(workdir):
+    """pa_ctrl synthesised to the kit's cells, as a SPICE file, with the cell library's path."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("not set: PDK_ROOT")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / CELLS
+    liberty = library / "lib" / f"{CELLS}__tt_025C_1v80.lib"
+    cell_spice = library / "spice" / f"{CELLS}.spice"
+    for path in (liberty, cell_spice):
+        if not path.is_file():
+            raise RuntimeError(f"{path} does not exist")
+
+    verilog = gates.synthesise(RTL, "pa_ctrl", liberty, TIE_CELL, workdir)
+    text = gates.to_spice(verilog, gates.cell_pins(cell_spice.read_text()), PORTS,
+                          open_pins={TIE_CELL: ("HI", "LO")})
+    netlist = workdir / "pa_ctrl.spice"
+    netlist.write_text(text)
+    cells = sum(line.startswith("x") for line in text.splitlines())
+    print(f"pa_ctrl: {cells} cells of {CELLS}", file=sys.stderr)
+    return netlist, cell_spice
+
+
+def joined(first, second, t0):
+    """One record of the two runs, after checking that the second starts where the first ended.
+
+    Every saved node must stay within 10 mV of its end value in the first run until the drive
+    starts in the second.
+    """
+    quiet = second["time"] <= DRIVE_START
+    for name in SAVES:
+        step = np.max(np.abs(second[name][quiet] - first[name][-1]))
+        if step > HANDOFF_V:
+            raise RuntimeError(f"{name} moves by {step:.3g} V where the second run takes over")
+    keep = first["time"] < t0 - 1e-13
+    record = {"time": np.concatenate([first["time"][keep], second["time"] + t0])}
+    for name in SAVES:
+        record[name] = np.concatenate([first[name][keep], second[name]])
+    return record
 
 
 def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
+    code = search.code
+    vdd = corner.vdd
 
-    drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + pa.PERIOD, "run")])
-    enable = pa.level_pwl(corner.vdd, [T_EN])
-    w = pa.run_transient(corner, "wake", search.code, drive, enable, STOP, SAVES)
+    netlist, cell_spice = controller_netlist(corner.workdir / "pa_ctrl")
+    includes = [cell_spice, netlist, pa.TOP]
+
+    # logic part
+    # The drive already runs, with en low, because ngspice stopped with a timestep too small at a
+    # clock edge that followed some 15 ns without a breakpoint in the flip-flops.
+    drive = pa.drive_pwl(vdd, [(DRIVE_START, SPLIT - 1e-9, "run")])
+    body = pa.stimulus(vdd, drive, control(vdd, code, 0.0))
+    logic = pa.run_deck(corner, "wake_logic", body, SPLIT, SAVES, includes, LOGIC_STEP, keep_state=True)
+
+    # enable part
+    drive = pa.drive_pwl(vdd, [(DRIVE_START, STOP - SPLIT + pa.PERIOD, "run")])
+    body = "\n".join([pa.stimulus(vdd, drive, control(vdd, code, SPLIT)), "",
+                      *pa.initial_conditions(corner, "wake_logic", SPLIT)])
+    enable = pa.run_deck(corner, "wake", body, STOP - SPLIT, SAVES, includes)
+
+    w = joined(logic, enable, SPLIT)
     t = w["time"]
+    t_txen = measure.crossing_time(t, w["v(tx_en)"], vdd / 2, rising=True)
+    if measure.logic_level(t, w["v(en)"], vdd, t[0], t_txen) != 0:
+        raise RuntimeError("en is not low before tx_en")
+    for bit in range(3):
+        level = measure.logic_level(t, w[f"v(trim{bit})"], vdd, t_txen - TRIM_WINDOW, t[-1])
+        if level != (code >> bit) & 1:
+            raise RuntimeError(f"trim{bit} holds {level}, the searched code {code} has {(code >> bit) & 1}")
 
-    t_en = measure.crossing_time(t, w["v(en)"], corner.vdd / 2, rising=True)
+    t_en = measure.crossing_time(t, w["v(en)"], vdd / 2, rising=True, t_from=t_txen)
+    if t_en - (SPLIT + DRIVE_START) < MIN_DRIVE_AHEAD:
+        raise RuntimeError(f"the drive runs only {(t_en - SPLIT - DRIVE_START) * 1e9:.2f} ns before en")
+    if measure.logic_level(t, w["v(en)"], vdd, t_en + EN_SETTLE, t[-1]) != 1:
+        raise RuntimeError("en is not high after it rises")
+    t_ready = measure.crossing_time(t, w["v(ready)"], vdd / 2, rising=True, t_from=t_en)
+
+    t_wake_ns = measure.wake_time_ns(t, w["v(rf_out)"], t_en)
+    t_ready_ns = (t_ready - t_en) * 1e9
     pa.report({
-        "t_wake_ns": measure.wake_time_ns(t, w["v(rf_out)"], t_en),
-        "trim_code": search.code,
+        "t_wake_ns": t_wake_ns,
+        "t_txen_ns": measure.wake_time_ns(t, w["v(rf_out)"], t_txen),
+        "t_ready_ns": t_ready_ns,
+        "ready_margin_ns": t_ready_ns - t_wake_ns,
+        "trim_code": code,
     })
 
 

@@ -229,3 +229,26 @@ def ring_mv(t, v, t_from, t_to):
         raise ValueError(f"window holds fewer than {MIN_RING_SAMPLES} samples")
     values = np.concatenate([v[inside], np.interp([t_from, t_to], t, v)])
     return 1e3 * 0.5 * (values.max() - values.min())
+
+
+def logic_level(t, y, vdd, t_from, t_to, tolerance=0.1):
+    """Logic value that y holds from t_from to t_to, 0 or 1.
+
+    Every sample of the window must lie within tolerance * vdd of the same rail.
+    """
+    t, (y,) = _check_record(t, y)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply must be positive, not {vdd}")
+    if not t_to > t_from:
+        raise ValueError(f"window end {t_to} is not after its start {t_from}")
+    if t_from < t[0] or t_to > t[-1]:
+        raise ValueError(f"window {t_from:.4g} to {t_to:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t >= t_from) & (t <= t_to)
+    values = np.concatenate([y[inside], np.interp([t_from, t_to], t, y)])
+    margin = tolerance * vdd
+    if values.max() <= margin:
+        return 0
+    if values.min() >= vdd - margin:
+        return 1
+    raise ValueError(f"level spans {values.min():.4g} to {values.max():.4g} V from {t_from:.4g} to {t_to:.4g} s, "
+                     f"not within {margin:.4g} V of one rail")

@@ -132,6 +132,40 @@ def test_ring_window():
         measure.ring_mv(t, v, 80e-9, 60e-9)
 
 
+def test_logic_level():
+    t = np.linspace(0, 100e-9, 1001)
+    # low to 40 ns, high after 41 ns, a 0.3 V glitch at 70 ns
+    level = np.interp(t, [0, 40e-9, 41e-9, 100e-9], [0.1, 0.1, 1.75, 1.75])
+    level = level - np.where(np.abs(t - 70e-9) < 0.2e-9, 0.3, 0.0)
+    assert measure.logic_level(t, level, 1.8, 0, 39e-9) == 0
+    assert measure.logic_level(t, level, 1.8, 42e-9, 69e-9) == 1
+    assert measure.logic_level(t, 1.8 - level, 1.8, 0, 39e-9) == 1
+    with pytest.raises(ValueError, match="not within"):
+        measure.logic_level(t, level, 1.8, 42e-9, 100e-9)
+    with pytest.raises(ValueError, match="not within"):
+        measure.logic_level(t, level, 1.8, 30e-9, 50e-9)
+    # 0.1 V is within 10 % of 1.8 V but not of 0.9 V
+    with pytest.raises(ValueError, match="not within"):
+        measure.logic_level(t, level, 0.9, 0, 39e-9)
+
+
+def test_logic_level_bad_inputs_fail():
+    t = np.linspace(0, 100e-9, 1001)
+    level = 0 * t
+    with pytest.raises(ValueError, match="outside"):
+        measure.logic_level(t, level, 1.8, 50e-9, 120e-9)
+    with pytest.raises(ValueError, match="not after"):
+        measure.logic_level(t, level, 1.8, 60e-9, 50e-9)
+    with pytest.raises(ValueError, match="does not match"):
+        measure.logic_level(t, level[:-1], 1.8, 0, 50e-9)
+    with pytest.raises(ValueError, match="supply"):
+        measure.logic_level(t, level, float("nan"), 0, 50e-9)
+    broken = level.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.logic_level(t, broken, 1.8, 0, 50e-9)
+
+
 def gate_square(t, duty, delay, vdd=1.8, edge=20e-12):
     """Trapezoid gate at F0 whose mid-level crossings are exactly duty of a period apart."""
     phase = ((t - delay) * F0) % 1.0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.waves import read
+from model.waves import read, read_final
 
 
 def test_reads_named_vectors(cases):
@@ -31,3 +31,23 @@ def test_bad_files_fail(cases, name, message):
 def test_missing_vector_fails(cases):
     with pytest.raises(ValueError, match="v\\(drain\\)"):
         read(cases / "wave_good.txt", ["v(drain)"])
+
+
+def test_final_values(cases):
+    time, values = read_final(cases / "state_good.txt")
+    assert time == pytest.approx(123e-9)
+    assert values == {"en": 1.8, "xctrl.x_33_.a_1108_47#": 1.2412, "vdd#branch": -3e-3}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_file.txt", "no such"),
+    ("state_header_only.txt", "no data rows"),
+    ("state_time_differs.txt", "repeated time column differs"),
+    ("state_short_row.txt", "4 fields, expected 5"),
+    ("state_repeated.txt", "repeated vector name en"),
+    ("wave_garbled.txt", "non-numeric"),
+    ("wave_backwards.txt", "does not increase"),
+])
+def test_bad_states_fail(cases, name, message):
+    with pytest.raises(ValueError, match=message):
+        read_final(cases / name)

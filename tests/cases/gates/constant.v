@@ -1,0 +1,9 @@
+module top(a, y);
+  input a;
+  output y;
+  lib__nand2 u1 (
+    .A(a),
+    .B(1'b1),
+    .Y(y)
+  );
+endmodule

@@ -1,0 +1,9 @@
+module top(a, y);
+  input a;
+  output y;
+  lib__inv u1 (
+    .A(a),
+    .VPWR(a),
+    .Y(y)
+  );
+endmodule
