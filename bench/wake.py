@@ -29,10 +29,12 @@ WRITE_EDGE = 2
 APPLY_EDGE = 3
 ENABLE_EDGE = 4
 
-# The run stops 35 ns after the enabling edge, which holds the slowest wake-up (21 ns at ss_hot)
-# and the eight settled periods that its measurement needs. ready, two clocks later, is timed by
-# the ctrl bench, because running the cells to it would take another 6 min a corner.
-AFTER_ENABLE = 35e-9
+# The run stops 45 ns after the enabling edge, past the slowest wake-up (21 ns at ss_hot) and the
+# eight settled periods that its measurement needs. The output still creeps up with vcas, so the
+# final value and the wake-up time grow with the record: at ss_hot 20.4 ns at 35 ns, 20.8 ns at
+# 40 to 50 ns and 21.25 ns at 64 ns. ready, two clocks after en, is timed by the ctrl bench,
+# because running the cells to it would take another 4 min a corner.
+AFTER_ENABLE = 45e-9
 
 # The run is split ahead of the enabling edge. The first part, with the macro disabled, runs with a
 # 20 ps step ceiling, and the second, with the drive's 2 ps ceiling, starts from an operating point

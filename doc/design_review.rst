@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 22
      - A wake bench driven by pa_ctrl that drives only clk and tx_en leaves rst_n and the trim write undriven, so en can sit at mid-rail and the trim keeps its reset code.
      - minor
-     - The wake bench will reset pa_ctrl, write the searched code and then raise tx_en. Not built yet, since pa_ctrl is not built.
-     - Pending with pa_ctrl.
+     - The wake bench synthesises pa_ctrl to sky130_fd_sc_hd and drives en and trim0 to trim2 from its cells. The bench resets it, writes the searched code with the complement on the bus outside the write, and raises tx_en, with clk from 50 ohm and 300 ps edges and the other inputs through 1 kohm. It fails the run if the trim outputs differ from the searched code or en is not at a logic level. Since the searched code is 0, the reset code, a write that never happens is not seen; a write taken at the wrong edge is.
+     - ``wake`` at every corner (t_wake_ns from en, t_txen_ns from tx_en).
    * - 23
      - ss_hot: a model of one switch node, with the core's current against gate, drain and vcas, reads 45.8 % drain efficiency against 37.3 % on the transistors, because mid discharges through the bottom switch before the drain falls.
      - serious

@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff
 | Second harmonic (dBc) | at most -30 | -60.1 | -56.5 | -59.7 | -46.5 | -54.7 | extracted core | met |
 | Total DC power (mW) | at most 45 at tt | 21.6 | | | | | extracted core | met |
 | Disabled current at 85 C (uA) | at most 5 | 0.146 | 0.016 | 0.016 | 1.64 | 1.64 | extracted core | met |
-| Enable to within 1 dB (ns) | at most 50 | 13.8 | 20.8 | 21.3 | 9.6 | 12.1 | extracted core | met |
+| Enable to within 1 dB, en from pa_ctrl's cells (ns) | at most 50 | 13.8 | 20.8 | 21.3 | 9.6 | 12.1 | extracted core | met |
 | Ringing with static drive (mV) | at most 1 | 0.033 | 0.002 | 0.003 | 0.084 | 0.028 | extracted core | met |
 | Drain efficiency over mismatch, 8 samples (%) | at least 30 | 48.3 to 49.0 | | | | | extracted core | met |
 | Least device headroom, all devices (V) | at least 0 | | | | -0.208 | -0.214 | extracted core | out of reach, pending |

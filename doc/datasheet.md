@@ -45,7 +45,7 @@ The analog macro alone (pa_top) takes en and trim0 to trim2 in place of the cont
 
 ## Electrical characteristics
 
-Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Runs: A is `signoff run signoff/indoorlinkpa.toml` as CI ran it on commit b2ff82c, whose circuit is the one described here; B is `signoff sim signoff/indoorlinkpa.toml model --corner tt` on commit 2ede462; C is `signoff sim signoff/indoorlinkpa.toml ctrl flow --corner tt` on the branches merged in 627b282; D is `signoff run signoff/pa_core.toml` on commit b2ff82c.
+Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Runs: A is `signoff run signoff/indoorlinkpa.toml` as CI ran it on commit b2ff82c, whose circuit is the one described here; B is `signoff sim signoff/indoorlinkpa.toml model --corner tt` on commit 2ede462; C is `signoff sim signoff/indoorlinkpa.toml ctrl flow --corner tt` on the branches merged in 627b282; D is `signoff run signoff/pa_core.toml` on commit b2ff82c; E is `signoff sim signoff/indoorlinkpa.toml wake --corner tt` and `--corner ss_hot` on the wake bench through pa_ctrl's cells (commit 707a89b).
 
 | Parameter | Limit | Typical (tt) | Worst | Worst corner | Source | Run |
 |---|---|---|---|---|---|---|
@@ -56,6 +56,7 @@ Every figure below is after trim, with the code that the trim search chose at th
 | Total DC power (mW) | at most 45 at tt | 21.6 | | | extracted | A |
 | Disabled current at 85 C (uA) | at most 5 | 0.146 | 1.64 | ff_hot | extracted | A |
 | Enable to within 1 dB (ns) | at most 50 | 13.8 | 21.3 | ss_hot | extracted | A |
+| tx_en to within 1 dB, through pa_ctrl's cells (ns) | | 37.5 | 45.0 | ss_hot | extracted and gate netlist | E |
 | Ringing with the drive static (mV) | at most 1 | 0.033 | 0.084 | ff_hot | extracted | A |
 | Drain efficiency over 8 mismatch samples (%) | at least 30 | 48.3 to 49.0 | | | extracted | A |
 | Headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | 1.05 | ff_hot at -20 C | extracted | A |
@@ -144,7 +145,7 @@ rf_out     ~~~~~~~~~~~~~~~~~~~~~~~~~<|||||||||  (within 1 dB 14 ns after en at t
 ready      _________________________________|‾  (two clocks, 62.5 ns, after pa_en)
 ```
 
-The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
+The wake bench synthesises pa_ctrl to sky130_fd_sc_hd (29 cells), resets it, writes the searched code at the second clock edge after reset, and raises tx_en, so that pa_en rises at the fourth. The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. From tx_en it adds almost a clock (37.5 ns at tt, 45.0 ns at ss_hot). ready rises two clocks after pa_en, 62.5 ns, later than the slowest wake-up by 41 ns; its timing is checked by the ctrl bench. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
 
 ## Planted faults
 
