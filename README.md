@@ -27,7 +27,7 @@ A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a co
 
 ## Results
 
-The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff run signoff/pa_core.toml`, as `make test` runs them, with pa_core drawn by layout/pa_core.py and extracted by Magic (capacitance only) and the other blocks as schematics. Each corner's trim code is chosen by the trim search, and it is code 0 at every corner. ff_cold (ff, 1.98 V, -20 C, MIMs high) is a corner of the project's own.
+The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff run signoff/pa_core.toml`, as `make test` ran them in CI on commit f3ef58c, with pa_core drawn by layout/pa_core.py and extracted by Magic (capacitance only) and the other blocks as schematics. Each corner's trim code is chosen by the trim search, and it is code 0 at every corner. ff_cold (ff, 1.98 V, -20 C, MIMs high) is a corner of the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff
 | Second harmonic (dBc) | at most -30 | -60.1 | -56.5 | -59.7 | -46.5 | -54.7 | extracted core | met |
 | Total DC power (mW) | at most 45 at tt | 21.6 | | | | | extracted core | met |
 | Disabled current at 85 C (uA) | at most 5 | 0.146 | 0.016 | 0.016 | 1.64 | 1.64 | extracted core | met |
-| Enable to within 1 dB, en from pa_ctrl's cells (ns) | at most 50 | 13.8 | 20.8 | 21.3 | 9.6 | 12.1 | extracted core | met |
+| Enable to within 1 dB, en from pa_ctrl's cells (ns) | at most 50 | 13.8 | 20.8 | 20.8 | 9.6 | 12.1 | extracted core | met |
 | Ringing with static drive (mV) | at most 1 | 0.033 | 0.002 | 0.003 | 0.084 | 0.028 | extracted core | met |
 | Drain efficiency over mismatch, 8 samples (%) | at least 30 | 48.3 to 49.0 | | | | | extracted core | met |
 | Least device headroom, all devices (V) | at least 0 | | | | -0.208 | -0.214 | extracted core | out of reach, pending |
@@ -46,14 +46,14 @@ The figures below come from `signoff run signoff/indoorlinkpa.toml` and `signoff
 | Least headroom of the core's devices, every code (V) | at least 0 | | | | -0.065 | | extracted core | out of reach, pending |
 | Least headroom of the core's 5 V devices, every code (V) | at least 0 | | | | 1.15 | | extracted core | met |
 | Shunt trim step, code 0 to 7 (fF) | 2.0 to 3.4 | 2.58 | | | | | extracted core | met |
-| Model against transistors, drain efficiency (points) | at most 4 | 3.2 | | | | | model and extracted core | met |
+| Model against transistors, drain efficiency (points) | at most 4 | 3.3 | | | | | model and extracted core | met |
 | pa_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | RTL in Icarus | met |
 | pa_ctrl worst slack, slow and fast views with 5 % derate (ns) | at least 0 | 0.39, 0.099 | | | | | routed netlist | met |
 | pa_ctrl routing violations | 0 | 0 | | | | | routed layout | met |
 
 The core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 3157 um². Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid.
 
-The model (model/classe.py) solves the drain and mid in periodic steady state from the block decks of each corner. At tt it is within 3.2 points of the transistors' drain efficiency. `make model-records` gives its output power and efficiency against supply at every corner and a load-pull map checked by full transients (doc/model_records.md). The all-device voltage rows are set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. Three attempts for the whole macro and three for the core are recorded in doc/attempts, and these rows stay in signoff/pending.
+The model (model/classe.py) solves the drain and mid in periodic steady state from the block decks of each corner. At tt it is within 3.3 points of the transistors' drain efficiency. `make model-records` gives its output power and efficiency against supply at every corner and a load-pull map checked by full transients (doc/model_records.md). The all-device voltage rows are set by the thin devices, which sit at their 1.98 V rating at rest at 1.98 V, so any switching overshoot misses it. Three attempts for the whole macro and three for the core are recorded in doc/attempts, and these rows stay in signoff/pending.
 
 ## Ports
 

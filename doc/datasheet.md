@@ -1,6 +1,6 @@
 # indoorlinkpa datasheet
 
-indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. It delivers about 8.6 dBm into 50 ohm at 48 % drain efficiency from a 1.8 V supply, draws under 2 uA while disabled, and returns to within 1 dB of full output about 14 ns after its enable rises. A small controller, pa_ctrl, holds the shunt trim code and sequences the enable from a transmit request on the 32 MHz reference clock.
+indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. It delivers about 8.6 dBm into 50 ohm at 48 % drain efficiency from a 1.8 V supply, draws under 2 uA while disabled, and returns to within 1 dB of full output about 14 ns after its enable rises (21 ns at the slow corners). A small controller, pa_ctrl, holds the shunt trim code and sequences the enable from a transmit request on the 32 MHz reference clock.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The analog macro alone (pa_top) takes en and trim0 to trim2 in place of the cont
 
 ## Electrical characteristics
 
-Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Runs: A is `signoff run signoff/indoorlinkpa.toml` as CI ran it on commit b2ff82c, whose circuit is the one described here; B is `signoff sim signoff/indoorlinkpa.toml model --corner tt` on commit 2ede462; C is `signoff sim signoff/indoorlinkpa.toml ctrl flow --corner tt` on the branches merged in 627b282; D is `signoff run signoff/pa_core.toml` on commit b2ff82c; E is `signoff sim signoff/indoorlinkpa.toml wake --corner tt` and `--corner ss_hot` on the wake bench through pa_ctrl's cells (commit 707a89b).
+Every figure below is after trim, with the code that the trim search chose at that corner (code 0 at every corner). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and 85 C, passives high), ff_hot (1.98 V, 85 C, passives low) and ff_cold (1.98 V, -20 C, passives high). "Extracted" means pa_core drawn and extracted with Magic (capacitance only) and the other blocks as schematics. Run A is `signoff run signoff/indoorlinkpa.toml` and run D `signoff run signoff/pa_core.toml`, both as CI ran them on a clean clone of commit f3ef58c. The model, ctrl, flow and wake benches are part of run A.
 
 | Parameter | Limit | Typical (tt) | Worst | Worst corner | Source | Run |
 |---|---|---|---|---|---|---|
@@ -55,21 +55,21 @@ Every figure below is after trim, with the code that the trim search chose at th
 | Second harmonic (dBc) | at most -30 | -60.1 | -46.5 | ff_hot | extracted | A |
 | Total DC power (mW) | at most 45 at tt | 21.6 | | | extracted | A |
 | Disabled current at 85 C (uA) | at most 5 | 0.146 | 1.64 | ff_hot | extracted | A |
-| Enable to within 1 dB (ns) | at most 50 | 13.8 | 21.3 | ss_hot | extracted | A |
-| tx_en to within 1 dB, through pa_ctrl's cells (ns) | | 37.5 | 45.0 | ss_hot | extracted and gate netlist | E |
+| Enable to within 1 dB, en from pa_ctrl's cells (ns) | at most 50 | 13.8 | 20.8 | ss_hot and ss_cold | extracted and gate netlist | A |
+| tx_en to within 1 dB, through pa_ctrl's cells (ns) | | 37.5 | 45.0 | ss_hot | extracted and gate netlist | A |
 | Ringing with the drive static (mV) | at most 1 | 0.033 | 0.084 | ff_hot | extracted | A |
 | Drain efficiency over 8 mismatch samples (%) | at least 30 | 48.3 to 49.0 | | | extracted | A |
 | Headroom of the 5 V transistors, MIMs and resistors (V) | at least 0 | | 1.05 | ff_hot at -20 C | extracted | A |
 | Headroom of every device (V) | at least 0 | | -0.214 | ff_cold | extracted | A, out of reach |
-| Headroom of the core's devices, every code (V) | at least 0 | | -0.065 | ff_hot | extracted | D, out of reach |
+| Headroom of the core's devices, every code (V) | at least 0 | | -0.065 | ff_hot | extracted | D, pending with three records |
 | Shunt trim step (fF) | 2.0 to 3.4 | 2.58 | | | extracted | A |
-| Model against transistors, drain efficiency (points) | at most 4 | 3.2 | | | model and extracted | B |
-| Drain efficiency, model / transistors (%) | | 45.2 / 48.4 | | | model and extracted | B |
-| Turn-on drain voltage, model / transistors (V) | | 2.56 / 2.50 | | | model and extracted | B |
-| Output power, model / transistors (dBm) | | 8.40 / 8.59 | | | model and extracted | B |
-| pa_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | C |
-| pa_ctrl worst slack, slow / fast with 5 % derate (ns) | at least 0 | 0.39 / 0.099 | | | routed netlist | C |
-| pa_ctrl routing violations | 0 | 0 | | | routed layout | C |
+| Model against transistors, drain efficiency (points) | at most 4 | 3.3 | | | model and extracted | A |
+| Drain efficiency, model / transistors (%) | | 45.1 / 48.4 | | | model and extracted | A |
+| Turn-on drain voltage, model / transistors (V) | | 2.56 / 2.50 | | | model and extracted | A |
+| Output power, model / transistors (dBm) | | 8.40 / 8.59 | | | model and extracted | A |
+| pa_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | A |
+| pa_ctrl worst slack, slow / fast with 5 % derate (ns) | at least 0 | 0.39 / 0.099 | | | routed netlist | A |
+| pa_ctrl routing violations | 0 | 0 | | | routed layout | A |
 
 The thin 1.8 V devices are rated at the supply's 1.98 V maximum, so at ff every switching CMOS node overshoots that rating by up to 0.21 V through its drivers' gate-drain coupling. Three attempts are recorded for the macro and three for the core (doc/attempts). The 5 V devices keep at least 1.05 V of headroom.
 
@@ -83,7 +83,7 @@ pa_core covers 3156.7 um² (layout/pa_core.py). Its extraction adds 63.4 fF of w
 
 ![drain, gate and output at tt](waves_tt.png)
 
-The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the drain and mid together in periodic steady state. It takes the cascode's current against drain, mid and vcas, the bottom switch's against gate and mid, the gate waveform and vcas ripple through the predriver and bias block, the drain's and mid's charge curves, each code's series resistance and the network's impedance at ten harmonics, all from the block decks at the bench's corner. At tt it draws 15.3 mW from vdd_pa and places 5.9 mW in the switch, of which 1.75 mW is the shunt dumped at turn-on and 0.57 mW mid's charge, 2.4 mW in the network and 0.05 mW in the trim bank's resistance (run B).
+The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the drain and mid together in periodic steady state. It takes the cascode's current against drain, mid and vcas, the bottom switch's against gate and mid, the gate waveform and vcas ripple through the predriver and bias block, the drain's and mid's charge curves, each code's series resistance and the network's impedance at ten harmonics, all from the block decks at the bench's corner. At tt it draws 15.3 mW from vdd_pa and places 6.0 mW in the switch, of which 1.76 mW is the shunt dumped at turn-on and 0.58 mW mid's charge, 2.4 mW in the network and 0.05 mW in the trim bank's resistance (run A).
 
 ![model output power and drain efficiency against supply](model_supply.png)
 
@@ -141,11 +141,11 @@ trim[2:0]  ==0==============X==code===========
 tx_en      _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
 pa_en, en  _________________________|‾‾‾‾‾‾‾‾‾
 vcas       ________________________/‾‾‾‾‾‾‾‾‾  (rises through 1.25 kohm, 96 % in 24 ns at ss_hot)
-rf_out     ~~~~~~~~~~~~~~~~~~~~~~~~~<|||||||||  (within 1 dB 14 ns after en at tt, 21 ns at ss_hot)
+rf_out     ~~~~~~~~~~~~~~~~~~~~~~~~~<|||||||||  (within 1 dB 13.8 ns after en at tt, 20.8 ns at ss_hot)
 ready      _________________________________|‾  (two clocks, 62.5 ns, after pa_en)
 ```
 
-The wake bench synthesises pa_ctrl to sky130_fd_sc_hd (29 cells), resets it, writes the searched code at the second clock edge after reset, and raises tx_en, so that pa_en rises at the fourth. The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. From tx_en it adds almost a clock (37.5 ns at tt, 45.0 ns at ss_hot). ready rises two clocks after pa_en, 62.5 ns, later than the slowest wake-up by 41 ns; its timing is checked by the ctrl bench. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
+The wake bench synthesises pa_ctrl to sky130_fd_sc_hd (29 cells), resets it, writes the searched code at the second clock edge after reset, and raises tx_en, so that pa_en rises at the fourth. The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. From tx_en it adds almost a clock (37.5 ns at tt, 45.0 ns at ss_hot). ready rises two clocks after pa_en, 62.5 ns, about 42 ns after the slowest wake-up; its timing is checked by the ctrl bench. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
 
 ## Planted faults
 
