@@ -96,6 +96,10 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 
 **Newton from rest.** The two-node solution stalled from a zero start on a test case whose mid went past its measured charge curve. It now starts from the drain's solution with mid settled at every instant, and each trim code starts from the code before, so the eight codes take 3.7 s at tt.
 
+**A Newton iterate outside the tables.** A clean-clone CI run of commit dd98408 failed at ff_hot with -20 C: numpy raised "Singular matrix" in the model, because an iterate had taken the drain and mid past both switch tables' grids, where the clipped splines had no slope. The tables now continue linearly with their edge slopes, and a singular step falls back to least squares. The model then converged on all 36 searches' block logs of that run.
+
+**BLAS threads in every bench.** bench/model_records.py imported numpy before the model package set one BLAS thread, and each small matrix solve then spun threads on every core. The bench package now loads the model package first.
+
 **A note inside a figure line.** An ngspice note on stderr, "dc value used for op", was written into the middle of an echoed core_iv line and the parser refused the log. The source's DC value now equals its PWL's first value wherever an analysis starts.
 
 ## Control logic
@@ -105,6 +109,8 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 **Cold is slower at 1.60 V.** The slow Liberty views give a worst setup slack of 18.19 ns hot and 17.95 ns cold, and the fast views a hold slack of 0.111 ns hot and 0.0986 ns cold. The flow therefore repairs and times at all four views, not at slow hot and fast cold alone.
 
 **Stale flow results.** ORFS rebuilds by file date, so results from an earlier configuration were kept. flow/run.py empties its work folder before every run.
+
+**A planted trim fault that LVS caught.** The trim unit's MIMs first drawn at 2.96 um instead of 2.09 um overlapped the unit's metal3 strap, and LVS failed (13 MIMs against 17), so the slip never reached the circuit. The planted fault draws them at 1.48 um, which fits the unit's wiring, passes LVS and leaves the step at 1.09 fF for trim_step to catch.
 
 **Hold at the inputs.** The 0.5 ns minimum input delay is about the clock tree's latency, and removal is tight on the synchronised reset's fanout. The flow inserts 13 delay cells during clock tree synthesis, after which no hold check fails.
 
