@@ -102,6 +102,8 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 
 **A note inside a figure line.** An ngspice note on stderr, "dc value used for op", was written into the middle of an echoed core_iv line and the parser refused the log. The source's DC value now equals its PWL's first value wherever an analysis starts.
 
+**A planted trim fault that LVS caught.** The trim unit's MIMs first drawn at 2.96 um instead of 2.09 um overlapped the unit's metal3 strap, and LVS failed (13 MIMs against 17), so the slip never reached the circuit. The planted fault draws them at 1.48 um, which fits the unit's wiring, passes LVS and leaves the step at 1.09 fF for trim_step to catch.
+
 ## Control logic
 
 **Icarus 12.** The testbench used return inside a task and fork with join_none in an automatic task. Icarus 13 ran it; Icarus 12, which CI installs from the distribution, refused the first and aborted in vvp on the second. The check is an if block, and the stimulus loop asserts and releases rst_n itself between clock edges.
@@ -109,8 +111,6 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 **Cold is slower at 1.60 V.** The slow Liberty views give a worst setup slack of 18.19 ns hot and 17.95 ns cold, and the fast views a hold slack of 0.111 ns hot and 0.0986 ns cold. The flow therefore repairs and times at all four views, not at slow hot and fast cold alone.
 
 **Stale flow results.** ORFS rebuilds by file date, so results from an earlier configuration were kept. flow/run.py empties its work folder before every run.
-
-**A planted trim fault that LVS caught.** The trim unit's MIMs first drawn at 2.96 um instead of 2.09 um overlapped the unit's metal3 strap, and LVS failed (13 MIMs against 17), so the slip never reached the circuit. The planted fault draws them at 1.48 um, which fits the unit's wiring, passes LVS and leaves the step at 1.09 fF for trim_step to catch.
 
 **Hold at the inputs.** The 0.5 ns minimum input delay is about the clock tree's latency, and removal is tight on the synchronised reset's fanout. The flow inserts 13 delay cells during clock tree synthesis, after which no hold check fails.
 
