@@ -3,8 +3,9 @@
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
 .param period={1/2.4e9}
-.param vpeak={3.56*vdd}
+.param vpeak={3.56*vdd_pa}
 .csparam vdd_value={vdd}
+.csparam vdd_pa_value={vdd_pa}
 .csparam vpeak_value={vpeak}
 .csparam period_value={period}
 
@@ -44,6 +45,8 @@ let drain_max = 2*vdd
 let drain_step = vdd/12
 let period = period_value
 set vdd_text = "$&vdd"
+let vdd_pa = vdd_pa_value
+set vdd_pa_text = "$&vdd_pa"
 set gate_step_text = "$&gate_step"
 set drain_step_text = "$&drain_step"
 set drain_max_text = "$&drain_max"
@@ -101,13 +104,13 @@ alter rcas resistance=1e9
 alter rmid resistance=1e9
 
 * drain to vcas coupling through the cascode, switch off
-alter vdrain dc=$vdd_text
-alter @vdrain[pwl] = [ 0 $vdd_text 1 $vdd_text ]
+alter vdrain dc=$vdd_pa_text
+alter @vdrain[pwl] = [ 0 $vdd_pa_text 1 $vdd_pa_text ]
 ac lin 1 2.4e9 2.4e9
 let coupling = real(v(vcas))
 echo "core_vcas $&coupling"
 
-* gate and vcas over the third period of a running drive, drain at vdd
+* gate and vcas over the third period of a running drive, drain at vdd_pa
 let t_stop = 3*period
 set t_stop_text = "$&t_stop"
 tran 0.5p $t_stop_text
@@ -148,9 +151,9 @@ foreach k 0 1 2 3 4 5 6 7
     let m = m + 1
   end
 
-  * series resistance at f0, switch off, drain biased at vdd
-  alter vdrain dc=$vdd_text
-  alter @vdrain[pwl] = [ 0 $vdd_text 1 $vdd_text ]
+  * series resistance at f0, switch off, drain biased at vdd_pa
+  alter vdrain dc=$vdd_pa_text
+  alter @vdrain[pwl] = [ 0 $vdd_pa_text 1 $vdd_pa_text ]
   ac lin 1 2.4e9 2.4e9
   let z = -1/i(vdrain)
   let rseries = real(z)

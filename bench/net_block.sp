@@ -1,16 +1,16 @@
 .param load_ohm=50
 xnet drain rf_out vdd_pa 0 pa_net
-vsupply vdd_pa 0 dc {vdd}
+vsupply vdd_pa 0 dc {vdd_pa}
 rload rf_out 0 {load_ohm}
 
 * A 1 A ac current into the drain, so v(drain) reads directly as the impedance. A voltage source would
 * short the choke at dc. The 1 ma dc current reads the feed's dc resistance.
 idrive 0 drain dc 1m ac 1
-.csparam vdd_value={vdd}
+.csparam vdd_pa_value={vdd_pa}
 
 .control
 op
-let rdc = (v(drain) - vdd_value)/1m
+let rdc = (v(drain) - vdd_pa_value)/1m
 echo net_rdc $&rdc
 
 ac lin 10 2.4e9 24e9

@@ -23,6 +23,7 @@ class Corner:
     workdir: Path
     vdd: float
     name: str
+    vdd_pa: float
 
 
 def corner_from_env():
@@ -30,9 +31,9 @@ def corner_from_env():
                if not os.environ.get(key)]
     if missing:
         raise RuntimeError("not set: " + ", ".join(missing))
+    vdd, vdd_pa = trim_search.supplies_from_env()
     return Corner(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                  Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-                  os.environ.get("SIGNOFF_CORNER", ""))
+                  Path(os.environ["SIGNOFF_DIR"]), vdd, os.environ.get("SIGNOFF_CORNER", ""), vdd_pa)
 
 
 def drive_pwl(vdd, segments):
@@ -93,10 +94,11 @@ def ideal_control(vdd, code, enable):
     return lines
 
 
-def stimulus(vdd, drive, control, load_ohm=50.0):
+def stimulus(vdd_pa, drive, control, load_ohm=50.0):
     """Supplies, drive and load of pa_top, with control the lines that drive en and trim."""
     lines = [
-        "vpa vdd_pa 0 {vdd}",
+        trim_search.supply_param(vdd_pa),
+        "vpa vdd_pa 0 {vdd_pa}",
         "vdd vdd 0 {vdd}",
         "",
         "* drive from 50 ohm with 40 ps edges",
@@ -114,7 +116,7 @@ def stimulus(vdd, drive, control, load_ohm=50.0):
 def search(corner):
     """Trim search at the bench's own corner, since benches share no results."""
     result = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                    corner.vdd)
+                                    corner.vdd, corner.vdd_pa)
     print(trim_search.format_table(result.scores), file=sys.stderr)
     return result
 
@@ -124,7 +126,7 @@ def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p",
 
     includes are the schematics that the corner's netlist lacks, ahead of pa_top.
     """
-    body = stimulus(corner.vdd, drive, ideal_control(corner.vdd, code, enable), load_ohm)
+    body = stimulus(corner.vdd_pa, drive, ideal_control(corner.vdd, code, enable), load_ohm)
     return run_deck(corner, name, body, stop, saves, [*includes, TOP], max_step)
 
 

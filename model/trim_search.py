@@ -259,14 +259,17 @@ def model_inputs(data, vdd, code):
     }
 
 
-def score_codes(data, vdd):
-    """Model of every code with the measured switch, drive, shunt, network and losses."""
+def score_codes(data, vdd, vdd_pa):
+    """Model of every code with the measured switch, drive, shunt, network and losses.
+
+    vdd is the logic supply, which sets the gate's levels, and vdd_pa the drain's.
+    """
     check_core(data)
     check_net(data)
     scores = []
     result = None
     for code in CODES:
-        result = classe.solve_cascode(vdd, **model_inputs(data, vdd, code), f0=F0, start=result)
+        result = classe.solve_cascode(vdd_pa, **model_inputs(data, vdd, code), f0=F0, start=result)
         scores.append(CodeScore(code, data.codes[code].cdrain_ff, result.drain_eff_pct, result.p_out_dbm,
                                 result.i_dc_a * 1e3, result.v_peak_v, result.v_on_v, result.h2_dbc))
     return scores
@@ -292,7 +295,7 @@ def zdrain_norm(z_net, n, cdrain, f0=F0):
     return float(abs(z_drain) * n * 2 * np.pi * f0 * cdrain)
 
 
-def figures_of(data, scores, code, vdd):
+def figures_of(data, scores, code, vdd, vdd_pa):
     switch = switch_of(data)
     cdrain = data.codes[code].cdrain_ff * 1e-15
     figures = {
@@ -300,7 +303,7 @@ def figures_of(data, scores, code, vdd):
         "cdrain_code0_ff": data.codes[0].cdrain_ff,
         "cdrain_code7_ff": data.codes[7].cdrain_ff,
         "trim_step_ff": (data.codes[7].cdrain_ff - data.codes[0].cdrain_ff) / 7,
-        "isat_ma": float(switch.dc_current(np.array([vdd]), np.array([vdd]))[0]) * 1e3,
+        "isat_ma": float(switch.dc_current(np.array([vdd]), np.array([vdd_pa]))[0]) * 1e3,
         "ron_ohm": on_resistance(switch, vdd),
         "model_drain_eff_pct": scores[code].drain_eff_pct,
     }
@@ -316,16 +319,51 @@ def read_body(name, bench_dir=None):
     return path.read_text()
 
 
-def run_search(header, netlist, workdir, vdd, extra_includes=(), bench_dir=None):
+def _supply(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {text!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be a positive voltage, not {text!r}")
+    return value
+
+
+def supplies_from_env(environ=None):
+    """Logic and drain supplies of the corner: vdd, and vdd_pa where the corner sets it, else vdd."""
+    environ = os.environ if environ is None else environ
+    if not environ.get("SIGNOFF_VDD"):
+        raise RuntimeError("environment lacks SIGNOFF_VDD")
+    vdd = _supply("SIGNOFF_VDD", environ["SIGNOFF_VDD"])
+    if "SIGNOFF_VDD_PA" not in environ:
+        return vdd, vdd
+    return vdd, _supply("SIGNOFF_VDD_PA", environ["SIGNOFF_VDD_PA"])
+
+
+def supply_param(vdd_pa):
+    """.param line of the drain supply, for a deck that follows the corner's header.
+
+    The header sets vdd_pa only at corners with that parameter, and the value given here is the same.
+    """
+    if not (math.isfinite(vdd_pa) and vdd_pa > 0):
+        raise ValueError(f"drain supply must be a positive voltage, not {vdd_pa}")
+    return f".param vdd_pa={vdd_pa:.10g}"
+
+
+def block_deck(title, header, netlist, body, vdd_pa, includes=()):
+    return spice.compose(title, header, netlist, supply_param(vdd_pa) + "\n" + body, includes)
+
+
+def run_search(header, netlist, workdir, vdd, vdd_pa, extra_includes=(), bench_dir=None):
     """Run both block decks, score every code and pick the best."""
     data = BlockData()
     for name, title in ((CORE_DECK, "pa_core block deck"), (NET_DECK, "pa_net block deck")):
-        deck = spice.compose(title, header, netlist, read_body(name, bench_dir), extra_includes)
+        deck = block_deck(title, header, netlist, read_body(name, bench_dir), vdd_pa, extra_includes)
         log = spice.run(deck, workdir, name=Path(name).stem)
         parse_block_output(log, data)
-    scores = score_codes(data, vdd)
+    scores = score_codes(data, vdd, vdd_pa)
     code = pick_code({score.code: score.drain_eff_pct for score in scores})
-    return SearchResult(code, scores, figures_of(data, scores, code, vdd), data)
+    return SearchResult(code, scores, figures_of(data, scores, code, vdd, vdd_pa), data)
 
 
 def format_table(scores):
@@ -344,9 +382,9 @@ def main():
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise RuntimeError(f"environment lacks {', '.join(missing)}")
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd, vdd_pa = supplies_from_env()
         workdir = Path(os.environ["SIGNOFF_DIR"]) / "trim_search"
-        result = run_search(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir, vdd)
+        result = run_search(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir, vdd, vdd_pa)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1

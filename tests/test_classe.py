@@ -154,3 +154,22 @@ def test_charge_curves():
         classe.ChargeCurve([0, 1], [0, 1e-13])
     with pytest.raises(ValueError, match="must rise"):
         classe.ChargeCurve([0, 1, 2], [0, 2e-13, 1e-13])
+
+
+def test_drain_supply_apart_from_gate_levels():
+    # a 1.62 V gate over resistors: the drain scales with its own supply, the turn-on with the gate's
+    period = 1 / F0
+    t = np.arange(64) / 64 * period
+    v = np.interp(t, [0, 20e-12, period / 2, period / 2 + 20e-12, period], [0, 1.62, 1.62, 0, 0])
+    drive = classe.GateWave(t, v, F0, 1.62)
+    assert drive.turn_on_time(F0) == pytest.approx(10e-12, abs=0.2e-12)
+
+    drain, mid, gate = np.linspace(-1, 8, 19), np.linspace(-1, 8, 19), np.linspace(0, 1.62, 5)
+    cascode = [(level, vd, vm, (vd - vm) / 2.0) for level in (1.42, 1.62) for vd in drain for vm in mid]
+    bottom = [(vg, vm, vg / 1.62 * vm / 3.0) for vg in gate for vm in np.linspace(0, 8, 17)]
+    switch = classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(1e-18))
+    low, high = (classe.solve_cascode(vdd_pa, C_NOMINAL, ideal_network(), switch, drive) for vdd_pa in (1.62, 1.98))
+    assert np.mean(high.v_drain) == pytest.approx(1.98, rel=1e-6)
+    assert np.mean(low.v_drain) == pytest.approx(1.62, rel=1e-6)
+    assert high.p_out_w / low.p_out_w == pytest.approx((1.98 / 1.62) ** 2, rel=1e-3)
+    assert high.v_on_v / low.v_on_v == pytest.approx(1.98 / 1.62, rel=1e-3)

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from model import trim_search
+from model import classe, spice, trim_search
 
 GOOD_CORE = "core_block.log"
 GOOD_NET = "net_block.log"
@@ -135,8 +135,11 @@ def test_model_inputs_come_from_the_decks(cases):
     assert inputs["network"].r_choke_dc == 0.0
 
 
-def series_switch(vdd):
-    """The synthetic cascode over the bottom switch, solved for mid by bisection, at full gate."""
+def series_switch(vdd, vdd_pa=None):
+    """The synthetic cascode over the bottom switch, solved for mid by bisection, at full gate.
+
+    Gives the current with the drain at vdd_pa (default vdd) and the on-resistance.
+    """
     def cascode(vd, vm):
         vcas = vdd + 0.03 * (vd - vdd)
         fraction = (vcas - (vdd - 0.2)) / 0.2
@@ -156,11 +159,11 @@ def series_switch(vdd):
 
     voltage = [0.01 * k for k in range(11)]
     slope = np.polyfit(voltage, [current(v) if v > 0 else 0.0 for v in voltage], 1)[0]
-    return current(vdd), 1.0 / slope
+    return current(vdd if vdd_pa is None else vdd_pa), 1.0 / slope
 
 
 def test_search_runs_block_decks(cases, tmp_path):
-    result = trim_search.run_search(cases / "header.spice", cases / "netlist.spice", tmp_path, 1.8,
+    result = trim_search.run_search(cases / "header.spice", cases / "netlist.spice", tmp_path, 1.8, 1.8,
                                     bench_dir=cases / "bench")
     efficiencies = [score.drain_eff_pct for score in result.scores]
     assert result.code == efficiencies.index(max(efficiencies))
@@ -171,6 +174,66 @@ def test_search_runs_block_decks(cases, tmp_path):
     assert result.figures["isat_ma"] == pytest.approx(isat * 1e3, rel=1e-3)
     assert result.figures["ron_ohm"] == pytest.approx(ron, rel=0.02)
     assert 20 < result.figures["model_drain_eff_pct"] < 80
+
+
+def test_search_splits_the_supplies(cases, tmp_path):
+    result = trim_search.run_search(cases / "header.spice", cases / "netlist.spice", tmp_path, 1.8, 1.98,
+                                    bench_dir=cases / "bench")
+    for name in ("core_block", "net_block"):
+        lines = (tmp_path / f"{name}.sp").read_text().splitlines()
+        header = lines.index(f".include {(cases / 'header.spice').resolve()}")
+        assert lines.index(".param vdd_pa=1.98") == header + 2
+    isat, ron = series_switch(1.8, 1.98)
+    # the drain's 0.18 V more adds 0.6 % to the saturated current
+    assert result.figures["isat_ma"] == pytest.approx(isat * 1e3, rel=1e-3)
+    assert result.figures["isat_ma"] > 1.004 * series_switch(1.8)[0] * 1e3
+    assert result.figures["ron_ohm"] == pytest.approx(ron, rel=0.02)
+
+
+def test_drain_follows_vdd_pa_and_gate_follows_vdd(cases):
+    data = trim_search.parse_block_output(good_text(cases))
+    both = {pair: trim_search.score_codes(data, *pair)[3] for pair in ((1.62, 1.98), (1.98, 1.62), (1.8, 1.98))}
+    direct = classe.solve_cascode(1.98, **trim_search.model_inputs(data, 1.62, 3))
+    assert both[1.62, 1.98].p_out_dbm == pytest.approx(direct.p_out_dbm, abs=1e-9)
+    assert both[1.62, 1.98].v_on_v == pytest.approx(direct.v_on_v, abs=1e-9)
+    # the measured gate wave is the same at either logic supply, which moves only its turn-on threshold
+    assert both[1.8, 1.98].p_out_dbm == pytest.approx(both[1.62, 1.98].p_out_dbm, abs=1e-6)
+    assert both[1.8, 1.98].v_on_v != pytest.approx(both[1.62, 1.98].v_on_v, abs=1e-3)
+    assert both[1.62, 1.98].p_out_dbm > both[1.98, 1.62].p_out_dbm + 0.5
+    assert both[1.62, 1.98].v_peak_v > both[1.98, 1.62].v_peak_v + 0.5
+
+
+@pytest.mark.parametrize("environ, supplies", [
+    ({"SIGNOFF_VDD": "1.8"}, (1.8, 1.8)),
+    ({"SIGNOFF_VDD": "1.62", "SIGNOFF_VDD_PA": "1.98"}, (1.62, 1.98)),
+    ({"SIGNOFF_VDD": "1.98", "SIGNOFF_VDD_PA": "1.62"}, (1.98, 1.62)),
+])
+def test_supplies_from_environment(environ, supplies):
+    assert trim_search.supplies_from_env(environ) == supplies
+
+
+@pytest.mark.parametrize("environ, error", [
+    ({}, RuntimeError),
+    ({"SIGNOFF_VDD_PA": "1.98"}, RuntimeError),
+    ({"SIGNOFF_VDD": "1.8v"}, ValueError),
+    ({"SIGNOFF_VDD": "1.8", "SIGNOFF_VDD_PA": ""}, ValueError),
+    ({"SIGNOFF_VDD": "1.8", "SIGNOFF_VDD_PA": "x1.98"}, ValueError),
+    ({"SIGNOFF_VDD": "1.8", "SIGNOFF_VDD_PA": "nan"}, ValueError),
+    ({"SIGNOFF_VDD": "1.8", "SIGNOFF_VDD_PA": "-1.98"}, ValueError),
+    ({"SIGNOFF_VDD": "0", "SIGNOFF_VDD_PA": "1.98"}, ValueError),
+])
+def test_bad_supplies_fail(environ, error):
+    with pytest.raises(error):
+        trim_search.supplies_from_env(environ)
+
+
+def test_supply_param_reaches_the_deck(cases, tmp_path):
+    body = "vpa pa 0 {vdd_pa}\nrpa pa 0 1k\n.control\nop\nlet pa_v = v(pa)\necho pa_v $&pa_v\n.endc"
+    deck = trim_search.block_deck("supply", cases / "header.spice", cases / "netlist.spice", body, 1.98)
+    assert "pa_v 1.98" in spice.run(deck, tmp_path)
+    for value in (0.0, -1.8, float("nan")):
+        with pytest.raises(ValueError):
+            trim_search.supply_param(value)
 
 
 def test_command_prints_only_figures(cases, tmp_path, monkeypatch, capsys):
