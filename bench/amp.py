@@ -23,7 +23,7 @@ def transistor_figures(corner, code, name="amp", load_ohm=50.0):
 
     pout_dbm = measure.output_power_dbm(t, w["v(rf_out)"], rload=load_ohm, **window)
     pout_w = 10 ** (pout_dbm / 10) * 1e-3
-    pdc_pa = measure.average_power(t, 0 * t + corner.vdd, -w["i(vpa)"], **window)
+    pdc_pa = measure.average_power(t, 0 * t + corner.vdd_pa, -w["i(vpa)"], **window)
     pdc_vdd = measure.average_power(t, 0 * t + corner.vdd, -w["i(vdd)"], **window)
     i_in = (w["v(src)"] - w["v(rf_in)"]) / 50.0
     pin_w = measure.average_power(t, w["v(rf_in)"], i_in, **window)

@@ -36,7 +36,7 @@ def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
     inputs = trim_search.model_inputs(search.data, corner.vdd, search.code)
-    model = classe.solve_cascode(corner.vdd, **inputs)
+    model = classe.solve_cascode(corner.vdd_pa, **inputs)
     transistors = amp.transistor_figures(corner, search.code, name="model")
     pa.report({**agreement(model, transistors), **loss_budget(model), "trim_code": search.code})
 

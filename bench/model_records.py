@@ -43,7 +43,7 @@ def drain_plane(corner, inputs, z1, start=None):
     h = network.h.copy()
     h[0] = np.sqrt(network.r_load * z1.real) / abs(z1)
     moved = classe.Network(z, h, r_load=network.r_load, r_choke_dc=network.r_choke_dc)
-    return classe.solve_cascode(corner.vdd, **{**inputs, "network": moved}, start=start)
+    return classe.solve_cascode(corner.vdd_pa, **{**inputs, "network": moved}, start=start)
 
 
 def network_with_load(corner, search, load_ohm):
@@ -51,7 +51,8 @@ def network_with_load(corner, search, load_ohm):
     if body == trim_search.read_body(trim_search.NET_DECK) and load_ohm != 50:
         raise RuntimeError("network deck has no load_ohm parameter to set")
     workdir = corner.workdir / f"net_{load_ohm:g}"
-    log = spice.run(spice.compose("pa_net block deck", corner.header, corner.netlist, body), workdir, "net_block")
+    deck = trim_search.block_deck("pa_net block deck", corner.header, corner.netlist, body, corner.vdd_pa)
+    log = spice.run(deck, workdir, "net_block")
     data = trim_search.parse_block_output(log)
     trim_search.check_net(data)
     return dataclasses.replace(search.data, z_drain=data.z_drain, h_load=data.h_load, r_dc=data.r_dc)
@@ -68,7 +69,7 @@ def load_pull(corner):
             rows.append([r, x, result.p_out_dbm, 100.0 * result.p_out_w / (result.p_dc_w + result.p_trim_w)])
     z_design = inputs["network"].z[0]
     design = drain_plane(corner, inputs, z_design)
-    record = {"corner": corner.name, "vdd": corner.vdd, "code": search.code, "map": rows,
+    record = {"corner": corner.name, "vdd": corner.vdd, "vdd_pa": corner.vdd_pa, "code": search.code, "map": rows,
               "design": [z_design.real, z_design.imag, design.p_out_dbm,
                          100.0 * design.p_out_w / (design.p_dc_w + design.p_trim_w)],
               "checks": []}
@@ -78,7 +79,7 @@ def load_pull(corner):
         data = network_with_load(corner, search, load_ohm)
         check_inputs = trim_search.model_inputs(data, corner.vdd, search.code)
         check_inputs["network"].r_load = load_ohm
-        model = classe.solve_cascode(corner.vdd, **check_inputs)
+        model = classe.solve_cascode(corner.vdd_pa, **check_inputs)
         transistors = amp.transistor_figures(corner, search.code, name=f"check_{load_ohm:g}", load_ohm=load_ohm)
         z1 = check_inputs["network"].z[0]
         check = {"load_ohm": load_ohm, "r_ohm": z1.real, "x_ohm": z1.imag,

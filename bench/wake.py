@@ -160,12 +160,12 @@ def main():
     # The drive already runs, with en low, because ngspice stopped with a timestep too small at a
     # clock edge that followed some 15 ns without a breakpoint in the flip-flops.
     drive = pa.drive_pwl(vdd, [(DRIVE_START, SPLIT - 1e-9, "run")])
-    body = pa.stimulus(vdd, drive, control(vdd, code, 0.0))
+    body = pa.stimulus(corner.vdd_pa, drive, control(vdd, code, 0.0))
     logic = pa.run_deck(corner, "wake_logic", body, SPLIT, SAVES, includes, LOGIC_STEP, keep_state=True)
 
     # enable part
     drive = pa.drive_pwl(vdd, [(DRIVE_START, STOP - SPLIT + pa.PERIOD, "run")])
-    body = "\n".join([pa.stimulus(vdd, drive, control(vdd, code, SPLIT)), "",
+    body = "\n".join([pa.stimulus(corner.vdd_pa, drive, control(vdd, code, SPLIT)), "",
                       *pa.initial_conditions(corner, "wake_logic", SPLIT)])
     enable = pa.run_deck(corner, "wake", body, STOP - SPLIT, SAVES, includes)
 
