@@ -8,7 +8,10 @@ indoorlinkpa disabled supply current
 .param bit2={floor(code/4)}
 .param period={1/2.4e9}
 
-vpa vdd_pa 0 {vdd}
+* the drain supply follows vdd where the corner does not set it, since the corner's own
+* parameters come after the deck's and override them
+.param vdd_pa={vdd}
+vpa vdd_pa 0 {vdd_pa}
 vdd vdd 0 {vdd}
 
 * drive static low or running at f0, 50 ohm source with 40 ps edges
