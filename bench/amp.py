@@ -12,7 +12,7 @@ TAIL = pa.PERIOD
 
 
 def transistor_figures(corner, code, name="amp", load_ohm=50.0):
-    """Output, efficiency, harmonic and turn-on of the full transient at one code."""
+    """Output, efficiency, harmonics and turn-on of the full transient at one code."""
 
     # the drive starts low, so the operating point has the switch off
     drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")])
@@ -36,6 +36,7 @@ def transistor_figures(corner, code, name="amp", load_ohm=50.0):
         "drain_eff_pct": measure.drain_efficiency_pct(pout_w, pdc_pa),
         "pae_pct": measure.pae_pct(pout_w, pin_w, pdc_total),
         "h2_dbc": measure.harmonic_dbc(t, w["v(rf_out)"], n=2, **window),
+        "h3_dbc": measure.harmonic_dbc(t, w["v(rf_out)"], n=3, **window),
         "pdc_mw": pdc_total * 1e3,
         "pdrv_mw": pdc_vdd * 1e3,
         "vdrain_on_v": turn_on.vdrain_v,

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bench import amp
 from model import measure, waves
 
 F0 = 2.4e9
@@ -46,6 +47,26 @@ def test_second_harmonic_level():
     v = np.cos(2 * np.pi * F0 * t) + 0.01 * np.cos(2 * np.pi * 2 * F0 * t) + 0.1 * np.cos(2 * np.pi * 3 * F0 * t)
     assert measure.harmonic_dbc(t, v, 2) == pytest.approx(-40.0, abs=0.05)
     assert measure.harmonic_dbc(t, v, 3) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_amp_reports_second_and_third_harmonics(monkeypatch):
+    t = np.linspace(0.0, amp.STOP + amp.TAIL, 40000)
+    phase = 2 * np.pi * F0 * t
+    fake = {
+        "time": t,
+        "v(rf_out)": np.cos(phase) + 0.2 * np.cos(2 * phase + 0.3) + 0.05 * np.cos(3 * phase - 0.7),
+        "v(src)": 0.5 * np.cos(phase),
+        "v(rf_in)": 0.25 * np.cos(phase),
+        "i(vpa)": np.full_like(t, -0.05),
+        "i(vdd)": np.full_like(t, -0.001),
+        "v(xpa.drain)": 1.8 * (1 - np.cos(phase)),
+        "v(xpa.xcore.gate)": 0.9 * (1 + np.sin(phase - 1.0)),
+    }
+    monkeypatch.setattr(amp.pa, "run_transient", lambda *args, **kwargs: fake)
+    corner = amp.pa.Corner(None, None, None, 1.8, "tt")
+    figures = amp.transistor_figures(corner, 0)
+    assert figures["h2_dbc"] == pytest.approx(20 * np.log10(0.2), abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(20 * np.log10(0.05), abs=0.05)
 
 
 def test_average_power_and_sign():
