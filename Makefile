@@ -3,7 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot
+.PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot \
+	touchstone network-plot
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -56,3 +57,14 @@ model-records:
 # waveforms of the last `make amp` run at tt
 waves-plot:
 	$(PYTHON) doc/plot_waves.py build/signoff/indoorlinkpa.sim.amp/spec/amp/tt/amp.dat doc/waves_tt.png
+
+# the network's two-port at $(CORNER) from a fresh net bench run, port 1 the drain and port 2 rf_out
+touchstone:
+	signoff sim signoff/indoorlinkpa.toml net --corner $(CORNER) --samples 0 --out build/net/$(CORNER)
+	$(PYTHON) -m bench.net_twoport build/net/$(CORNER)/spec/net/$(CORNER) build/pa_net_$(CORNER).s2p \
+		--band 0.5e9 12e9 --comment "pa_net schematic at $(CORNER), vdd_pa at ac ground, net bench"
+
+# drain impedance on a Smith chart with the MIMs low, nominal and high
+network-plot:
+	signoff sim signoff/indoorlinkpa.toml net --corner ff_hot,tt,ss_hot --samples 0 --out build/net/passives
+	$(PYTHON) doc/plot_network.py build/net/passives/spec/net doc/network_smith.png
