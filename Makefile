@@ -67,4 +67,4 @@ touchstone:
 # drain impedance on a Smith chart with the MIMs low, nominal and high
 network-plot:
 	signoff sim signoff/indoorlinkpa.toml net --corner ff_hot,tt,ss_hot --samples 0 --out build/net/passives
-	$(PYTHON) doc/plot_network.py build/net/passives/spec/net doc/network_smith.png
+	$(PYTHON) doc/plot_network.py corners build/net/passives/spec/net doc/network_smith.png

@@ -7,7 +7,9 @@ indoorlinkpa output network bench
 .csparam load_value={load_ohm}
 
 xnet drain rf_out vdd_pa 0 pa_net
-vsupply vdd_pa 0 dc {vdd}
+* drain supply from the corner's vdd_pa, else vdd
+.param vdd_pa={vdd}
+vsupply vdd_pa 0 dc {vdd_pa}
 rload rf_out 0 {load_ohm}
 
 * 1 A ac into the drain, so v(drain) reads as its impedance; iout drives port 2 for the two-port

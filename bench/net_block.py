@@ -6,8 +6,8 @@ from model import spice, trim_search
 
 def main():
     corner = pa.corner_from_env()
-    deck = spice.compose("pa_net block deck", corner.header, corner.netlist,
-                         trim_search.read_body(trim_search.NET_DECK))
+    deck = trim_search.block_deck("pa_net block deck", corner.header, corner.netlist,
+                                  trim_search.read_body(trim_search.NET_DECK), corner.vdd_pa)
     log = spice.run(deck, corner.workdir / "trim_search", name="net_block")
     data = trim_search.parse_block_output(log)
     trim_search.check_net(data)

@@ -63,7 +63,7 @@ def test_amp_reports_second_and_third_harmonics(monkeypatch):
         "v(xpa.xcore.gate)": 0.9 * (1 + np.sin(phase - 1.0)),
     }
     monkeypatch.setattr(amp.pa, "run_transient", lambda *args, **kwargs: fake)
-    corner = amp.pa.Corner(None, None, None, 1.8, "tt")
+    corner = amp.pa.Corner(None, None, None, 1.8, "tt", 1.8)
     figures = amp.transistor_figures(corner, 0)
     assert figures["h2_dbc"] == pytest.approx(20 * np.log10(0.2), abs=0.05)
     assert figures["h3_dbc"] == pytest.approx(20 * np.log10(0.05), abs=0.05)
