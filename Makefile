@@ -39,7 +39,7 @@ test: pytest signoff
 
 # outside CI: each bench once at the crossings, misses recorded rather than stopping the run
 crossings:
-	-signoff sim bench/records.toml amp off wake osc stress --corner $(CROSSINGS) --samples 0 --out build/crossings
+	-signoff sim bench/records.toml amp net off wake osc stress --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) bench/crossings_doc.py build/crossings doc/crossings.md $(CROSSINGS)
 
 trim-unit:

@@ -4,7 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
-COMMAND = ("signoff sim bench/records.toml amp off wake osc stress "
+COMMAND = ("signoff sim bench/records.toml amp net off wake osc stress "
            "--corner {corners} --samples 0 --out build/crossings")
 
 

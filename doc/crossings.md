@@ -6,7 +6,7 @@ The benches of the models configuration run once at the crossings of process, su
 temperature and passives that the specification's ranges allow and that the configuration's
 own corners leave out. The command was:
 
-    signoff sim bench/records.toml amp off wake osc stress --corner ['ff_low_hot', 'tt_high_cold', 'ss_hot_passives_low', 'ff_hot_passives_high'] --samples 0 --out build/crossings
+    signoff sim bench/records.toml amp net off wake osc stress --corner ['ff_low_hot', 'tt_high_cold', 'ss_hot_passives_low', 'ff_hot_passives_high'] --samples 0 --out build/crossings
 
 Rows that carry a temperature of their own (the disabled current at 85 C, the 5 V headroom
 at -20 C) run at that temperature at each crossing.
@@ -15,22 +15,33 @@ at -20 C) run at that temperature at each crossing.
 
 | Row | Unit | ff_low_hot | tt_high_cold | ss_hot_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|
-| output_power | dBm | 6.90831 | 10.1709 | 5.87983 | 9.14304 |
-| drain_efficiency | % | 42.1064 | 50.8236 | 35.9132 | 45.0541 |
-| pae | % | 29.0062 | 36.9254 | 24.583 | 30.9509 |
-| second_harmonic | dBc | -48.2265 | -58.6844 | -51.5643 | -55.2139 |
-| dc_power | mW | 16.8655 | 28.1114 | 15.6889 | 26.4503 |
-| disabled_current | uA | 0.800434 (temp=85) | 0.192419 (temp=85) | 0.0155329 (temp=85) | 1.64303 (temp=85) |
-| wakeup | ns | 12.0833 | 11.25 | 14.1667 | 14.1667 |
-| stability | mV | 0.0229998 | 0.0254199 | 0.0215264 | 0.0158005 |
+| output_power | dBm | 7.1157 | 10.3731 | 6.32505 | 9.64711 |
+| drain_efficiency | % | 49.8841 | 55.8068 | 44.349 | 48.4608 |
+| pae | % | 32.445 | 39.4019 | 28.8124 | 33.2236 |
+| second_harmonic | dBc | -45.7646 | -46.1977 | -47.5934 | -46.583 |
+| dc_power | mW | 15.8178 | 27.6023 | 14.8368 | 27.6819 |
+| disabled_current | uA | 0.801288 (temp=85) | 0.192576 (temp=85) | 0.015529 (temp=85) | 1.64408 (temp=85) |
+| wakeup | ns | 11.25 | 10.8333 | 13.75 | 13.75 |
+| stability | mV | 0.00741423 | 0.00599838 | 0.00504772 | 0.00397173 |
 | device_voltage | V | 0.129311 | -0.233624 | 0.0482706 | -0.209754 |
-| function_tt | % | 42.1064 | 50.8236 | 35.9132 | 45.0541 |
-| drain_efficiency_typ | % | 42.1064 | 50.8236 | 35.9132 | 45.0541 |
-| output_power_typ | dBm | 6.90831 | 10.1709 | 5.87983 | 9.14304 |
-| device_voltage_hv | V | 2.28104 | 1.69352 | 2.4121 | 1.83189 |
-| device_voltage_hv_cold_mim_low | V | 2.23295 (temp=-20) | 1.69352 (temp=-20) | 2.3329 (temp=-20) | 1.81095 (temp=-20) |
+| function_tt | % | 49.8841 | 55.8068 | 44.349 | 48.4608 |
+| drain_efficiency_typ | % | 49.8841 | 55.8068 | 44.349 | 48.4608 |
+| output_power_typ | dBm | 7.1157 | 10.3731 | 6.32505 | 9.64711 |
+| device_voltage_hv | V | 2.77365 | 2.02337 | 2.82731 | 2.42504 |
+| device_voltage_hv_cold_mim_low | V | 2.59301 (temp=-20) | 2.02337 (temp=-20) | 2.66452 (temp=-20) | 2.27941 (temp=-20) |
 | device_voltage_cold | V | 0.129311 | -0.233624 | 0.0482706 | -0.209754 |
 | device_voltage_cold_mim_low | V | 0.115586 (temp=-20) | -0.233624 (temp=-20) | -0.0152852 (temp=-20) | -0.214496 (temp=-20) |
+| trim_step | fF | 2.075 | 2.65529 | 1.99371 | 3.15257 |
+| network_efficiency | % | 81.69 | 81.2849 | 81.6899 | 80.3242 |
+| network_h2_rejection | dB | 32.8851 | 35.7076 | 32.8782 | 31.6287 |
+| network_h3_rejection | dB | 21.88 | 21.0554 | 21.8869 | 20.605 |
+| network_h2_drain_norm |  | 1.20247 | 1.03555 | 1.20218 | 0.746845 |
+| network_h3_drain_norm |  | 1.23189 | 1.21377 | 1.23186 | 1.20126 |
+| drain_efficiency_typ_goal | % | 49.8841 | 55.8068 | 44.349 | 48.4608 |
+| drain_efficiency_goal | % | 49.8841 | 55.8068 | 44.349 | 48.4608 |
+| output_power_goal | dBm | 7.1157 | 10.3731 | 6.32505 | 9.64711 |
+| second_harmonic_margin | dBc | -45.7646 | -46.1977 | -47.5934 | -46.583 |
+| third_harmonic | dBc | -38.7285 | -39.0459 | -38.3803 | -34.5267 |
 
 ## Verdicts
 
@@ -38,19 +49,30 @@ As the sign-off tool printed them for this run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power into 50 ohms, after trim (also the main function at every corner) | at least 5 | 5.8798 | dBm | ss_hot_passives_low | 5.8798 | 10.171 | met on the schematic |
-| Drain efficiency, after trim | at least 30 | 35.913 | % | ss_hot_passives_low | 35.913 | 50.824 | met on the schematic |
-| Power-added efficiency including the driver, after trim | at least 20 | 24.583 | % | ss_hot_passives_low | 24.583 | 36.925 | met on the schematic |
-| Second harmonic at the 50 ohm load | at most -30 | -48.227 | dBc | ff_low_hot | -58.684 | -48.227 | met on the schematic |
-| Total DC power, all supplies | at most 45 | 28.111 | mW | tt_high_cold | 15.689 | 28.111 | met on the schematic |
-| Supply current when disabled, all supplies, at 85 C | at most 5 | 1.643 | uA | ff_hot_passives_high temp=85 | 0.015533 | 1.643 | met on the schematic |
-| Time from enable to output within 1 dB of final | at most 50 | 14.167 | ns | ss_hot_passives_low | 11.25 | 14.167 | met on the schematic |
-| Output ringing with the drive held static and the macro enabled | at most 1 | 0.02542 | mV | tt_high_cold | 0.0158 | 0.02542 | met on the schematic |
+| Output power into 50 ohms, after trim (also the main function at every corner) | at least 5 | 6.3251 | dBm | ss_hot_passives_low | 6.3251 | 10.373 | met on the schematic |
+| Drain efficiency, after trim | at least 30 | 44.349 | % | ss_hot_passives_low | 44.349 | 55.807 | met on the schematic |
+| Power-added efficiency including the driver, after trim | at least 20 | 28.812 | % | ss_hot_passives_low | 28.812 | 39.402 | met on the schematic |
+| Second harmonic at the 50 ohm load | at most -30 | -45.765 | dBc | ff_low_hot | -47.593 | -45.765 | met on the schematic |
+| Total DC power, all supplies | at most 45 | 27.682 | mW | ff_hot_passives_high | 14.837 | 27.682 | met on the schematic |
+| Supply current when disabled, all supplies, at 85 C | at most 5 | 1.6441 | uA | ff_hot_passives_high temp=85 | 0.015529 | 1.6441 | met on the schematic |
+| Time from enable to output within 1 dB of final | at most 50 | 13.75 | ns | ss_hot_passives_low | 10.833 | 13.75 | met on the schematic |
+| Output ringing with the drive held static and the macro enabled | at most 1 | 0.0074142 | mV | ff_low_hot | 0.0039717 | 0.0074142 | met on the schematic |
 | Least headroom of any device to its rated junction and oxide voltage, enable to disable | at least 0 | -0.23362 | V | tt_high_cold | -0.23362 | 0.12931 | missed on the schematic |
-| Drain efficiency of the whole amplifier on transistors at the typical corner | at least 30 | 35.913 | % | ss_hot_passives_low | 35.913 | 50.824 | met on the schematic |
-| Drain efficiency at typical (stretch) | at least 40 | 35.913 | % | ss_hot_passives_low | 35.913 | 50.824 | missed on the schematic (stretch) |
-| Output power at typical (stretch) | at least 9 | 5.8798 | dBm | ss_hot_passives_low | 5.8798 | 10.171 | missed on the schematic (stretch) |
-| Least headroom of the 5 V transistors, MIMs and resistors to their ratings, enable to disable | at least 0 | 1.6935 | V | tt_high_cold | 1.6935 | 2.4121 | met on the schematic |
-| As device_voltage_hv, fast and cold with the MIMs low | at least 0 | 1.6935 | V | tt_high_cold temp=-20 | 1.6935 | 2.3329 | met on the schematic |
+| Drain efficiency of the whole amplifier on transistors at the typical corner | at least 30 | 44.349 | % | ss_hot_passives_low | 44.349 | 55.807 | met on the schematic |
+| Drain efficiency at typical (stretch) | at least 40 | 44.349 | % | ss_hot_passives_low | 44.349 | 55.807 | met on the schematic (stretch) |
+| Output power at typical (stretch) | at least 9 | 6.3251 | dBm | ss_hot_passives_low | 6.3251 | 10.373 | missed on the schematic (stretch) |
+| Least headroom of the 5 V transistors, MIMs and resistors to their ratings, enable to disable | at least 0 | 2.0234 | V | tt_high_cold | 2.0234 | 2.8273 | met on the schematic |
+| As device_voltage_hv, fast and cold with the MIMs low | at least 0 | 2.0234 | V | tt_high_cold temp=-20 | 2.0234 | 2.6645 | met on the schematic |
 | Least headroom of any device to its rating, fast and cold, enable to disable | at least 0 | -0.23362 | V | tt_high_cold | -0.23362 | 0.12931 | missed on the schematic |
 | As device_voltage_cold, with the MIMs low | at least 0 | -0.23362 | V | tt_high_cold temp=-20 | -0.23362 | 0.11559 | missed on the schematic |
+| Shunt trim step, code 7 less code 0 over 7, on the drawn core | at least 2, at most 3.4 | 1.9937 | fF | ss_hot_passives_low | 1.9937 | 3.1526 | missed on the schematic |
+| Output network alone, power into 50 ohm over power into the drain at f0 | at least 79 | 80.324 | % | ff_hot_passives_high | 80.324 | 81.69 | met on the schematic |
+| Output network alone, transfer from drain to load at 2f0 below that at f0 | at least 32 | 31.629 | dB | ff_hot_passives_high | 31.629 | 35.708 | missed on the schematic |
+| Output network alone, transfer from drain to load at 3f0 below that at f0 | at least 20 | 20.605 | dB | ff_hot_passives_high | 20.605 | 21.887 | met on the schematic |
+| Drain impedance at 2f0 with the switch's shunt in parallel, times 2 w0 C_shunt | at least 0.7, at most 1.9 | 0.74684 |  | ff_hot_passives_high | 0.74684 | 1.2025 | met on the schematic |
+| Drain impedance at 3f0 with the switch's shunt in parallel, times 3 w0 C_shunt | at least 0.7, at most 1.9 | 1.2013 |  | ff_hot_passives_high | 1.2013 | 1.2319 | met on the schematic |
+| Drain efficiency at typical, with the lower-loss network | at least 52 | 44.349 | % | ss_hot_passives_low | 44.349 | 55.807 | missed on the schematic |
+| Drain efficiency after trim, with the lower-loss network | at least 40 | 44.349 | % | ss_hot_passives_low | 44.349 | 55.807 | met on the schematic |
+| Output power into 50 ohm after trim, with the lower-loss network | at least 5.8 | 6.3251 | dBm | ss_hot_passives_low | 6.3251 | 10.373 | met on the schematic |
+| Second harmonic at the 50 ohm load, 10 dB inside the specification's limit | at most -40 | -45.765 | dBc | ff_low_hot | -47.593 | -45.765 | met on the schematic |
+| Third harmonic at the 50 ohm load | at most -30 | -34.527 | dBc | ff_hot_passives_high | -39.046 | -34.527 | met on the schematic |
