@@ -28,6 +28,20 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **Drain impedance figure.** The trim search first printed |Z_net(n f0)| n w0 C for the network alone (4 to 24). The drain sees the network in parallel with the shunt, as the review's finding 3 reads it, so the figure is now taken with the shunt included (0.9 to 1.2 at ss_cold).
 
+**A quarter of the drain's power in the coils.** The first network put 100 + j115 ohm at the drain with a 14 nH series coil against 0.42 pF, and passed only 74.7 % of the drain's power to the load at tt. Its loss, as shares of the power into the network, was 12.2 % in the series coil, 5.6 % in the trap's coil, 4.7 % in the output coil, 1.7 % in the arm's coil and 1.0 % in the choke. The series coil's 211 ohm was mostly cancelled by the capacitor, and at Q = 15 every ohm of coil reactance adds a fifteenth of an ohm of loss. The network was redesigned within the same topology for the least coil loss at f0, with the harmonic constraints held at the MIMs' corners (13 % low and 14 % high, bottom-plate estimates included). The series coil is now 9.43 nH against 1.29 pF, the trap 1.75 nH against 0.535 pF, the arm 3.01 nH against 0.386 pF and the output coil 3.73 nH. The net bench gives 81.3 % at tt, 81.7 % with the MIMs low (ff_hot) and 80.3 % with them high (ss_hot), and the drain sees 111 + j119 ohm at tt (`signoff sim signoff/indoorlinkpa.toml net`, schematic). The series MIM is split into two halves of two units each, and its largest voltage falls from 3.38 V to 2.83 V of its 5 V rating at ff_cold_split (stress, extracted core).
+
+**Re-centred too far.** The model's drain-side optimum lies near j140 ohm at tt and j170 ohm at ss_hot. A network centred at 120 + j140 ohm gave 50.3 % and 8.35 dBm at tt (amp, extracted core), below the 52 % goal, because the larger reactance lowers the drain's power at tt and the longer series coil loses more. Centres at 120 + j130 and 110 + j130 ohm reached 51.1 and 51.7 % at tt. The design point is 110 + j120 ohm, which gives 52.1 % at tt and 40.1 % at ss_hot.
+
+**Margins that cost the slow corner.** A first network at 110 + j120 ohm held 1 dB more than the constraints (2f0 rejection at least 33.5 dB, 3f0 at least 21.5 dB at both MIM corners) and gave 51.7 % at tt but 39.6 % at ss_hot (amp, extracted core). Its larger trap and series coil lost the difference. The margins were cut to 0.5 dB (32.5 and 20.5 dB in the design calculation), which gives 52.1 % at tt and 40.1 % at ss_hot. The net bench then reads 32.9 dB at 2f0 with the MIMs low and 31.6 dB with them high, where the specification's topology relies on the shunt arm and amp's second harmonic is -52.2 dBc (ss_hot).
+
+**The network's reactance falls with the MIMs high.** With the MIMs 14 % high the drain's reactance falls by about 10 ohm (108.8 + j108.9 ohm at ss_hot), away from the slow corner's optimum, which wants more. A network whose reactance rose with its MIMs cost 1.3 to 4 % of network efficiency in the design calculation, more than the slow corner gains, so the sensitivity stays as it is.
+
+**A larger choke.** A 200 nH choke lowered the choke's loss by about half a percent of the drain's power, but the choke and the series capacitor ring near 410 MHz at enable, and the larger coil doubled the ring's 4 ns decay against the wake-up row's 50 ns. The choke stays at 100 nH.
+
+## Supplies
+
+**A drain supply tied to vdd.** Every corner set one supply, so no run saw vdd_pa at 1.98 V with vdd at 1.62 V, where the drain swings highest against the cascode's gate, which is held at vdd. The corners now carry vdd_pa as a parameter where it differs (ff_cold_split), and every bench reads it from there and from vdd where there is none. The plain decks default it with `.param vdd_pa={vdd}`, which the corner's own line, placed after the deck's body, overrides. The command benches build their decks from the header and write the supply's `.param` line from the corner's value, because a default in the body would override the header's. At ff_cold_split the 5 V devices keep 1.80 V of headroom (stress, extracted core), the least being the cascode's gate to drain.
+
 ## Bias
 
 **Wake-up too slow.** A 2 kohm stability resistor with 3.8 pF, at resistor-high and cap-high and with the cascode's gate load, gave about 35 ns to 96 % of the supply at the slow corners. It is now 1.25 kohm (22 to 24 ns).
