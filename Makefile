@@ -4,7 +4,7 @@ CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
 .PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot \
-	touchstone network-plot
+	touchstone network-plot network-design
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -69,3 +69,7 @@ touchstone:
 network-plot:
 	-signoff sim signoff/indoorlinkpa.toml net --corner ff_hot,tt,ss_hot --samples 0 --out build/net/passives
 	$(PYTHON) doc/plot_network.py corners build/net/passives/spec/net doc/network_smith.png
+
+# least-loss element values of pa_net for 110 + j120 ohm against pa_net.spice, and pa_net's loss split
+network-design:
+	$(PYTHON) -m model.netdesign values
