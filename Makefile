@@ -4,7 +4,7 @@ CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
 .PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot \
-	touchstone network-plot network-design
+	touchstone network-plot network-design joint-map
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -73,3 +73,14 @@ network-plot:
 # least-loss element values of pa_net for 110 + j120 ohm against pa_net.spice, and pa_net's loss split
 network-design:
 	$(PYTHON) -m model.netdesign values
+
+# outside CI: the best network's efficiency over drain impedance times the model's drain efficiency,
+# tt with the MIMs nominal and ss_hot with the MIMs high
+joint-map:
+	-signoff sim bench/records.toml load_pull --corner tt --samples 0 --out build/joint_map/tt
+	-signoff sim bench/records.toml load_pull --corner ss_hot --samples 0 --out build/joint_map/ss_hot
+	$(PYTHON) -m model.netdesign map build/joint_map/network_map.json
+	$(PYTHON) doc/joint_map.py build/joint_map/network_map.json build/joint_map \
+		build/joint_map/tt/spec/load_pull/tt/load_pull.json build/joint_map/ss_hot/spec/load_pull/ss_hot/load_pull.json
+	$(PYTHON) doc/plot_network.py map build/joint_map/joint_map_tt.json doc/joint_map_tt.png
+	$(PYTHON) doc/plot_network.py map build/joint_map/joint_map_ss_hot.json doc/joint_map_ss_hot.png
