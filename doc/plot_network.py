@@ -95,16 +95,22 @@ def plot_map(path, out, z_ref=Z_REF_OHM, levels=10):
     """Contours of a map over drain impedance R + jX, with its design point."""
     r, x, value, label, design = read_map(path)
     gamma = reflection(r[:, None] + 1j * x[None, :], z_ref)
-    fig, axis = _chart()
+    fig, axis = _chart(4.6, 4.6)
     contours = axis.contour(gamma.real, gamma.imag, value, levels=levels, linewidths=0.8, cmap="viridis")
     axis.clabel(contours, fontsize=6)
+
+    # zoom to the mapped region, which covers a small part of the chart
+    span = max(np.ptp(gamma.real), np.ptp(gamma.imag)) * 0.6
+    middle = complex(gamma.real.mean(), gamma.imag.mean())
+    axis.set_xlim(middle.real - span, middle.real + span)
+    axis.set_ylim(middle.imag - span, middle.imag + span)
     point = reflection(design, z_ref)
     axis.plot(point.real, point.imag, "x", color="black", markersize=7,
               label=f"design {design.real:.0f}{design.imag:+.0f}j ohm")
-    axis.set_title(f"{label}, {z_ref:g} ohm chart", fontsize=8)
-    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
+    axis.set_title(f"{label}, {z_ref:g} ohm chart", fontsize=7)
+    axis.legend(fontsize=6, loc="lower left")
+    fig.subplots_adjust(left=0.04, right=0.96, bottom=0.04, top=0.86)
+    fig.savefig(out, dpi=90)
     plt.close(fig)
     return point
 

@@ -32,11 +32,15 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **Re-centred too far.** The model's drain-side optimum lies near j140 ohm at tt and j170 ohm at ss_hot. A network centred at 120 + j140 ohm gave 50.3 % and 8.35 dBm at tt (amp, extracted core), below the 52 % goal, because the larger reactance lowers the drain's power at tt and the longer series coil loses more. Centres at 120 + j130 and 110 + j130 ohm reached 51.1 and 51.7 % at tt. The design point is 110 + j120 ohm, which gives 52.1 % at tt and 40.1 % at ss_hot.
 
-**Margins that cost the slow corner.** A first network at 110 + j120 ohm held 1 dB more than the constraints (2f0 rejection at least 33.5 dB, 3f0 at least 21.5 dB at both MIM corners) and gave 51.7 % at tt but 39.6 % at ss_hot (amp, extracted core). Its larger trap and series coil lost the difference. The margins were cut to 0.5 dB (32.5 and 20.5 dB in the design calculation), which gives 52.1 % at tt and 40.1 % at ss_hot. The net bench then reads 32.9 dB at 2f0 with the MIMs low and 31.6 dB with them high, where the specification's topology relies on the shunt arm and amp's second harmonic is -52.2 dBc (ss_hot).
+**Margins that cost the slow corner.** A first network at 110 + j120 ohm held 1 dB more than the constraints (2f0 rejection at least 33.5 dB, 3f0 at least 21.5 dB at both MIM corners) and gave 51.7 % at tt but 39.6 % at ss_hot (amp, extracted core). Its larger trap and series coil lost the difference. The margins were cut to 0.5 dB (32.5 and 20.5 dB), which gives 52.1 % at tt and 40.1 % at ss_hot.
 
 **The network's reactance falls with the MIMs high.** With the MIMs 14 % high the drain's reactance falls by about 10 ohm (108.8 + j108.9 ohm at ss_hot), away from the slow corner's optimum, which wants more. A network whose reactance rose with its MIMs cost 1.3 to 4 % of network efficiency in the design calculation, more than the slow corner gains, so the sensitivity stays as it is.
 
 **A larger choke.** A 200 nH choke lowered the choke's loss by about half a percent of the drain's power, but the choke and the series capacitor ring near 410 MHz at enable, and the larger coil doubled the ring's 4 ns decay against the wake-up row's 50 ns. The choke stays at 100 nH.
+
+**2f0 rejection with the MIMs high.** The calculation that chose pa_net's values took the MIMs as 13 % low and 14 % high with a perimeter term, and held 32.5 dB of 2f0 rejection at both corners. The signoff decks load the kit's continuous models, where cap_mim_m3_1 is ca (w + dw)(l + dw) with no perimeter term, so the network's MIMs are 0.878 to 0.883 of nominal when low and 1.123 to 1.130 when high. With those factors and the bleed resistor's 1.9 fF at each end, model/netdesign.py agrees with the net bench within 0.02 dB and 0.05 ohm, and both give 32.9 dB with the MIMs low and 31.6 dB with them high (ss_hot). The specification's constraint is 32 dB with the MIMs low, which holds. With the MIMs high the shunt arm shorts 2f0 at the load, and amp's second harmonic is -52.2 dBc at ss_hot. The least-loss values that hold 32.5 dB at both corners give 81.21 % at tt against pa_net's 81.29 % (`make network-design`, model), and pa_net keeps its values because the goal of 52 % at tt has less margin than that.
+
+**Joint optimum.** The best network efficiency at each drain impedance times the model's drain efficiency there peaks at 110 + j110 ohm at tt (48.75 % against 48.70 % at the design point) and at 120 + j140 ohm at ss_hot with the MIMs high (39.61 % against 38.90 %) (`make joint-map`, model on the extracted core's block decks with model/netdesign.py). The design point at 110 + j120 ohm lies within 0.05 points of the tt optimum and 0.7 points of the ss_hot one.
 
 ## Supplies
 
