@@ -163,11 +163,15 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * the same edge with the cascode's gate at 0 v gives the drain's own charge, without mid
+* Mid is held at 0 v, so the charge it takes is the drain-to-mid capacitance's alone, and core_qdm
+* prints it. Floating, mid would hold part of that charge and the rest would pass as the drain's.
 alterparam code=0
 reset
 alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
 alter vcas_force dc=0
 alter rcas resistance=1e-3
+alter vmid_force dc=0
+alter rmid resistance=1e-3
 tran 0.5p $period_text
 let m = 1
 while m <= 32
@@ -175,8 +179,11 @@ while m <= 32
   let v_at = vpeak_value*m/32
   set t_at_text = "$&t_at"
   meas tran q_at integ i(vdrain) from=0 to=$t_at_text
+  meas tran qm_at integ i(vmid_force) from=0 to=$t_at_text
   let q_fc = -q_at*1e15
+  let qm_fc = qm_at*1e15
   echo "core_qoff $&v_at $&q_fc"
+  echo "core_qdm $&v_at $&qm_fc"
   let m = m + 1
 end
 .endc

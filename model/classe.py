@@ -17,11 +17,15 @@ shunt's current has no mean in steady state.
 The switch is either ideal (solve), or the measured cascode over the bottom
 switch with mid between them (solve_cascode), which adds at mid
 
-    i_c(vd, vm, vcas) - i_b(vg, vm) - dq_m/dt = 0   at DC and every harmonic.
+    i_c(vd, vm, vcas) - i_b(vg, vm) - dq_m/dt + C_dm d(vd - vm)/dt = 0   at DC and every harmonic,
+
+with C_dm the capacitance from the drain to mid (the wiring's and the
+cascode's own), whose current the drain supplies as well. The drain's own
+charge q(v) leaves it out.
 
 The losses follow from the waveform:
 
-    P_switch    = mean(v i_sw)
+    P_switch    = mean(v i_sw) + C_dm mean(v d(v - v_mid)/dt)
     P_discharge = f0 * integral(v dq, 0, v_on)        the shunt dumped at turn-on
     P_mid       = f0 * integral(v dq_m, 0, v_mid_on)  mid's charge, dumped at turn-on
     P_shunt_r   = sum_n |j n w0 Q_n|^2 R_s / 2        the trim bits' series resistance
@@ -413,19 +417,23 @@ class CascodeSwitch:
     """Bottom switch under a cascode, each from its own measured table, with mid between them.
 
     The cascode carries i_c(vd, vm, vcas) from the drain to mid, the bottom
-    switch i_b(vg, vm) from mid to ground, and mid holds the charge q_m(vm).
-    vcas follows the drain and mid as for SwitchTable. The bottom switch's
-    current is odd in vm, so a mid pulled below ground is pulled back.
+    switch i_b(vg, vm) from mid to ground, mid holds the charge q_m(vm), and
+    drain_mid (in F) couples the drain to mid. vcas follows the drain through
+    coupling. The bottom switch's current is odd in vm, so a mid pulled below
+    ground is pulled back.
     """
 
-    def __init__(self, cascode_points, bottom_points, mid_charge, coupling=0.0):
+    def __init__(self, cascode_points, bottom_points, mid_charge, coupling=0.0, drain_mid=0.0):
         vcas, vd, vm, current = (np.asarray(values, dtype=float) for values in zip(*cascode_points))
         levels = np.unique(vcas)
         if levels.size != 2:
             raise ValueError(f"cascode table has {levels.size} vcas levels, not 2")
         if not (np.isfinite(coupling) and 0 <= coupling < 0.5):
             raise ValueError(f"cascode coupling {coupling} out of range")
+        if not (np.isfinite(drain_mid) and drain_mid >= 0):
+            raise ValueError(f"drain to mid capacitance {drain_mid} must not be negative")
         self.levels = levels
+        self.drain_mid = float(drain_mid)
         self.cascode = [_Grid2D(vd[vcas == level], vm[vcas == level], current[vcas == level],
                                 f"cascode table at vcas {level:g} V") for level in levels]
         vg, vm_bottom, current_bottom = (np.asarray(values, dtype=float) for values in zip(*bottom_points))
@@ -514,10 +522,12 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
         vd, vm = voltages(x, v0)
         i_c = switch.cascode_current(vd, vm, ripple)[0]
         i_b = switch.bottom_current(gate, vm)[0]
+        across = switch.drain_mid * (grid.derivative @ (x[:size] - x[size + 1:]))
         drain = (grid.projection @ i_c + grid.derivative @ (grid.projection @ shunt.charge(vd))
-                 + admittance_block @ x[:size])
+                 + admittance_block @ x[:size] + across)
         mid_dc = mean_row @ (i_c - i_b)
-        mid = grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ switch.mid_charge.charge(vm))
+        mid = (grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ switch.mid_charge.charge(vm))
+               + across)
         return np.concatenate([drain, [mid_dc], mid])
 
     def jacobian(x, v0):
@@ -535,6 +545,13 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
         bottom_d = mid_rows @ (gc_d[:, None] * grid.basis)
         bottom_m = (mid_rows @ ((gc_m - gb_m)[:, None] * with_dc)
                     - derivative @ (grid.projection @ (c_m[:, None] * with_dc)))
+
+        # drain to mid capacitance
+        coupled = switch.drain_mid * grid.derivative
+        top_d = top_d + coupled
+        top_m = top_m - np.hstack([np.zeros((size, 1)), coupled])
+        bottom_d = bottom_d + np.vstack([np.zeros((1, size)), coupled])
+        bottom_m = bottom_m - np.block([[np.zeros((1, size + 1))], [np.zeros((size, 1)), coupled]])
         return np.block([[top_d, top_m], [bottom_d, bottom_m]])
 
     def settled_start():
@@ -572,7 +589,9 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
     drain = x[:harmonics] + 1j * x[harmonics:size]
     mid = x[size + 1:size + 1 + harmonics] + 1j * x[size + 1 + harmonics:]
     vm_on = float(x[size] + np.real(np.exp(1j * grid.omega * grid.n * drive.turn_on_time(f0)) @ mid))
-    result = _result(vdd, v0, i_dc, drain, float(np.mean(vd * i_c)), shunt, network, grid, drive, r_series,
+    across_current = switch.drain_mid * (grid.basis @ (grid.derivative @ (x[:size] - x[size + 1:])))
+    switch_power = float(np.mean(vd * (i_c + across_current)))
+    result = _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series,
                      p_mid=f0 * switch.mid_charge.energy_to(vm_on))
     result.state = x
     return result

@@ -20,7 +20,7 @@ NET_DECK = "net_block.sp"
 
 # fields after each line kind (core_code alternates names and values)
 LINE_FIELDS = {"core_code": 5, "core_cas": 4, "core_bot": 3, "core_vcas": 1, "core_gate": 3, "core_q": 3,
-               "core_qoff": 2, "core_mid": 2, "net_z": 4, "net_h": 4, "net_rdc": 1}
+               "core_qoff": 2, "core_mid": 2, "core_qdm": 2, "net_z": 4, "net_h": 4, "net_rdc": 1}
 CODE_KEYS = ("cdrain_ff", "rseries_ohm")
 MIN_POINTS = {"core_cas": 32, "core_bot": 16, "core_gate": 16, "charge": 8}
 
@@ -40,6 +40,7 @@ class BlockData:
     gate: list = field(default_factory=list)
     charge: dict = field(default_factory=dict)
     charge_off: list = field(default_factory=list)
+    charge_drain_mid: list = field(default_factory=list)
     coupling: list = field(default_factory=list)
     z_drain: dict = field(default_factory=dict)
     h_load: dict = field(default_factory=dict)
@@ -139,6 +140,9 @@ def parse_block_output(text, data=None):
             code = _code(fields[0], line)
             v, q = (_number(value, line) for value in fields[1:])
             _add_point(data.charge.setdefault(code, []), (v,), (q,), line)
+        elif kind == "core_qdm":
+            v, q = (_number(value, line) for value in fields)
+            _add_point(data.charge_drain_mid, (v,), (q,), line)
         elif kind == "core_qoff":
             v, q = (_number(value, line) for value in fields)
             _add_point(data.charge_off, (v,), (q,), line)
@@ -178,6 +182,7 @@ def check_core(data):
         raise ValueError(f"core block output has {len(data.gate)} gate samples, at least {MIN_POINTS['core_gate']} needed")
     counts = {code: len(data.charge.get(code, [])) for code in CODES}
     counts["off"] = len(data.charge_off)
+    counts["drain_mid"] = len(data.charge_drain_mid)
     short = {key: count for key, count in counts.items() if count < MIN_POINTS["charge"]}
     if short:
         raise ValueError(f"core block output has too few charge points: {short}")
@@ -204,25 +209,48 @@ def pick_code(efficiencies, codes=CODES):
 
 
 def mid_charge_of(data):
-    """Mid's charge against its own voltage, from the drain's ramp with and without the cascode.
+    """Mid's charge against its own voltage, from the drain's ramp with the cascode on less the drain's own.
 
     Points are kept while mid still rises by a millivolt a step, so that the charge
     the cascode's channel takes above mid's clamp is not read as mid's.
     """
-    on, off, mid_voltage = dict(data.charge[0]), dict(data.charge_off), dict(data.mid)
-    if not (set(on) == set(off) == set(mid_voltage)):
+    on, own, mid_voltage = dict(data.charge[0]), drain_own_charge(data), dict(data.mid)
+    if not (set(on) == set(own) == set(mid_voltage)):
         raise ValueError("charge and mid points lie at different drain voltages")
     points, last = [], 0.0
     for vd in sorted(on):
-        vm, q = mid_voltage[vd], on[vd] - off[vd]
+        vm, q = mid_voltage[vd], on[vd] - own[vd]
         if vm > last + 1e-3 and (not points or q > points[-1][1]):
             points.append((vm, q))
             last = vm
     return _curve(points)
 
 
+def drain_own_charge(data):
+    """The drain's charge to ground with the cascode off, its share into mid taken out, by drain voltage.
+
+    Mid is held at 0 V on that ramp, so the charge into it is the drain-to-mid capacitance's alone.
+    """
+    off, into_mid = dict(data.charge_off), dict(data.charge_drain_mid)
+    if set(off) != set(into_mid):
+        raise ValueError("charge points with the cascode off and into mid lie at different voltages")
+    return {v: off[v] - into_mid[v] for v in off}
+
+
+def drain_mid_capacitance(data):
+    """Drain-to-mid capacitance in F, the slope through 0 of the charge that the drain passes to mid."""
+    v, q = np.array(sorted(data.charge_drain_mid)).T
+    capacitance = float(np.dot(v, q) / np.dot(v, v)) * 1e-15
+    spread = np.max(np.abs(q * 1e-15 - capacitance * v))
+    if capacitance < 0 or spread > 0.1 * capacitance * v.max() + 1e-18:
+        raise ValueError(f"charge into mid is not that of a capacitance: {capacitance * 1e15:.3g} fF, "
+                         f"{spread * 1e15:.3g} fC off the line")
+    return capacitance
+
+
 def switch_of(data):
-    return classe.CascodeSwitch(data.cascode, data.bottom, mid_charge_of(data), coupling=data.coupling[0])
+    return classe.CascodeSwitch(data.cascode, data.bottom, mid_charge_of(data), coupling=data.coupling[0],
+                                drain_mid=drain_mid_capacitance(data))
 
 
 def drive_of(data, vdd):
@@ -237,10 +265,10 @@ def _curve(points, scale=1e-15, rising=True):
 
 def drain_charge_of(data, code):
     """The drain's own charge at a code: the code's less code 0's, plus code 0's with the cascode off."""
-    on, zero, off = dict(data.charge[code]), dict(data.charge[0]), dict(data.charge_off)
-    if not (set(on) == set(zero) == set(off)):
+    on, zero, own = dict(data.charge[code]), dict(data.charge[0]), drain_own_charge(data)
+    if not (set(on) == set(zero) == set(own)):
         raise ValueError("charge points of the codes lie at different voltages")
-    return _curve([(v, on[v] - zero[v] + off[v]) for v in on])
+    return _curve([(v, on[v] - zero[v] + own[v]) for v in on])
 
 
 def network_of(data, r_load=50.0):

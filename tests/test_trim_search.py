@@ -27,7 +27,8 @@ def test_parses_block_output(cases):
     assert len(data.gate) == 64
     assert data.coupling == [0.03]
     assert [len(data.charge[code]) for code in range(8)] == [32] * 8
-    assert dict(data.charge_off)[0.801] == pytest.approx(48.06)
+    assert dict(data.charge_off)[0.801] == pytest.approx(56.07)
+    assert dict(data.charge_drain_mid)[0.801] == pytest.approx(8.01)
     assert data.r_dc == [0.0]
     assert sorted(data.z_drain) == list(range(1, 11))
     assert data.z_drain[1] == pytest.approx(complex(86.00324, 112.1565))
@@ -90,7 +91,9 @@ def test_pick_bad_input_fails(change):
     ("core_mid 0.4005 0.38369", "core_mid 0.4005", "fields"),
     ("core_gate 2.604167e-11 0.72188 ", "core_gate 0 0.72188 ", "given twice"),
     ("core_q 2 0.4005 ", "core_q 8 0.4005 ", "out of range"),
-    ("core_qoff 0.8010 48.0600", "core_qoff 0.8010", "fields"),
+    ("core_qoff 0.8010 56.0700", "core_qoff 0.8010", "fields"),
+    ("core_qdm 0.8010 8.0100", "core_qdm 0.8010 8.01x", "non-numeric"),
+    ("core_qdm 0.8010 8.0100", "core_qdm 0.6008 8.0100", "given twice"),
     ("core_vcas 0.03", "core_vcas 0.03 0.04", "fields"),
     ("net_rdc 0", "net_rdc zero", "non-numeric"),
 ])
@@ -114,7 +117,8 @@ def test_missing_code_or_harmonic_fails(cases):
     core = (cases / GOOD_CORE).read_text()
     for kind, message in (("core_cas", "core_cas points"), ("core_bot", "core_bot points"),
                           ("core_mid", "core_mid points"), ("core_gate", "gate samples"),
-                          ("core_qoff", "charge points"), ("core_vcas", "core_vcas")):
+                          ("core_qoff", "charge points"), ("core_qdm", "charge points"),
+                          ("core_vcas", "core_vcas")):
         with pytest.raises(ValueError, match=message):
             trim_search.check_core(trim_search.parse_block_output(core.replace(kind, "#")))
     network = (cases / GOOD_NET).read_text()
@@ -131,8 +135,22 @@ def test_model_inputs_come_from_the_decks(cases):
     assert inputs["switch"].mid_charge.charge(0.5) == pytest.approx(125e-15, rel=1e-3)
     assert inputs["r_series"] == pytest.approx(6.5)
     assert inputs["switch"].coupling == pytest.approx(0.03)
+    assert inputs["switch"].drain_mid == pytest.approx(10e-15, rel=1e-3)
     assert inputs["drive"].turn_on_time(2.4e9) == pytest.approx(30e-12, abs=1e-12)
     assert inputs["network"].r_choke_dc == 0.0
+
+
+def test_charge_into_mid_must_be_a_capacitance(cases):
+    text = good_text(cases)
+    bent = text.replace("core_qdm 6.4080 64.0800", "core_qdm 6.4080 128.1600")
+    with pytest.raises(ValueError, match="not that of a capacitance"):
+        trim_search.switch_of(trim_search.parse_block_output(bent))
+    negative = re.sub(r"core_qdm (\S+) (\S+)", r"core_qdm \1 -\2", text)
+    with pytest.raises(ValueError, match="not that of a capacitance"):
+        trim_search.switch_of(trim_search.parse_block_output(negative))
+    shifted = text.replace("core_qdm 0.8010 ", "core_qdm 0.8011 ")
+    with pytest.raises(ValueError, match="different voltages"):
+        trim_search.drain_charge_of(trim_search.parse_block_output(shifted), 0)
 
 
 def series_switch(vdd, vdd_pa=None):

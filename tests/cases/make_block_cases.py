@@ -4,7 +4,8 @@ The cascode is 40 mA tanh((vd - vm) / 0.5 V) scaled by ((vcas - 0.7 V - vm) / 1.
 and 0.2 V lower, with a coupling of 0.03 from the drain to vcas; the bottom switch 30 mA tanh(vm / 0.3 V)
 scaled by (vg / vdd)^2; mid follows the drain up to the cascode's cut-off as 1.1 V tanh(vd / 1.1 V); the gate a 1.8 V
 trapezoid with 40 ps edges and vcas a 10 mV ripple, the shunt (60 + 3.2 code) fF plus mid's 250 fF at its own voltage,
-and the network the first cut's impedances with a 0 ohm feed.
+10 fF from the drain to mid, which the cascode-off ramp passes to mid held at 0 V, and the network the first cut's
+impedances with a 0 ohm feed.
 """
 
 from pathlib import Path
@@ -62,7 +63,8 @@ def charge_lines():
         lines.append(f"core_code {code} cdrain_ff {cdrain:.4f} rseries_ohm {8.0 - 0.5 * code:.2f}")
     for m in range(1, 33):
         v = PEAK * m / 32
-        lines.append(f"core_qoff {v:.4f} {60 * v:.4f}")
+        lines.append(f"core_qoff {v:.4f} {70 * v:.4f}")
+        lines.append(f"core_qdm {v:.4f} {10 * v:.4f}")
     return lines
 
 
