@@ -11,13 +11,33 @@ SAVES = ["v(rf_out)", "v(rf_in)", "v(src)", "i(vpa)", "i(vdd)", "v(xpa.drain)", 
 TAIL = pa.PERIOD
 
 
-def transistor_figures(corner, code, name="amp", load_ohm=50.0):
-    """Output, efficiency, harmonics and turn-on of the full transient at one code."""
+def drain_budget(t, v_drain, i_network, pdc_pa_w, pout_w, window):
+    """Losses at the drain, from its voltage and the current from the core into the network.
+
+    pswitch is the core's (switch and bank), pdrain_in what the network takes at f0 and its
+    harmonics, pnetwork that less the output.
+    """
+    pswitch_w = -measure.average_power(t, v_drain, i_network, **window)
+    pdrain_in_w = measure.alternating_power(t, v_drain, i_network, **window)
+    return {
+        "pswitch_mw": pswitch_w * 1e3,
+        "pdrain_in_mw": pdrain_in_w * 1e3,
+        "pnetwork_mw": (pdrain_in_w - pout_w) * 1e3,
+        "pbalance_mw": (pdc_pa_w - pswitch_w - pdrain_in_w) * 1e3,
+    }
+
+
+def transistor_figures(corner, code, name="amp", load_ohm=50.0, budget=False):
+    """Output, efficiency, harmonics and turn-on of the full transient at one code.
+
+    With budget the drain's current is sensed too, and the losses at the drain join the figures.
+    """
 
     # the drive starts low, so the operating point has the switch off
     drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")])
     enable = f"dc {corner.vdd}"
-    w = pa.run_transient(corner, name, code, drive, enable, STOP + TAIL, SAVES, load_ohm=load_ohm)
+    saves, top = (SAVES + [pa.SENSE], pa.sensed_top(corner.workdir)) if budget else (SAVES, pa.TOP)
+    w = pa.run_transient(corner, name, code, drive, enable, STOP + TAIL, saves, load_ohm=load_ohm, top=top)
     t = w["time"]
     window = {"periods": PERIODS, "t_end": STOP}
 
@@ -31,7 +51,7 @@ def transistor_figures(corner, code, name="amp", load_ohm=50.0):
     turn_on = measure.switch_turn_on(t, w["v(xpa.xcore.gate)"], w["v(xpa.drain)"], corner.vdd,
                                      t_end=STOP)
 
-    return {
+    figures = {
         "pout_dbm": pout_dbm,
         "drain_eff_pct": measure.drain_efficiency_pct(pout_w, pdc_pa),
         "pae_pct": measure.pae_pct(pout_w, pin_w, pdc_total),
@@ -42,6 +62,9 @@ def transistor_figures(corner, code, name="amp", load_ohm=50.0):
         "vdrain_on_v": turn_on.vdrain_v,
         "on_time_pct": turn_on.on_time_pct,
     }
+    if budget:
+        figures.update(drain_budget(t, w["v(xpa.drain)"], w[pa.SENSE], pdc_pa, pout_w, window))
+    return figures
 
 
 def main():

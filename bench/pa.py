@@ -14,6 +14,8 @@ F0 = 2.4e9
 PERIOD = 1.0 / F0
 EDGE = 40e-12
 TOP_INSTANCE = "xpa rf_in en trim0 trim1 trim2 rf_out vdd_pa vdd 0 pa_top"
+NETWORK_INSTANCE = "xnet drain rf_out vdd_pa vss pa_net"
+SENSE = "i(v.xpa.vsense)"
 
 
 @dataclass
@@ -121,13 +123,31 @@ def search(corner):
     return result
 
 
-def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p", includes=(), load_ohm=50.0):
+def sensed_top(workdir, top=TOP):
+    """A copy of pa_top in workdir with vsense between the core's drain and the network's.
+
+    SENSE names its current, from the core into the network.
+    """
+    text = Path(top).read_text()
+    count = text.count(NETWORK_INSTANCE)
+    if count != 1:
+        raise ValueError(f"{top} holds the line '{NETWORK_INSTANCE}' {count} times, not once")
+    text = text.replace(NETWORK_INSTANCE, NETWORK_INSTANCE.replace(" drain ", " drain_net ")
+                        + "\nvsense drain drain_net 0")
+    path = Path(workdir) / "pa_top_sensed.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p", includes=(), load_ohm=50.0,
+                  top=TOP):
     """Run pa_top with the given stimulus and return the saved waves.
 
     includes are the schematics that the corner's netlist lacks, ahead of pa_top.
     """
     body = stimulus(corner.vdd_pa, drive, ideal_control(corner.vdd, code, enable), load_ohm)
-    return run_deck(corner, name, body, stop, saves, [*includes, TOP], max_step)
+    return run_deck(corner, name, body, stop, saves, [*includes, top], max_step)
 
 
 def run_deck(corner, name, body, stop, saves, includes, max_step="2p", keep_state=False):

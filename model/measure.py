@@ -106,6 +106,18 @@ def average_power(t, v, i, f0=F0, periods=10, t_end=None):
     return float(np.mean(np.interp(grid, t, v) * np.interp(grid, t, i)))
 
 
+def alternating_power(t, v, i, f0=F0, periods=10, t_end=None):
+    """Mean of v*i over the last whole periods less the product of the means, in W.
+
+    This is the power carried at f0 and its harmonics, without the DC term.
+    """
+    t, (v, i) = _check_record(t, v, i)
+    periods = _check_periods(periods)
+    grid = _window(t, _last_periods_start(t, periods, f0, t_end), periods, f0)
+    v_grid, i_grid = np.interp(grid, t, v), np.interp(grid, t, i)
+    return float(np.mean(v_grid * i_grid) - np.mean(v_grid) * np.mean(i_grid))
+
+
 def drain_efficiency_pct(pout_w, pdc_pa_w):
     if not (np.isfinite(pout_w) and np.isfinite(pdc_pa_w)) or pdc_pa_w <= 0:
         raise ValueError(f"drain efficiency needs a positive DC power, got {pdc_pa_w}")

@@ -272,3 +272,56 @@ def test_turn_on_bad_records_fail(cases):
         waves.read(cases / "wave_good.txt", ["v(xpa.xcore.gate)"])
     with pytest.raises(ValueError):
         waves.read(cases / "wave_garbled.txt", ["v(xpa.xcore.gate)", "v(xpa.drain)"])
+
+
+def drain_record(phase):
+    """Drain at 1.8 V with 2 V at f0, and 8 mA into the core with 5 mA at f0, phase radians from the voltage."""
+    t = nonuniform_time(12)
+    v = 1.8 + 2.0 * np.cos(2 * np.pi * F0 * t)
+    i_network = -8e-3 + 5e-3 * np.cos(2 * np.pi * F0 * t + phase)
+    return t, v, i_network
+
+
+@pytest.mark.parametrize("phase", [0.3, -0.3, np.pi - 0.3])
+def test_alternating_power_leaves_out_the_mean(phase):
+    t, v, i_network = drain_record(phase)
+    expected = 0.5 * 2.0 * 5e-3 * np.cos(phase)
+    assert measure.alternating_power(t, v, i_network) == pytest.approx(expected, rel=1e-3)
+    assert measure.average_power(t, v, i_network) == pytest.approx(-1.8 * 8e-3 + expected, rel=1e-3)
+
+
+def test_drain_budget_of_known_record():
+    t, v, i_network = drain_record(0.3)
+    into_network = 0.5 * 2.0 * 5e-3 * np.cos(0.3)
+    pout_w = 0.8 * into_network
+    pdc_pa_w = 1.8 * 8e-3
+    budget = amp.drain_budget(t, v, i_network, pdc_pa_w, pout_w, {"periods": 10, "t_end": None})
+    assert budget["pswitch_mw"] == pytest.approx((pdc_pa_w - into_network) * 1e3, rel=1e-3)
+    assert budget["pdrain_in_mw"] == pytest.approx(into_network * 1e3, rel=1e-3)
+    assert budget["pnetwork_mw"] == pytest.approx(0.2 * into_network * 1e3, rel=1e-3)
+    assert abs(budget["pbalance_mw"]) < 1e-3 * pdc_pa_w * 1e3
+
+
+def test_drain_budget_bad_records_fail():
+    t, v, i_network = drain_record(0.3)
+    window = {"periods": 10, "t_end": None}
+    broken = i_network.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        amp.drain_budget(t, v, broken, 0.0144, 0.004, window)
+    with pytest.raises(ValueError, match="does not match"):
+        amp.drain_budget(t, v, i_network[:-1], 0.0144, 0.004, window)
+    with pytest.raises(ValueError, match="does not hold"):
+        amp.drain_budget(t, v, i_network, 0.0144, 0.004, {"periods": 13, "t_end": None})
+
+
+def test_sensed_top_splits_the_drain(tmp_path, cases):
+    path = amp.pa.sensed_top(tmp_path)
+    text = path.read_text()
+    assert "xnet drain_net rf_out vdd_pa vss pa_net" in text
+    assert "vsense drain drain_net 0" in text
+    assert "xcore drv drain " in text
+    assert text.replace("xnet drain_net", "xnet drain").replace("\nvsense drain drain_net 0", "") == \
+        amp.pa.TOP.read_text()
+    with pytest.raises(ValueError, match="0 times"):
+        amp.pa.sensed_top(tmp_path, cases / "top" / "pa_top_unsensed.spice")

@@ -25,3 +25,28 @@ def test_missing_transistor_figure_fails():
     model = SimpleNamespace(drain_eff_pct=50.0, p_out_dbm=8.8, v_on_v=2.4)
     with pytest.raises(ValueError, match="vdrain_on_v"):
         model_bench.agreement(model, {"drain_eff_pct": 48.0, "pout_dbm": 8.6})
+
+
+def budget_case():
+    model = SimpleNamespace(p_dc_w=15e-3, p_switch_w=5.6e-3, p_trim_w=0.05e-3, p_network_w=1.8e-3, p_out_w=7.5e-3,
+                            p_discharge_w=1.8e-3, p_mid_w=0.6e-3)
+    transistors = {"pdc_mw": 21.4, "pdrv_mw": 6.6, "pswitch_mw": 5.2, "pdrain_in_mw": 9.6, "pnetwork_mw": 1.9}
+    return model, transistors
+
+
+def test_budgets_stand_side_by_side():
+    model, transistors = budget_case()
+    budget = model_bench.loss_budget(model, transistors)
+    assert budget["model_pswitch_mw"] == pytest.approx(5.6)
+    assert budget["pswitch_mw"] == pytest.approx(5.2)
+    assert budget["model_pdrain_in_mw"] == pytest.approx(9.3)
+    assert budget["pdrain_in_mw"] == pytest.approx(9.6)
+    assert budget["pdc_pa_mw"] == pytest.approx(14.8)
+    assert (budget["model_pnetwork_mw"], budget["pnetwork_mw"]) == (pytest.approx(1.8), 1.9)
+
+
+def test_budget_without_transistor_losses_fails():
+    model, transistors = budget_case()
+    del transistors["pdrain_in_mw"]
+    with pytest.raises(ValueError, match="pdrain_in_mw"):
+        model_bench.loss_budget(model, transistors)
