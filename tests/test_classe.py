@@ -88,17 +88,28 @@ def test_second_harmonic_at_load():
     assert result.h2_dbc == pytest.approx(20 * np.log10(abs(load[1]) / abs(load[0])))
 
 
-def resistor_pair(r_cascode, r_bottom, c_mid):
+def resistor_pair(r_cascode, r_bottom, c_mid, drain_mid=0.0):
     """A cascode and a bottom switch that are plain resistors, the bottom's scaled by the gate weight."""
     drain, mid, gate = np.linspace(-1, 8, 19), np.linspace(-1, 8, 19), np.linspace(0, 1, 5)
     cascode = [(level, vd, vm, (vd - vm) / r_cascode) for level in (1.6, 1.8) for vd in drain for vm in mid]
     bottom = [(vg, vm, vg * vm / r_bottom) for vg in gate for vm in np.linspace(0, 8, 17)]
-    return classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(c_mid))
+    return classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(c_mid), drain_mid=drain_mid)
 
 
-def cascode_case(c_mid):
+def cascode_case(c_mid, drain_mid=0.0, r_cascode=2.0):
     drive = classe.GateWeight(t_edge=2e-12)
-    return classe.solve_cascode(1.8, C_NOMINAL, ideal_network(), resistor_pair(2.0, 3.0, c_mid), drive)
+    return classe.solve_cascode(1.8, C_NOMINAL, ideal_network(), resistor_pair(r_cascode, 3.0, c_mid, drain_mid), drive)
+
+
+def test_drain_to_mid_capacitance_keeps_energy_balance():
+    # C_dm carries about 3 % of the switch's loss here, so leaving it out or turning its sign misses
+    result = cascode_case(500e-15, drain_mid=150e-15, r_cascode=20.0)
+    spent = result.p_out_w + result.p_network_w + result.p_switch_w
+    assert spent == pytest.approx(result.p_dc_w, rel=1e-3)
+    bare = cascode_case(500e-15, r_cascode=20.0)
+    assert result.p_out_w != pytest.approx(bare.p_out_w, rel=1e-3)
+    with pytest.raises(ValueError, match="must not be negative"):
+        resistor_pair(2.0, 3.0, 1e-15, drain_mid=-1e-15)
 
 
 def test_cascode_of_resistors_matches_one_switch():
