@@ -48,7 +48,7 @@ trim-unit:
 clean:
 	rm -rf build spec .pytest_cache
 
-# outside CI: the model against supply at every corner, and its load-pull map with three transient checks
+# outside CI: the model against supply at every corner, and its load-pull map with four transient checks
 model-records:
 	-signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records
 	-signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull

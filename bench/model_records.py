@@ -1,7 +1,7 @@
 """Model records outside CI: figures against supply and trim code, and a load-pull map checked by transients.
 
 python3 -m bench.model_records supply     model at the searched code and at every code
-python3 -m bench.model_records load_pull  drain-plane map over R and X, three loads as full transients
+python3 -m bench.model_records load_pull  drain-plane map over R and X, four loads as full transients
 """
 
 import dataclasses
@@ -16,7 +16,7 @@ from model import classe, spice, trim_search
 
 MAP_R_OHM = np.arange(40.0, 181.0, 10.0)
 MAP_X_OHM = np.arange(20.0, 221.0, 10.0)
-CHECK_LOADS_OHM = (50.0, 35.0, 75.0)
+CHECK_LOADS_OHM = (50.0, 35.0, 75.0, 30.0)
 
 
 def supply(corner):
