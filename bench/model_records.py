@@ -19,9 +19,25 @@ MAP_X_OHM = np.arange(20.0, 221.0, 10.0)
 CHECK_LOADS_OHM = (50.0, 35.0, 75.0, 30.0)
 
 
+# the bank alone at code 0, `make trim-unit` at tt
+BANK_OFF_F = 22.9e-15
+
+
+def less_charge(shunt, capacitance):
+    """The shunt's charge curve with a linear capacitance taken out."""
+    return classe.ChargeCurve(shunt.v, shunt.q - capacitance * shunt.v)
+
+
 def supply(corner):
     search = pa.search(corner)
     figures = {"trim_code": search.code}
+
+    # code 0 with the bank's off capacitance and series resistance gone
+    inputs = trim_search.model_inputs(search.data, corner.vdd, 0)
+    bare = classe.solve_cascode(corner.vdd_pa, **{**inputs, "shunt": less_charge(inputs["shunt"], BANK_OFF_F),
+                                                  "r_series": 0.0})
+    figures["model_eff_no_bank_pct"] = bare.drain_eff_pct
+
     for score in search.scores:
         figures[f"model_eff_code{score.code}_pct"] = score.drain_eff_pct
         figures[f"cdrain_code{score.code}_ff"] = score.cdrain_ff

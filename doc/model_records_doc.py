@@ -1,6 +1,6 @@
 """Write doc/model_records.md and its plots from `make model-records` and a sign-off run's figures.
 
-usage: model_records_doc.py SUPPLY_RUN LOAD_PULL_RUN VALUES_CSV OUT_DIR
+usage: model_records_doc.py SUPPLY_RUN[,SUPPLY_RUN] LOAD_PULL_RUN VALUES_CSV OUT_DIR
 """
 
 import csv
@@ -15,7 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", "ff_cold_split")
+SWEPT = CORNERS[:5]
+
+# each corner's own vdd; ff_cold_split holds vdd_pa at 1.98 V and is not swept
+OWN_VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98, "ff_cold": 1.98, "ff_cold_split": 1.62}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -38,13 +42,15 @@ def place(folder):
     return corner, vdd
 
 
-def supply_records(run):
+def supply_records(runs):
     records = {}
-    for log in sorted((Path(run) / "spec" / "model_supply").rglob("command.log")):
-        corner, vdd = place(log.parent)
-        records[corner, round(vdd, 3)] = figures(log)
-    if not records:
-        raise SystemExit(f"{run} holds no model_supply runs")
+    for run in runs.split(","):
+        found = sorted((Path(run) / "spec" / "model_supply").rglob("command.log"))
+        if not found:
+            raise SystemExit(f"{run} holds no model_supply runs")
+        for log in found:
+            corner, vdd = place(log.parent)
+            records[corner, round(vdd, 3)] = figures(log)
     return records
 
 
@@ -60,13 +66,12 @@ def transistor_points(values_csv):
 
 
 def corner_vdd(records, corner):
-    own = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98, "ff_cold": 1.98}
-    return own[corner]
+    return OWN_VDD[corner]
 
 
 def plot_supply(records, points, out):
     fig, (power, efficiency) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner in CORNERS:
+    for corner in SWEPT:
         runs = sorted((vdd, f) for (c, vdd), f in records.items() if c == corner)
         if not runs:
             continue
@@ -143,6 +148,7 @@ def write_markdown(records, load_pull, values_csv, out):
         "",
         "    signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold"
         " --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records",
+        "    signoff sim bench/records.toml model_supply --corner ff_cold_split --samples 0 --out build/model_records_split",
         "    signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull",
         "",
         f"The transistor points of model_supply.png are the output power and drain efficiency rows in {values_csv},",
@@ -153,7 +159,7 @@ def write_markdown(records, load_pull, values_csv, out):
         "| Corner | " + " | ".join(f"{v:.2f} V" for v in (1.62, 1.71, 1.8, 1.89, 1.98)) + " |",
         "|---|" + "---|" * 5,
     ]
-    for corner in CORNERS:
+    for corner in SWEPT:
         cells = []
         for vdd in (1.62, 1.71, 1.8, 1.89, 1.98):
             f = records.get((corner, vdd))
@@ -161,7 +167,7 @@ def write_markdown(records, load_pull, values_csv, out):
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += ["", "## Trim table (model, each corner at its own supply)", "",
               "Each cell gives the drain's large-signal capacitance and the model's drain efficiency; the",
-              "search's choice is marked with an asterisk.", "",
+              "search's choice is marked with an asterisk. ff_cold_split runs vdd at 1.62 V and vdd_pa at 1.98 V.", "",
               "| Code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for code in range(8):
         cells = []
@@ -173,6 +179,13 @@ def write_markdown(records, load_pull, values_csv, out):
             mark = " *" if int(f["trim_code"]) == code else ""
             cells.append(f"{f[f'cdrain_code{code}_ff']:.1f} fF, {f[f'model_eff_code{code}_pct']:.1f} %{mark}")
         lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    cells = []
+    for corner in CORNERS:
+        f = records.get((corner, corner_vdd(records, corner)))
+        cells.append(f"{f['model_eff_no_bank_pct']:.1f} %" if f else "not run")
+    lines.append("| no bank | " + " | ".join(cells) + " |")
+    lines += ["", "The row no bank is code 0 with the bank's 22.9 fF at code 0 (`make trim-unit` at tt) taken out of",
+              "the drain's charge and its series resistance set to 0."]
     lines += ["", "## Load-pull checks against full transients", "",
               "Each check changes the load at rf_out, which moves the drain's fundamental impedance, and runs",
               "the model and the full transient at the searched code.", "",

@@ -1,5 +1,7 @@
 from types import SimpleNamespace
 
+import numpy as np
+
 import pytest
 
 from bench import model as model_bench
@@ -50,3 +52,16 @@ def test_budget_without_transistor_losses_fails():
     del transistors["pdrain_in_mw"]
     with pytest.raises(ValueError, match="pdrain_in_mw"):
         model_bench.loss_budget(model, transistors)
+
+
+def test_bank_charge_taken_out_of_the_shunt():
+    from bench import model_records
+    from model import classe
+
+    v = np.linspace(0.0, 6.0, 13)
+    shunt = classe.ChargeCurve(v, 300e-15 * v + 40e-15 * v ** 2 / 6.0)
+    bare = model_records.less_charge(shunt, 22.9e-15)
+    assert bare.charge(3.0) == pytest.approx(shunt.charge(3.0) - 22.9e-15 * 3.0, rel=1e-9)
+    assert bare.capacitance_at(1.0) == pytest.approx(shunt.capacitance_at(1.0) - 22.9e-15, rel=1e-6)
+    with pytest.raises(ValueError, match="rise"):
+        model_records.less_charge(shunt, 400e-15)
