@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, and 23 to 28 from the review of the model and the control logic. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, 23 to 28 from the review of the model and the control logic, and 29 to 39 from the review of the whole specification built, before the lower-loss network. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,58 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The project row trim_step holds the step from code 0 to code 7 between 2.0 and 3.4 fF at tt (2.58 fF as drawn).
      - ``amp`` at tt; the planted fault ``trim_unit_undersized``.
+   * - 29
+     - tt: the output network passed 74.7 % of the drain's power to the load. The series coil (14 nH against 0.42 pF) lost 12.2 % of it, the trap's coil 5.6 %, the output coil 4.7 %, the arm's coil 1.7 % and the choke 1.0 %.
+     - serious
+     - The element values were chosen again within the same topology for the least coil loss at f0, with every harmonic constraint held at the MIMs low, nominal and high. The series coil is 9.43 nH against 1.29 pF. The network passes 81.3 % at tt, 80.3 % with the MIMs high and 81.7 % with them low. Drain efficiency at tt rose from 48.4 to 52.1 % and output power at ss_hot from 5.63 to 6.13 dBm.
+     - ``net`` at every corner (row network_efficiency at tt); ``make network-design`` prints the loss split; ``amp`` at every corner (rows drain_efficiency_typ_goal, drain_efficiency_goal, output_power_goal).
+   * - 30
+     - tt and ss_hot: the drain's reactance was centred on the nominal shunt, while the model's drain-side optimum lies near j140 ohm at tt and j170 ohm at ss_hot.
+     - serious
+     - The drain's impedance was chosen from one joint map, the least-loss network's efficiency times the model's drain efficiency, at tt with the MIMs nominal and at ss_hot with them high. The map peaks at 110 + j110 ohm at tt and 120 + j140 ohm at ss_hot. The design point is 110 + j120 ohm, within 0.05 points of the tt optimum. A centre at 120 + j140 ohm missed the 52 % goal at tt (50.3 %). The choke stays.
+     - ``make joint-map`` (doc/joint_map_tt.png, doc/joint_map_ss_hot.png); ``stress`` at ff_hot, ff_cold and ff_cold_split; ``core_stress`` at ff_hot.
+   * - 31
+     - Every corner: amp printed no third harmonic, so a network with less selectivity could pass the second-harmonic row and still radiate its third.
+     - serious
+     - amp prints h3_dbc from the same transform as h2_dbc. The project row third_harmonic holds it at -30 dBc or better at every corner (worst -34.7 dBc at ff_cold).
+     - ``amp`` at every corner; the test of amp's harmonics on a made-up record in tests/test_measure.py.
+   * - 32
+     - Every corner and load: the model read 2.2 to 3.6 points below the transistors, never above, and 3.4 points at tt on the lower-loss network.
+     - serious
+     - The model bench measures the switch's and the network's losses in the transient beside the model's. The network's loss and the DC power agree. The switch's excess came from the 21.6 fF between drain and mid, whose charge was counted as the drain's to ground. The block deck now measures it and the model carries it. The error is 2.28 points at tt and 1.83 at ss_hot. The stretch row of 2 points at tt is not met, and the rest is the switch lagging its quasi-static tables at its edges. A 30 ohm load joins the load-pull checks.
+     - ``model`` at tt (rows model_agreement and model_agreement_goal); ``make model-records`` with four load-pull checks at tt and ss_hot (doc/model_records.md).
+   * - 33
+     - scikit-rf was named by the specification and not used.
+     - minor
+     - ``make touchstone`` writes the network's two-port from the net bench's own simulation (0.5 to 12 GHz) into build/. The Smith chart of the drain impedance at the passives' three corners and the joint map are drawn with scikit-rf.
+     - The test of the Touchstone file's drain impedance at f0 to 10 f0 against the trim search's network deck in tests/test_net_twoport.py; ``make network-plot``; ``make joint-map``.
+   * - 34
+     - The wake bench runs pa_ctrl's cells at transistor level, 11 to 13 min a corner, the longest part of CI.
+     - serious
+     - Open. It is taken with the drawing of the rest of the macro, which adds extracted nodes to every bench.
+     - Not yet run.
+   * - 35
+     - ff_hot: the core's locked voltage row misses by 47 to 65 mV for the cause of finding 21.
+     - recorded
+     - The locked limits now mark core_device_voltage out of reach with its three records on the drawn core, and its pending row says so.
+     - ``core_stress`` at ff_hot (-0.065 V, 5 V devices 1.17 V).
+   * - 36
+     - Targets that add the network's gain and the re-centring's gain fail at either design point.
+     - serious
+     - One design point from the joint map, with the rows network efficiency at least 79 % at tt, drain efficiency at least 52 % at tt and 40 % at every corner, and output power at least 5.8 dBm at every corner. The design meets them with 0.07 and 0.06 points to spare at tt and ss_hot.
+     - ``net`` and ``amp`` at every corner.
+   * - 37
+     - ff_hot, MIMs low: networks chosen at nominal MIMs keep only 26 to 29.5 dB of 2f0 rejection there, and with the MIMs high a trap pulled below 4.85 GHz turns capacitive at 2f0.
+     - serious
+     - Every constraint is held at the MIMs low, nominal and high with the bottom-plate estimates. The net bench gives 32.9 dB of 2f0 rejection with the MIMs low (at least 32) and 31.6 dB with them high, 3f0 rejection of at least 20.6 dB and zdrain_norm between 0.745 and 1.23 at every corner. The trap resonates at 4.91 GHz with the MIMs high (model/netdesign.py).
+     - ``net`` at every corner (rows network_h2_rejection at ff_hot and ff_cold_split, network_h3_rejection, network_h2_drain_norm and network_h3_drain_norm); ``amp`` h2_dbc and h3_dbc at every corner.
+   * - 38
+     - Once the network's capacitors are drawn, the straps of the RF path add resistance that a capacitance-only extraction leaves out.
+     - serious
+     - Open. It is taken with the drawing of the network's capacitors.
+     - Not yet run.
+   * - 39
+     - Every corner tied vdd_pa to vdd, so no run saw vdd_pa at 1.98 V with vdd at 1.62 V. At power levels set by vdd_pa the driver's fixed power dominates.
+     - serious
+     - The project corner ff_cold_split (ff, -20 C, MIMs low, vdd 1.62 V, vdd_pa 1.98 V) runs every row without its own corners, and the 5 V rows with and without mismatch. The benches read vdd_pa from the corner and vdd where there is none. At ff_cold_split the 5 V devices keep 1.80 V. The power levels are left to their own issue.
+     - ``amp``, ``off``, ``osc``, ``wake`` and ``stress`` at ff_cold_split (rows device_voltage_hv and device_voltage_hv_mismatch).
