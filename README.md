@@ -2,7 +2,7 @@
 
 indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. At typical it delivers 8.6 dBm into 50 ohm at 48.4 % drain efficiency, it draws under 2 uA when disabled, and it is back within 1 dB of full output 14 ns after enable (21 ns at the slow corners). A small controller, pa_ctrl, holds the trim code and raises the enable from a transmit request on the 32 MHz reference clock. doc/datasheet.md is the reference manual.
 
-A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a common-gate nfet_g5v0d10v5 whose gate, vcas, is held at the supply). The switch drives a lumped class-E load whose second harmonic alone is terminated at the drain: a choke, a series resonator, a trap in series with the load and an L-section from 100 ohm down to 50 ohm. The switch's own output capacitance is the class-E shunt, and a 3-bit MIM bank trims it. Each bank bit switches its MIMs to ground through two stacked nfet_g5v0d10v5, the upper gate at the supply, and an off bit's plate is biased at the supply from the bit's complement. The trim code of each corner is chosen by a trim search that scores every code with the model, from block simulations of the core and the network at that corner.
+A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a common-gate nfet_g5v0d10v5 whose gate, vcas, is held at the supply). The switch drives a lumped class-E load whose second harmonic alone is terminated at the drain: a choke, a series resonator, a trap in series with the load and an L-section from about 110 ohm down to 50 ohm, centred on 110 + j120 ohm at the drain for the least coil loss and passing 81 % of the drain's power to the load. The switch's own output capacitance is the class-E shunt, and a 3-bit MIM bank trims it. Each bank bit switches its MIMs to ground through two stacked nfet_g5v0d10v5, the upper gate at the supply, and an off bit's plate is biased at the supply from the bit's complement. The trim code of each corner is chosen by a trim search that scores every code with the model, from block simulations of the core and the network at that corner.
 
 ```
                  vdd                                      vdd_pa
@@ -83,7 +83,7 @@ pa_ctrl, whose pa_en and trim[2:0] drive en and trim0 to trim2:
 
 ## Use
 
-Set-up on a fresh machine, which must already have ngspice 45, Magic, Netgen, KLayout, Yosys, OpenROAD with ORFS in FLOW_HOME, the SKY130 kit under PDK_ROOT and `signoff` (the Python packages come from requirements.txt; scikit-rf is not used, because the network block deck gives the harmonic impedances directly):
+Set-up on a fresh machine, which must already have ngspice 45, Magic, Netgen, KLayout, Yosys, OpenROAD with ORFS in FLOW_HOME, the SKY130 kit under PDK_ROOT and `signoff` (the Python packages come from requirements.txt, scikit-rf among them):
 
     apt-get update && apt-get install -y make iverilog
     make setup
@@ -96,7 +96,7 @@ Run the tests (pytest, the core's layout, then `signoff run` on every configurat
 
     make test
 
-Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py and `make layout-plot` draws doc/pa_core_layout.png from it. `make flow` runs pa_ctrl through the kit's stock OpenROAD flow into build/flow. `make model-records` writes doc/model_records.md and the model's plots, and `make waves-plot` draws doc/waves_tt.png from the last `make amp`. `make crossings` runs every bench once at the crossings of process, supply, temperature and passives that the configuration's corners leave out and writes doc/crossings.md, and `make trim-unit` measures the bank alone against the whole core at tt, ss_hot and ff_hot.
+Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py and `make layout-plot` draws doc/pa_core_layout.png from it. `make flow` runs pa_ctrl through the kit's stock OpenROAD flow into build/flow. `make model-records` writes doc/model_records.md and the model's plots, and `make waves-plot` draws doc/waves_tt.png from the last `make amp`. `make crossings` runs every bench once at the crossings of process, supply, temperature and passives that the configuration's corners leave out and writes doc/crossings.md, and `make trim-unit` measures the bank alone against the whole core at tt, ss_hot and ff_hot. `make touchstone` writes the output network's two-port into build/ with scikit-rf, `make network-plot` draws its drain impedance on a Smith chart, `make network-design` prints the least-loss element values and the loss split of model/netdesign.py, and `make joint-map` draws the joint map of network and drain efficiency.
 
 `signoff` is the sign-off tool that this project needs. Only SIGNOFF PASS, its last line, is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -108,8 +108,8 @@ Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py an
 | layout/ | the core's drawing script (klayout.db) |
 | rtl/ | pa_ctrl (SystemVerilog) |
 | flow/ | pa_ctrl's OpenROAD flow script, its configuration, constraints and timing script |
-| bench/ | the off deck, the block decks of the trim search, the command benches amp, wake, osc, stress, model, ctrl, flow and core_stress, pa_ctrl's testbench, and the configuration of the runs outside CI |
-| model/ | the model of the switch node, the trim search, measurements, device headroom, the gate-netlist converter, the ngspice runner |
+| bench/ | the off and net decks, the block decks of the trim search, the command benches amp, wake, osc, stress, model, ctrl, flow and core_stress, pa_ctrl's testbench, the network's two-port writer, and the configuration of the runs outside CI |
+| model/ | the model of the switch node, the trim search, the output network's design calculation, measurements, device headroom, the gate-netlist converter, the ngspice runner |
 | signoff/ | the models configuration (every whole-circuit row) and the drawn core's (DRC, LVS, extraction, core_stress), copies of the locked limits, pending list |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults' patches |
 | doc/ | datasheet, design review, design notes, the three attempts' records of each out-of-reach row, the crossings, the model records, plots and their scripts |

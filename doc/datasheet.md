@@ -24,7 +24,7 @@ indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the c
 | pa_bias | switched stability resistor and decoupling that set the cascode gate vcas |
 | pa_net | choke, series resonator, second-harmonic trap, L-section to 50 ohm (coils of Q = 15) |
 
-The switch's own output capacitance forms the class-E shunt. The load is a class-E load with the second harmonic alone terminated at the drain, sized for about 100 ohm and 115 ohm inductive at f0.
+The switch's own output capacitance forms the class-E shunt. The load is a class-E load with the second harmonic alone terminated at the drain, centred on 110 + j120 ohm at f0 for this switch.
 
 ## Pins
 
@@ -102,6 +102,37 @@ The load-pull map gives the power into the drain's fundamental impedance, so it 
 
 
 ![load-pull map](load_pull.png)
+
+## Output network
+
+pa_net is a 100 nH choke, a series resonator, a parallel trap near 2f0 in series with the load and an L-section from about 110 ohm down to 50 ohm. Every coil is a lumped model with Q = 15 at f0, and every capacitor is a cap_mim_m3_1. The values give the least coil loss at f0 for 110 + j120 ohm at the drain, with the harmonic constraints held with the MIMs low, nominal and high.
+
+| Element | Value | Role |
+|---|---|---|
+| xchoke | 100 nH | DC feed from vdd_pa |
+| xseries | 9.43 nH | series resonator, 7.3 % of the drain's power lost at tt |
+| xcap_a0, a1, b0, b1 | 4 × 25.22 um square, 1.29 pF in all | series resonator, two halves in series |
+| xtrap_l, xtrap_c | 1.75 nH, 16.17 um square (0.535 pF) | trap, resonant at 5.21 GHz (4.91 GHz with the MIMs high) |
+| xarm_l, xarm_c | 3.01 nH, 13.70 um square (0.386 pF) | shunt arm, series resonant near 4.7 GHz |
+| xout | 3.73 nH | series arm of the L-section |
+| xbleed | res_high_po, 100 um | DC path of the series resonator's middle node |
+
+The net bench drives the drain of pa_net alone with rf_out into 50 ohm and vdd_pa at AC ground (`signoff sim signoff/indoorlinkpa.toml net`, schematic). zdrain_norm is the drain's impedance with the switch's 326 fF shunt in parallel, times n ω0 of that shunt. The rejection is the transfer from the drain to the load at n f0 below that at f0. The ss corners and ff_cold set the MIMs high, ff_hot and ff_cold_split set them low.
+
+| Corner | Efficiency at f0 (%) | Z at the drain (ohm) | zdrain_norm 2f0, 3f0 | Rejection 2f0, 3f0 (dB) |
+|---|---|---|---|---|
+| tt | 81.3 | 111.1 + j118.7 | 1.04, 1.21 | 35.7, 21.1 |
+| ss_cold, ss_hot | 80.3 | 108.8 + j108.9 | 0.745, 1.20 | 31.6, 20.6 |
+| ff_hot, ff_cold_split | 81.7 | 109.0 + j125.6 | 1.20, 1.23 | 32.9, 21.9 |
+| ff_cold | 80.3 | 108.8 + j109.0 | 0.747, 1.20 | 31.6, 20.6 |
+
+At tt the coils take 18.7 % of the power into the network: the series coil 7.3 %, the output coil 6.1 %, the trap's coil 2.3 %, the arm's coil 1.9 % and the choke 1.1 % (`make network-design`, model/netdesign.py, which agrees with the net bench within 0.02 dB and 0.05 ohm). `make touchstone` writes the network's two-port, port 1 the drain and port 2 rf_out, from 0.5 to 12 GHz into build/pa_net_tt.s2p.
+
+![drain impedance at f0, 2f0 and 3f0](network_smith.png)
+
+The design point comes from a joint map: the least-loss network's efficiency at each drain impedance (model/netdesign.py) times the model's drain efficiency there with a lossless network (the load-pull record), at tt with the MIMs nominal and at ss_hot with them high. The map peaks at 110 + j110 ohm at tt and at 120 + j140 ohm at ss_hot (`make joint-map`, model on the extracted core's block decks).
+
+![joint map at tt](joint_map_tt.png) ![joint map at ss_hot](joint_map_ss_hot.png)
 
 ## Trim
 
