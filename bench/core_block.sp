@@ -186,4 +186,62 @@ while m <= 32
   echo "core_qdm $&v_at $&qm_fc"
   let m = m + 1
 end
+
+* drain and mid charges over both voltages, bottom switch off, vcas at vdd
+* The transistors' models are charge based, so the small-signal capacitances at each point are the
+* slopes of the terminal charges, and the model integrates them. On a slow ramp mid follows the drain,
+* and a table of mid alone would put the cascode's channel charge at mid when the drain runs ahead.
+* Each point's plot is dropped and the counters live in the const plot, where every plot sees them.
+setplot const
+destroy all
+alter vcas_force dc=$vdd_text
+alter rcas resistance=1e-3
+alter vgate dc=0
+alter rgate resistance=1e-3
+alter rmid resistance=1e-3
+let charge_step = vpeak_value/32
+let i = 0
+while i <= 32
+  let vd_level = i*charge_step
+  set vd_text = "$&vd_level"
+  alter vdrain dc=$vd_text
+  alter @vdrain[pwl] = [ 0 $vd_text 1 $vd_text ]
+  let j = 0
+  while j <= 12
+    let vm_level = j*mid_step
+    set vm_text = "$&vm_level"
+    alter vmid_force dc=$vm_text
+    ac lin 1 2.4e9 2.4e9
+    let c_dd = imag(-i(vdrain))/(2*pi*2.4e9)*1e15
+    let c_md = imag(-i(vmid_force))/(2*pi*2.4e9)*1e15
+    set c_dd_text = "$&c_dd"
+    set c_md_text = "$&c_md"
+    setplot const
+    destroy all
+    echo "core_cd $vd_text $vm_text $c_dd_text $c_md_text"
+    let j = j + 1
+  end
+  let i = i + 1
+end
+
+* slopes against mid with the drain at 0 v, the start of each drain sweep
+alter vdrain dc=0
+alter @vdrain[pwl] = [ 0 0 1 0 ]
+alter @vdrain[acmag] = 0
+alter @vmid_force[acmag] = 1
+let j = 0
+while j <= 12
+  let vm_level = j*mid_step
+  set vm_text = "$&vm_level"
+  alter vmid_force dc=$vm_text
+  ac lin 1 2.4e9 2.4e9
+  let c_dm = imag(-i(vdrain))/(2*pi*2.4e9)*1e15
+  let c_mm = imag(-i(vmid_force))/(2*pi*2.4e9)*1e15
+  set c_dm_text = "$&c_dm"
+  set c_mm_text = "$&c_mm"
+  setplot const
+  destroy all
+  echo "core_cm $vm_text $c_dm_text $c_mm_text"
+  let j = j + 1
+end
 .endc

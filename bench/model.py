@@ -52,7 +52,7 @@ def main():
     model = classe.solve_cascode(corner.vdd_pa, **inputs)
     transistors = amp.transistor_figures(corner, search.code, name="model", budget=True)
     pa.report({**agreement(model, transistors), **loss_budget(model, transistors), "trim_code": search.code,
-               "model_drain_mid_ff": inputs["switch"].drain_mid * 1e15,
+               "model_drain_mid_ff": trim_search.drain_mid_capacitance(search.data) * 1e15,
                "pbalance_mw": transistors["pbalance_mw"]})
 
 

@@ -314,7 +314,8 @@ def _checked(vdd, shunt, r_series):
     return shunt if isinstance(shunt, (LinearCharge, ChargeCurve)) else LinearCharge(shunt)
 
 
-def _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series, p_mid=0.0):
+def _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series, p_mid=0.0,
+            switch_charge=None):
     """Output, harmonic and losses of a solved drain waveform."""
     harmonics = grid.n.size
     load = network.h[:2] * drain[:2]
@@ -326,7 +327,9 @@ def _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_s
     given = min(harmonics, network.z.size)
     p_into_network = float(np.sum(0.5 * np.abs(drain[:given]) ** 2 * np.real(1.0 / network.z[:given])))
     v = v0 + grid.basis @ np.concatenate([drain.real, drain.imag])
-    charge = grid.projection @ shunt.charge(v)
+    # the series resistance is the whole drain's, so the switch's drain charge passes it too
+    total_charge = shunt.charge(v) if switch_charge is None else shunt.charge(v) + switch_charge
+    charge = grid.projection @ total_charge
     shunt_current = grid.n * grid.omega * np.abs(charge[:harmonics] + 1j * charge[harmonics:])
     p_trim = float(0.5 * np.sum(shunt_current**2) * r_series)
 
@@ -413,6 +416,66 @@ class _Grid2D:
         return self.spline.ev(inside_x, inside_y) + slope_x * (x - inside_x) + slope_y * (y - inside_y)
 
 
+class NodeCharges:
+    """Drain and mid charges over both voltages, from their measured slopes on a grid.
+
+    drain_slopes holds (vd, vm, dq_d/dvd, dq_m/dvd) at every grid point, mid_slopes
+    (vm, dq_d/dvm, dq_m/dvm) along vd = 0, all in F. Each charge is integrated up mid
+    at vd = 0 and then along the drain, and is 0 at 0 V.
+    """
+
+    def __init__(self, drain_slopes, mid_slopes):
+        vd, vm, c_dd, c_md = (np.asarray(values, dtype=float) for values in zip(*drain_slopes))
+        start_vm, c_dm, c_mm = (np.asarray(values, dtype=float) for values in zip(*mid_slopes))
+        drain_levels, mid_levels = np.unique(vd), np.unique(vm)
+        if drain_levels.size < 4 or mid_levels.size < 4:
+            raise ValueError(f"charge grid needs at least 4 values of each voltage, has "
+                             f"{drain_levels.size} and {mid_levels.size}")
+        if drain_levels[0] != 0 or mid_levels[0] != 0:
+            raise ValueError("charge grid must start at 0 V on both voltages")
+        if drain_levels.size * mid_levels.size != vd.size:
+            raise ValueError(f"charge grid lacks {drain_levels.size * mid_levels.size - vd.size} points")
+        order = np.argsort(start_vm)
+        if not np.array_equal(start_vm[order], mid_levels):
+            raise ValueError("slopes against mid must lie at the grid's mid voltages")
+        if not (np.all(np.isfinite(c_dd)) and np.all(np.isfinite(c_md))
+                and np.all(np.isfinite(c_dm)) and np.all(np.isfinite(c_mm))):
+            raise ValueError("charge slopes hold NaN or infinite values")
+        if np.any(c_dd <= 0) or np.any(c_mm <= 0):
+            raise ValueError("a node's charge must rise with its own voltage")
+
+        table = {(a, b): (c, d) for a, b, c, d in zip(vd, vm, c_dd, c_md)}
+        if len(table) != vd.size:
+            raise ValueError("charge grid repeats a point")
+        drain_grid = np.array([[table[a, b][0] for b in mid_levels] for a in drain_levels])
+        mid_grid = np.array([[table[a, b][1] for b in mid_levels] for a in drain_levels])
+        start_drain = PchipInterpolator(mid_levels, c_dm[order]).antiderivative()(mid_levels)
+        start_mid = PchipInterpolator(mid_levels, c_mm[order]).antiderivative()(mid_levels)
+        q_drain = np.empty_like(drain_grid)
+        q_mid = np.empty_like(mid_grid)
+        for column in range(mid_levels.size):
+            q_drain[:, column] = start_drain[column] + PchipInterpolator(
+                drain_levels, drain_grid[:, column]).antiderivative()(drain_levels)
+            q_mid[:, column] = start_mid[column] + PchipInterpolator(
+                drain_levels, mid_grid[:, column]).antiderivative()(drain_levels)
+        a, b = np.meshgrid(drain_levels, mid_levels, indexing="ij")
+        self.drain = _Grid2D(a.ravel(), b.ravel(), q_drain.ravel(), "drain charge")
+        self.mid = _Grid2D(a.ravel(), b.ravel(), q_mid.ravel(), "mid charge")
+
+    def charges(self, vd, vm):
+        """Drain and mid charges and their slopes against vd and vm."""
+        return (self.drain.evaluate(vd, vm), self.drain.evaluate(vd, vm, dx=1), self.drain.evaluate(vd, vm, dy=1),
+                self.mid.evaluate(vd, vm), self.mid.evaluate(vd, vm, dx=1), self.mid.evaluate(vd, vm, dy=1))
+
+    def drain_energy_to(self, vd_end, vm, points=400):
+        v = np.linspace(0.0, max(vd_end, 0.0), points)
+        return float(np.trapezoid(v * self.drain.evaluate(v, np.full_like(v, vm), dx=1), v))
+
+    def mid_energy_to(self, vm_end, vd, points=400):
+        v = np.linspace(0.0, max(vm_end, 0.0), points)
+        return float(np.trapezoid(v * self.mid.evaluate(np.full_like(v, vd), v, dy=1), v))
+
+
 class CascodeSwitch:
     """Bottom switch under a cascode, each from its own measured table, with mid between them.
 
@@ -421,6 +484,9 @@ class CascodeSwitch:
     drain_mid (in F) couples the drain to mid. vcas follows the drain through
     coupling. The bottom switch's current is odd in vm, so a mid pulled below
     ground is pulled back.
+
+    mid_charge may instead be NodeCharges, the drain's and mid's charges over
+    both voltages, which then hold the drain-to-mid capacitance as well.
     """
 
     def __init__(self, cascode_points, bottom_points, mid_charge, coupling=0.0, drain_mid=0.0):
@@ -438,6 +504,8 @@ class CascodeSwitch:
                                 f"cascode table at vcas {level:g} V") for level in levels]
         vg, vm_bottom, current_bottom = (np.asarray(values, dtype=float) for values in zip(*bottom_points))
         self.bottom = _Grid2D(vg, vm_bottom, current_bottom, "bottom switch table")
+        if isinstance(mid_charge, NodeCharges) and drain_mid:
+            raise ValueError("charges over both voltages already hold the drain to mid capacitance")
         self.mid_charge = mid_charge
         self.vcas_dc = float(levels[-1])
         self.coupling = float(coupling)
@@ -460,6 +528,31 @@ class CascodeSwitch:
                    + self.coupling / (self.levels[1] - self.levels[0]) * (at_high - at_low))
         slope_m = low_m + fraction * (high_m - low_m)
         return current, slope_d, slope_m
+
+    def charges(self, vd, vm):
+        """The switch's drain and mid charges and their slopes against vd and vm."""
+        if isinstance(self.mid_charge, NodeCharges):
+            return self.mid_charge.charges(vd, vm)
+        zero = np.zeros_like(np.asarray(vm, dtype=float))
+        return (zero, zero, zero, self.mid_charge.charge(vm), zero, self.mid_charge.capacitance_at(vm))
+
+    def drain_energy_to(self, vd_end, vm):
+        if isinstance(self.mid_charge, NodeCharges):
+            return self.mid_charge.drain_energy_to(vd_end, vm)
+        return 0.0
+
+    def mid_energy_to(self, vm_end, vd):
+        if isinstance(self.mid_charge, NodeCharges):
+            return self.mid_charge.mid_energy_to(vm_end, vd)
+        return self.mid_charge.energy_to(vm_end)
+
+    def start_shunt(self, shunt, v_max):
+        """The drain's charge with mid at 0 V added to shunt, a one-node stand-in for the start."""
+        if not isinstance(self.mid_charge, NodeCharges):
+            return shunt
+        v = np.linspace(0.0, v_max, 64)
+        q = shunt.charge(v) + self.mid_charge.drain.evaluate(v, np.zeros_like(v))
+        return ChargeCurve(v, q)
 
     def bottom_current(self, vg, vm):
         """Current and its slope against vm, odd in vm."""
@@ -522,29 +615,31 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
         vd, vm = voltages(x, v0)
         i_c = switch.cascode_current(vd, vm, ripple)[0]
         i_b = switch.bottom_current(gate, vm)[0]
+        q_d, _, _, q_m, _, _ = switch.charges(vd, vm)
         across = switch.drain_mid * (grid.derivative @ (x[:size] - x[size + 1:]))
-        drain = (grid.projection @ i_c + grid.derivative @ (grid.projection @ shunt.charge(vd))
+        drain = (grid.projection @ i_c + grid.derivative @ (grid.projection @ (shunt.charge(vd) + q_d))
                  + admittance_block @ x[:size] + across)
         mid_dc = mean_row @ (i_c - i_b)
-        mid = (grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ switch.mid_charge.charge(vm))
-               + across)
+        mid = (grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ q_m) + across)
         return np.concatenate([drain, [mid_dc], mid])
 
     def jacobian(x, v0):
         vd, vm = voltages(x, v0)
         _, gc_d, gc_m = switch.cascode_current(vd, vm, ripple)
         _, gb_m = switch.bottom_current(gate, vm)
-        c_d = shunt.capacitance_at(vd)
-        c_m = switch.mid_charge.capacitance_at(vm)
+        _, qd_d, qd_m, _, qm_d, qm_m = switch.charges(vd, vm)
+        c_d = shunt.capacitance_at(vd) + qd_d
         with_dc = np.hstack([np.ones((grid.time.size, 1)), grid.basis])
         top_d = (grid.projection @ (gc_d[:, None] * grid.basis)
                  + grid.derivative @ (grid.projection @ (c_d[:, None] * grid.basis)) + admittance_block)
-        top_m = grid.projection @ (gc_m[:, None] * with_dc)
+        top_m = (grid.projection @ (gc_m[:, None] * with_dc)
+                 + grid.derivative @ (grid.projection @ (qd_m[:, None] * with_dc)))
         mid_rows = np.vstack([mean_row, grid.projection])
         derivative = np.vstack([np.zeros((1, size)), grid.derivative])
-        bottom_d = mid_rows @ (gc_d[:, None] * grid.basis)
+        bottom_d = (mid_rows @ (gc_d[:, None] * grid.basis)
+                    - derivative @ (grid.projection @ (qm_d[:, None] * grid.basis)))
         bottom_m = (mid_rows @ ((gc_m - gb_m)[:, None] * with_dc)
-                    - derivative @ (grid.projection @ (c_m[:, None] * with_dc)))
+                    - derivative @ (grid.projection @ (qm_m[:, None] * with_dc)))
 
         # drain to mid capacitance
         coupled = switch.drain_mid * grid.derivative
@@ -555,7 +650,8 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
         return np.block([[top_d, top_m], [bottom_d, bottom_m]])
 
     def settled_start():
-        settled = solve(vdd, shunt, network, _SettledSwitch(switch), drive, f0=f0, harmonics=harmonics)
+        settled = solve(vdd, switch.start_shunt(shunt, 4 * vdd), network, _SettledSwitch(switch), drive, f0=f0,
+                        harmonics=harmonics)
         start_d = np.concatenate([settled.harmonics.real, settled.harmonics.imag])
         mid = switch.settled_mid(gate, vdd + grid.basis @ start_d, ripple)
         return np.concatenate([start_d, [np.mean(mid)], grid.projection @ mid])
@@ -590,8 +686,11 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
     mid = x[size + 1:size + 1 + harmonics] + 1j * x[size + 1 + harmonics:]
     vm_on = float(x[size] + np.real(np.exp(1j * grid.omega * grid.n * drive.turn_on_time(f0)) @ mid))
     across_current = switch.drain_mid * (grid.basis @ (grid.derivative @ (x[:size] - x[size + 1:])))
-    switch_power = float(np.mean(vd * (i_c + across_current)))
+    drain_charge_current = grid.basis @ (grid.derivative @ (grid.projection @ switch.charges(vd, vm)[0]))
+    switch_power = float(np.mean(vd * (i_c + across_current + drain_charge_current)))
+    vd_on = float(v0 + np.real(np.exp(1j * grid.omega * grid.n * drive.turn_on_time(f0)) @ drain))
     result = _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series,
-                     p_mid=f0 * switch.mid_charge.energy_to(vm_on))
+                     p_mid=f0 * switch.mid_energy_to(vm_on, vd_on), switch_charge=switch.charges(vd, vm)[0])
+    result.p_discharge_w += f0 * switch.drain_energy_to(vd_on, vm_on)
     result.state = x
     return result

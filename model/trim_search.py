@@ -20,9 +20,9 @@ NET_DECK = "net_block.sp"
 
 # fields after each line kind (core_code alternates names and values)
 LINE_FIELDS = {"core_code": 5, "core_cas": 4, "core_bot": 3, "core_vcas": 1, "core_gate": 3, "core_q": 3,
-               "core_qoff": 2, "core_mid": 2, "core_qdm": 2, "net_z": 4, "net_h": 4, "net_rdc": 1}
+               "core_qoff": 2, "core_mid": 2, "core_qdm": 2, "core_cd": 4, "core_cm": 3, "net_z": 4, "net_h": 4, "net_rdc": 1}
 CODE_KEYS = ("cdrain_ff", "rseries_ohm")
-MIN_POINTS = {"core_cas": 32, "core_bot": 16, "core_gate": 16, "charge": 8}
+MIN_POINTS = {"core_cas": 32, "core_bot": 16, "core_gate": 16, "charge": 8, "core_cd": 16, "core_cm": 4}
 
 
 @dataclass
@@ -41,6 +41,8 @@ class BlockData:
     charge: dict = field(default_factory=dict)
     charge_off: list = field(default_factory=list)
     charge_drain_mid: list = field(default_factory=list)
+    drain_slopes: list = field(default_factory=list)
+    mid_slopes: list = field(default_factory=list)
     coupling: list = field(default_factory=list)
     z_drain: dict = field(default_factory=dict)
     h_load: dict = field(default_factory=dict)
@@ -143,6 +145,12 @@ def parse_block_output(text, data=None):
         elif kind == "core_qdm":
             v, q = (_number(value, line) for value in fields)
             _add_point(data.charge_drain_mid, (v,), (q,), line)
+        elif kind == "core_cd":
+            vd, vm, c_dd, c_md = (_number(value, line) for value in fields)
+            _add_point(data.drain_slopes, (vd, vm), (c_dd, c_md), line)
+        elif kind == "core_cm":
+            vm, c_dm, c_mm = (_number(value, line) for value in fields)
+            _add_point(data.mid_slopes, (vm,), (c_dm, c_mm), line)
         elif kind == "core_qoff":
             v, q = (_number(value, line) for value in fields)
             _add_point(data.charge_off, (v,), (q,), line)
@@ -171,7 +179,8 @@ def check_core(data):
     for code, values in data.codes.items():
         if values.cdrain_ff <= 0 or values.rseries_ohm < 0:
             raise ValueError(f"code {code}: impossible values {values}")
-    for kind, points in (("core_cas", data.cascode), ("core_bot", data.bottom)):
+    for kind, points in (("core_cas", data.cascode), ("core_bot", data.bottom), ("core_cd", data.drain_slopes),
+                         ("core_cm", data.mid_slopes)):
         if len(points) < MIN_POINTS[kind]:
             raise ValueError(f"core block output has {len(points)} {kind} points, at least {MIN_POINTS[kind]} needed")
     if len(data.mid) < MIN_POINTS["charge"]:
@@ -208,35 +217,6 @@ def pick_code(efficiencies, codes=CODES):
     return min(code for code, value in efficiencies.items() if value >= best - TIE_PTS)
 
 
-def mid_charge_of(data):
-    """Mid's charge against its own voltage, from the drain's ramp with the cascode on less the drain's own.
-
-    Points are kept while mid still rises by a millivolt a step, so that the charge
-    the cascode's channel takes above mid's clamp is not read as mid's.
-    """
-    on, own, mid_voltage = dict(data.charge[0]), drain_own_charge(data), dict(data.mid)
-    if not (set(on) == set(own) == set(mid_voltage)):
-        raise ValueError("charge and mid points lie at different drain voltages")
-    points, last = [], 0.0
-    for vd in sorted(on):
-        vm, q = mid_voltage[vd], on[vd] - own[vd]
-        if vm > last + 1e-3 and (not points or q > points[-1][1]):
-            points.append((vm, q))
-            last = vm
-    return _curve(points)
-
-
-def drain_own_charge(data):
-    """The drain's charge to ground with the cascode off, its share into mid taken out, by drain voltage.
-
-    Mid is held at 0 V on that ramp, so the charge into it is the drain-to-mid capacitance's alone.
-    """
-    off, into_mid = dict(data.charge_off), dict(data.charge_drain_mid)
-    if set(off) != set(into_mid):
-        raise ValueError("charge points with the cascode off and into mid lie at different voltages")
-    return {v: off[v] - into_mid[v] for v in off}
-
-
 def drain_mid_capacitance(data):
     """Drain-to-mid capacitance in F, the slope through 0 of the charge that the drain passes to mid."""
     v, q = np.array(sorted(data.charge_drain_mid)).T
@@ -248,9 +228,15 @@ def drain_mid_capacitance(data):
     return capacitance
 
 
+def node_charges_of(data):
+    """The switch's drain and mid charges over both voltages, from the slopes in fF."""
+    drain = [(vd, vm, c_dd * 1e-15, c_md * 1e-15) for vd, vm, c_dd, c_md in data.drain_slopes]
+    mid = [(vm, c_dm * 1e-15, c_mm * 1e-15) for vm, c_dm, c_mm in data.mid_slopes]
+    return classe.NodeCharges(drain, mid)
+
+
 def switch_of(data):
-    return classe.CascodeSwitch(data.cascode, data.bottom, mid_charge_of(data), coupling=data.coupling[0],
-                                drain_mid=drain_mid_capacitance(data))
+    return classe.CascodeSwitch(data.cascode, data.bottom, node_charges_of(data), coupling=data.coupling[0])
 
 
 def drive_of(data, vdd):
@@ -264,11 +250,11 @@ def _curve(points, scale=1e-15, rising=True):
 
 
 def drain_charge_of(data, code):
-    """The drain's own charge at a code: the code's less code 0's, plus code 0's with the cascode off."""
-    on, zero, own = dict(data.charge[code]), dict(data.charge[0]), drain_own_charge(data)
-    if not (set(on) == set(zero) == set(own)):
+    """The bank's charge at a code less code 0's, which the switch's drain charge holds."""
+    on, zero = dict(data.charge[code]), dict(data.charge[0])
+    if set(on) != set(zero):
         raise ValueError("charge points of the codes lie at different voltages")
-    return _curve([(v, on[v] - zero[v] + own[v]) for v in on])
+    return _curve([(v, on[v] - zero[v]) for v in on], rising=False)
 
 
 def network_of(data, r_load=50.0):

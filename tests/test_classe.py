@@ -184,3 +184,55 @@ def test_drain_supply_apart_from_gate_levels():
     assert np.mean(low.v_drain) == pytest.approx(1.62, rel=1e-6)
     assert high.p_out_w / low.p_out_w == pytest.approx((1.98 / 1.62) ** 2, rel=1e-3)
     assert high.v_on_v / low.v_on_v == pytest.approx(1.98 / 1.62, rel=1e-3)
+
+
+def linear_node_charges(c_drain, c_mid, drain_mid, cross=0.0):
+    """Slopes of q_d = c_drain vd + drain_mid (vd - vm) + cross vd vm and q_m = c_mid vm + drain_mid (vm - vd) - cross vd vm."""
+    drain, mid = np.linspace(0, 8, 17), np.linspace(0, 2, 9)
+    slopes = [(vd, vm, c_drain + drain_mid + cross * vm, -drain_mid - cross * vm) for vd in drain for vm in mid]
+    start = [(vm, -drain_mid, c_mid + drain_mid) for vm in mid]
+    return classe.NodeCharges(slopes, start)
+
+
+def test_node_charges_integrate_their_slopes():
+    charges = linear_node_charges(100e-15, 250e-15, 20e-15, cross=30e-15)
+    q_d, qd_d, qd_m, q_m, qm_d, qm_m = (float(value) for value in charges.charges(np.array(3.0), np.array(0.5)))
+    assert q_d == pytest.approx((100 * 3 + 20 * 2.5 + 30 * 1.5) * 1e-15, rel=1e-6)
+    assert q_m == pytest.approx((250 * 0.5 - 20 * 2.5 - 30 * 1.5) * 1e-15, rel=1e-6)
+    assert qd_m == pytest.approx((-20 + 30 * 3) * 1e-15, rel=1e-6)
+    assert qm_d == pytest.approx((-20 - 30 * 0.5) * 1e-15, rel=1e-6)
+    assert (qd_d, qm_m) == pytest.approx(((120 + 15) * 1e-15, (270 - 90) * 1e-15), rel=1e-6)
+
+
+def test_node_charges_refuse_bad_input():
+    drain, mid = np.linspace(0, 8, 17), np.linspace(0, 2, 9)
+    slopes = [(vd, vm, 100e-15, -10e-15) for vd in drain for vm in mid]
+    start = [(vm, -10e-15, 260e-15) for vm in mid]
+    with pytest.raises(ValueError, match="lacks 1 points"):
+        classe.NodeCharges(slopes[1:], start)
+    with pytest.raises(ValueError, match="rise with its own voltage"):
+        classe.NodeCharges([(vd, vm, -c, q) for vd, vm, c, q in slopes], start)
+    with pytest.raises(ValueError, match="mid voltages"):
+        classe.NodeCharges(slopes, start[:-1])
+    with pytest.raises(ValueError, match="NaN"):
+        classe.NodeCharges(slopes[:-1] + [(8.0, 2.0, float("nan"), 0.0)], start)
+    with pytest.raises(ValueError, match="already hold"):
+        cascode = [(level, vd, vm, vd - vm) for level in (1.6, 1.8) for vd in drain[:5] for vm in mid[:5]]
+        bottom = [(vg, vm, vg * vm) for vg in np.linspace(0, 1.8, 5) for vm in mid[:5]]
+        classe.CascodeSwitch(cascode, bottom, classe.NodeCharges(slopes, start), drain_mid=1e-15)
+
+
+def test_node_charges_match_the_one_node_charges():
+    # the same linear capacitances as one-node curves and a drain-to-mid capacitance, or over both voltages
+    drive = classe.GateWeight(t_edge=2e-12)
+    apart = classe.solve_cascode(1.8, C_NOMINAL, ideal_network(), resistor_pair(20.0, 3.0, 500e-15, 150e-15), drive)
+    pair = resistor_pair(20.0, 3.0, 1e-15)
+    drain, mid = np.linspace(0, 8, 17), np.linspace(0, 8, 17)
+    slopes = [(vd, vm, C_NOMINAL + 150e-15, -150e-15) for vd in drain for vm in mid]
+    start = [(vm, -150e-15, 650e-15) for vm in mid]
+    pair.mid_charge = classe.NodeCharges(slopes, start)
+    no_bank = classe.ChargeCurve([0.0, 4.0, 8.0], [0.0, 0.0, 0.0], rising=False)
+    joint = classe.solve_cascode(1.8, no_bank, ideal_network(), pair, drive)
+    assert joint.drain_eff_pct == pytest.approx(apart.drain_eff_pct, abs=1e-3)
+    assert joint.p_switch_w == pytest.approx(apart.p_switch_w, rel=1e-3)
+    assert joint.p_out_w == pytest.approx(apart.p_out_w, rel=1e-4)

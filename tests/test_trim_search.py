@@ -29,6 +29,8 @@ def test_parses_block_output(cases):
     assert [len(data.charge[code]) for code in range(8)] == [32] * 8
     assert dict(data.charge_off)[0.801] == pytest.approx(56.07)
     assert dict(data.charge_drain_mid)[0.801] == pytest.approx(8.01)
+    assert len(data.drain_slopes) == 33 * 13
+    assert {vm: (c_dm, c_mm) for vm, c_dm, c_mm in data.mid_slopes}[0.15] == pytest.approx((-10.0, 260.0))
     assert data.r_dc == [0.0]
     assert sorted(data.z_drain) == list(range(1, 11))
     assert data.z_drain[1] == pytest.approx(complex(86.00324, 112.1565))
@@ -129,13 +131,15 @@ def test_missing_code_or_harmonic_fails(cases):
 def test_model_inputs_come_from_the_decks(cases):
     data = trim_search.parse_block_output(good_text(cases))
     inputs = trim_search.model_inputs(data, 1.8, 3)
-    # the drain's own charge: 60 fF plus the bank's 3.2 fF a code, mid's share taken out
-    assert inputs["shunt"].charge(0.4005) == pytest.approx((60 + 3 * 3.2) * 0.4005e-15, rel=1e-3)
-    # mid holds 250 fF at its own voltage
-    assert inputs["switch"].mid_charge.charge(0.5) == pytest.approx(125e-15, rel=1e-3)
+    # the bank's 3.2 fF a code above code 0, then the switch's charges over both voltages
+    assert inputs["shunt"].charge(0.4005) == pytest.approx(3 * 3.2 * 0.4005e-15, rel=1e-3)
+    q_d, _, _, q_m, _, _ = inputs["switch"].charges(np.array(2.0), np.array(0.5))
+    assert float(q_d) == pytest.approx((60 * 2 + 10 * 1.5 + 20 * 1.0) * 1e-15, rel=1e-3)
+    assert float(q_m) == pytest.approx((250 * 0.5 - 10 * 1.5 - 20 * 1.0) * 1e-15, rel=1e-3)
     assert inputs["r_series"] == pytest.approx(6.5)
     assert inputs["switch"].coupling == pytest.approx(0.03)
-    assert inputs["switch"].drain_mid == pytest.approx(10e-15, rel=1e-3)
+    assert inputs["switch"].drain_mid == 0.0
+    assert trim_search.drain_mid_capacitance(data) == pytest.approx(10e-15, rel=1e-3)
     assert inputs["drive"].turn_on_time(2.4e9) == pytest.approx(30e-12, abs=1e-12)
     assert inputs["network"].r_choke_dc == 0.0
 
@@ -144,13 +148,29 @@ def test_charge_into_mid_must_be_a_capacitance(cases):
     text = good_text(cases)
     bent = text.replace("core_qdm 6.4080 64.0800", "core_qdm 6.4080 128.1600")
     with pytest.raises(ValueError, match="not that of a capacitance"):
-        trim_search.switch_of(trim_search.parse_block_output(bent))
+        trim_search.drain_mid_capacitance(trim_search.parse_block_output(bent))
     negative = re.sub(r"core_qdm (\S+) (\S+)", r"core_qdm \1 -\2", text)
     with pytest.raises(ValueError, match="not that of a capacitance"):
-        trim_search.switch_of(trim_search.parse_block_output(negative))
-    shifted = text.replace("core_qdm 0.8010 ", "core_qdm 0.8011 ")
+        trim_search.drain_mid_capacitance(trim_search.parse_block_output(negative))
+    shifted = text.replace("core_q 3 0.8010 ", "core_q 3 0.8011 ")
     with pytest.raises(ValueError, match="different voltages"):
-        trim_search.drain_charge_of(trim_search.parse_block_output(shifted), 0)
+        trim_search.drain_charge_of(trim_search.parse_block_output(shifted), 3)
+
+
+def test_charge_slopes_must_be_whole_and_numeric(cases):
+    text = good_text(cases)
+    with pytest.raises(ValueError, match="fields"):
+        trim_search.parse_block_output(text.replace("core_cd 0.2003 0.1500 ", "core_cd 0.2003 "))
+    with pytest.raises(ValueError, match="non-numeric"):
+        trim_search.parse_block_output(text.replace("core_cm 0.1500 -10.0000", "core_cm 0.1500 garbled"))
+    with pytest.raises(ValueError, match="given twice"):
+        trim_search.parse_block_output(text + "core_cm 0.1500 -10.0 260.0\n")
+    missing = "\n".join(line for line in text.splitlines() if not line.startswith("core_cd 0.2003 0.1500 "))
+    with pytest.raises(ValueError, match="lacks 1 points"):
+        trim_search.switch_of(trim_search.parse_block_output(missing))
+    without = "\n".join(line for line in text.splitlines() if not line.startswith("core_cm"))
+    with pytest.raises(ValueError, match="core_cm"):
+        trim_search.check_core(trim_search.parse_block_output(without))
 
 
 def series_switch(vdd, vdd_pa=None):

@@ -4,7 +4,8 @@ The cascode is 40 mA tanh((vd - vm) / 0.5 V) scaled by ((vcas - 0.7 V - vm) / 1.
 and 0.2 V lower, with a coupling of 0.03 from the drain to vcas; the bottom switch 30 mA tanh(vm / 0.3 V)
 scaled by (vg / vdd)^2; mid follows the drain up to the cascode's cut-off as 1.1 V tanh(vd / 1.1 V); the gate a 1.8 V
 trapezoid with 40 ps edges and vcas a 10 mV ripple, the shunt (60 + 3.2 code) fF plus mid's 250 fF at its own voltage,
-10 fF from the drain to mid, which the cascode-off ramp passes to mid held at 0 V, and the network the first cut's
+10 fF from the drain to mid, which the cascode-off ramp passes to mid held at 0 V, the same charges over
+both voltages with 20 fF/V vd vm taken from mid to the drain, and the network the first cut's
 impedances with a 0 ohm feed.
 """
 
@@ -65,6 +66,11 @@ def charge_lines():
         v = PEAK * m / 32
         lines.append(f"core_qoff {v:.4f} {70 * v:.4f}")
         lines.append(f"core_qdm {v:.4f} {10 * v:.4f}")
+    for vd in np.linspace(0, PEAK, 33):
+        for vm in np.linspace(0, VDD, 13):
+            lines.append(f"core_cd {vd:.4f} {vm:.4f} {60 + 10 + 20 * vm:.4f} {-10 - 20 * vm:.4f}")
+    for vm in np.linspace(0, VDD, 13):
+        lines.append(f"core_cm {vm:.4f} -10.0000 260.0000")
     return lines
 
 
