@@ -24,8 +24,12 @@ BANK_OFF_F = 22.9e-15
 
 
 def less_charge(shunt, capacitance):
-    """The shunt's charge curve with a linear capacitance taken out."""
-    return classe.ChargeCurve(shunt.v, shunt.q - capacitance * shunt.v)
+    """The shunt's charge curve with a linear capacitance taken out.
+
+    At code 0 the shunt is the bank's charge above code 0's, which is nothing, so the
+    curve falls; the switch's own drain charge, which holds code 0's bank, still rises.
+    """
+    return classe.ChargeCurve(shunt.v, shunt.q - capacitance * shunt.v, rising=False)
 
 
 def supply(corner):

@@ -63,5 +63,5 @@ def test_bank_charge_taken_out_of_the_shunt():
     bare = model_records.less_charge(shunt, 22.9e-15)
     assert bare.charge(3.0) == pytest.approx(shunt.charge(3.0) - 22.9e-15 * 3.0, rel=1e-9)
     assert bare.capacitance_at(1.0) == pytest.approx(shunt.capacitance_at(1.0) - 22.9e-15, rel=1e-6)
-    with pytest.raises(ValueError, match="rise"):
-        model_records.less_charge(shunt, 400e-15)
+    zero = classe.ChargeCurve(v, 0.0 * v, rising=False)
+    assert model_records.less_charge(zero, 22.9e-15).charge(2.0) == pytest.approx(-45.8e-15, rel=1e-9)
