@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 32
      - Every corner and load: the model read 2.2 to 3.6 points below the transistors, never above, and 3.4 points at tt on the lower-loss network.
      - serious
-     - The model bench measures the switch's and the network's losses in the transient beside the model's. The network's loss and the DC power agree. The switch's excess came from the 21.6 fF between drain and mid, whose charge was counted as the drain's to ground. The block deck now measures it and the model carries it. The error is 2.28 points at tt and 1.83 at ss_hot. The stretch row of 2 points at tt is not met, and the rest is the switch lagging its quasi-static tables at its edges. A 30 ohm load joins the load-pull checks.
+     - The model bench measures the switch's and the network's losses in the transient beside the model's. The network's loss and the DC power agree. The switch's excess came from two charges. The 21.6 fF between drain and mid was counted as the drain's to ground, and mid's charge was a table of mid's voltage alone, so the cascode's channel charge left at the wrong node at each edge. The block deck now measures both nodes' capacitances over a grid of drain and mid voltages, and the model integrates them into charges of both voltages. The error falls from 3.40 to 0.44 points at tt, and is at most 1.78 points at every corner (ff_cold_split), now on the high side. A 30 ohm load joins the load-pull checks.
      - ``model`` at tt (rows model_agreement and model_agreement_goal); ``make model-records`` with four load-pull checks at tt and ss_hot (doc/model_records.md).
    * - 33
      - scikit-rf was named by the specification and not used.

@@ -122,7 +122,9 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 
 **A planted trim fault that LVS caught.** The trim unit's MIMs first drawn at 2.96 um instead of 2.09 um overlapped the unit's metal3 strap, and LVS failed (13 MIMs against 17), so the slip never reached the circuit. The planted fault draws them at 1.48 um, which fits the unit's wiring, passes LVS and leaves the step at 1.09 fF for trim_step to catch.
 
-**Drain-to-mid charge counted as the drain's.** The model read 2.2 to 3.6 points of drain efficiency below the transistors at every corner and every load-pull check, never above, and 3.4 points at tt on the lower-loss network (48.67 % against 52.07 %). The model bench now measures the same loss terms in the transient, with a sense source between the core's drain and the network in its own copy of pa_top. The network's loss (1.81 mW in the model, 1.88 mW in the transient at tt) and the DC power (14.92 and 14.76 mW) agree, but the model's switch lost 5.98 mW against the transient's 5.19 mW. The core block deck measured the drain's own charge with the cascode off and mid floating, so the charge that the 21.6 fF between drain and mid passes to mid (almost all of it wiring of the drawn core) was counted as the drain's charge to ground, and mid's charge curve was flattened above its clamp. The deck now holds mid at 0 V on that ramp and prints the charge that mid takes (core_qdm). The model takes it out of the drain's charge, adds it to mid's and carries C_dm d(vd - vm)/dt at both nodes. The error falls to 2.28 points at tt and 1.83 at ss_hot, and the trim code is unchanged (`signoff sim signoff/indoorlinkpa.toml model`, extracted core). Feeding the transient's own waveforms through the tables shows that the core carries 2 to 3 mA more than its quasi-static tables at turn-off and 3 to 4.6 mA less at turn-on, so the rest of the error is the switch lagging its tables at its edges. Gate-to-mid coupling of 30 to 90 fF lowers the model by a further 0.3 to 0.9 points and is not the cause.
+**Drain-to-mid charge counted as the drain's.** The model read 2.2 to 3.6 points of drain efficiency below the transistors at every corner and every load-pull check, never above, and 3.4 points at tt on the lower-loss network (48.67 % against 52.07 %). The model bench now measures the same loss terms in the transient, with a sense source between the core's drain and the network in its own copy of pa_top. The network's loss (1.81 mW in the model, 1.88 mW in the transient at tt) and the DC power (14.92 and 14.76 mW) agree, but the model's switch lost 5.98 mW against the transient's 5.19 mW. The core block deck measured the drain's own charge with the cascode off and mid floating, so the charge that the 21.6 fF between drain and mid passes to mid (almost all of it wiring of the drawn core) was counted as the drain's charge to ground, and mid's charge curve was flattened above its clamp. The deck now holds mid at 0 V on that ramp and prints the charge that mid takes (core_qdm). The model takes it out of the drain's charge, adds it to mid's and carries C_dm d(vd - vm)/dt at both nodes. The error falls to 2.28 points at tt and 1.83 at ss_hot, and the trim code is unchanged (`signoff sim signoff/indoorlinkpa.toml model`, extracted core). Feeding the transient's own waveforms through the tables shows that the core carries 2 to 3 mA more than its quasi-static tables at turn-off and 3 to 4.6 mA less at turn-on. Gate-to-mid coupling of 30 to 90 fF lowers the model by a further 0.3 to 0.9 points and is not the cause.
+
+**Mid's charge against mid's voltage alone.** The rest of the error came from mid's charge, a table of mid's voltage taken on a slow ramp on which mid follows the drain. The cascode's channel holds about 0.5 pC in its linear region, and that charge depends on both the drain's and mid's voltages. At turn-off the drain runs ahead of mid and the cascode saturates, so part of the channel charge leaves through the drain at once, while the table held it at mid until mid rose, and at turn-on the reverse. The core block deck now runs a small-signal analysis at 2.4 GHz over a grid of drain voltage (0 to the class-E peak, 33 steps) and mid voltage (0 to vdd, 13 steps) with the bottom switch off and vcas at vdd, and prints each node's capacitance slopes (core_cd, core_cm). The model integrates them into drain and mid charges over both voltages, which also hold the drain-to-mid capacitance, and counts mean(v dq/dt) in the switch's loss. At tt the model now reads 52.52 % against 52.07 % (0.44 points), and its budget follows the transient's: switch 4.99 against 5.19 mW, DC 14.54 against 14.76 mW, network 1.87 against 1.88 mW. At the other corners it reads 0.4 to 1.8 points above the transistors, the most at ff_cold_split, and the trim code stays 0 everywhere (`signoff sim signoff/indoorlinkpa.toml model` at every corner, extracted core). A first version took the bank's series resistance on the codes' difference alone, which left no trim loss at code 0 and chose code 2 at ss_hot. It is taken on the whole drain charge again.
 
 ## Control logic
 
