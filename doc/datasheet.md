@@ -83,7 +83,15 @@ pa_core covers 3156.7 um² (layout/pa_core.py). Its extraction adds 63.4 fF of w
 
 ![drain, gate and output at tt](waves_tt.png)
 
-The switch turns on at 2.50 V on the drain at tt (2.04 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the drain and mid together in periodic steady state. It takes the cascode's current against drain, mid and vcas, the bottom switch's against gate and mid, the gate waveform and vcas ripple through the predriver and bias block, the drain's and mid's charge curves, each code's series resistance and the network's impedance at ten harmonics, all from the block decks at the bench's corner. At tt it draws 15.3 mW from vdd_pa and places 6.0 mW in the switch, of which 1.76 mW is the shunt dumped at turn-on and 0.58 mW mid's charge, 2.4 mW in the network and 0.05 mW in the trim bank's resistance (run A).
+The switch turns on at 2.78 V on the drain at tt (2.22 V at ss_hot), beyond its class-E limit f_max of 0.93 GHz at tt, so the shunt is discharged through the switch at every turn-on. The model solves the drain and mid together in periodic steady state. It takes the cascode's current against drain, mid and vcas, the bottom switch's against gate and mid, the gate waveform and vcas ripple through the predriver and bias block, the drain's and mid's charges over both node voltages, each code's series resistance and the network's impedance at ten harmonics, all from the block decks at the bench's corner. The model bench measures the same loss terms in the transient, with a sense source between the core's drain and the network (`signoff sim signoff/indoorlinkpa.toml model --corner tt`, extracted core):
+
+| Power at tt (mW) | Model | Transistors |
+|---|---|---|
+| DC from vdd_pa | 14.54 | 14.76 |
+| switch and trim bank, mean v i at the drain | 4.99 (of it 2.25 the shunt dumped at turn-on, 0.42 mid's charge, 0.08 the bank's series resistance) | 5.19 |
+| into the network | 9.55 | 9.57 |
+| lost in the network | 1.87 | 1.88 |
+| output | 7.68 (8.85 dBm) | 7.69 (8.86 dBm) |
 
 ![model output power and drain efficiency against supply](model_supply.png)
 
