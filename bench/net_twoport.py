@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from model.waves import numeric_rows, text_lines
+
 PORT_FILES = ("net_port1.dat", "net_port2.dat")
 VECTORS = ("v(drain)", "v(rf_out)")
 Z0_OHM = 50.0
@@ -15,11 +17,7 @@ Z0_OHM = 50.0
 def read_port(path):
     """Frequencies and the complex port voltages of one run with 1 A into one port."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such wrdata file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty file")
+    lines = text_lines(path)
 
     # ngspice names a complex vector twice, over its real and imaginary columns
     expected = ["frequency"] + [name for name in VECTORS for _ in range(2)]
@@ -27,21 +25,7 @@ def read_port(path):
     if header != expected:
         raise ValueError(f"{path}: header {' '.join(header)}, expected {' '.join(expected)}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric field in '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than 2 data rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite value")
+    data = numeric_rows(path, lines[1:], len(expected))
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequencies must be positive and increase")

@@ -5,31 +5,24 @@ from pathlib import Path
 import numpy as np
 
 
-def read(path, names=None):
-    """Return a dict of vector name -> numpy array, with the scale under 'time'.
-
-    Vector names are compared in lower case, as ngspice writes them.
-    """
+def text_lines(path):
+    """The non-blank lines of a wrdata file, which must exist and hold some."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such wrdata file")
-
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise ValueError(f"{path}: empty file")
+    return lines
 
-    header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise ValueError(f"{path}: first line must name the vectors, starting with time")
-    columns = ["time"] + [name.lower() for name in header[1:]]
-    if len(set(columns)) != len(columns):
-        raise ValueError(f"{path}: repeated vector name in {header}")
 
+def numeric_rows(path, lines, width):
+    """The data lines below a header as an array of finite numbers, width columns each."""
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines, start=2):
         fields = line.split()
-        if len(fields) != len(columns):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -40,6 +33,25 @@ def read(path, names=None):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value")
+    return data
+
+
+def read(path, names=None):
+    """Return a dict of vector name -> numpy array, with the scale under 'time'.
+
+    Vector names are compared in lower case, as ngspice writes them.
+    """
+    path = Path(path)
+    lines = text_lines(path)
+
+    header = lines[0].split()
+    if not header or header[0].lower() != "time":
+        raise ValueError(f"{path}: first line must name the vectors, starting with time")
+    columns = ["time"] + [name.lower() for name in header[1:]]
+    if len(set(columns)) != len(columns):
+        raise ValueError(f"{path}: repeated vector name in {header}")
+
+    data = numeric_rows(path, lines[1:], len(columns))
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         where = int(np.argmax(np.diff(time) <= 0)) + 3
