@@ -160,7 +160,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 30
      - tt and ss_hot: the drain's reactance was centred on the nominal shunt, while the model's drain-side optimum lies near j140 ohm at tt and j170 ohm at ss_hot.
      - serious
-     - The drain's impedance was chosen from one joint map, the least-loss network's efficiency times the model's drain efficiency, at tt with the MIMs nominal and at ss_hot with them high. The map peaks at 110 + j110 ohm at tt and 120 + j140 ohm at ss_hot. The design point is 110 + j120 ohm, within 0.05 points of the tt optimum. A centre at 120 + j140 ohm missed the 52 % goal at tt (50.3 %). The choke stays.
+     - The drain's impedance was chosen from one joint map, the least-loss network's efficiency times the model's drain efficiency, at tt with the MIMs nominal and at ss_hot with them high. The map peaks at 100 + j120 ohm at tt and 120 + j140 ohm at ss_hot. The design point is 110 + j120 ohm, within 0.2 points of the tt optimum and 0.9 points of the ss_hot one. A centre at 120 + j140 ohm missed the 52 % goal at tt (50.3 %). The choke stays.
      - ``make joint-map`` (doc/joint_map_tt.png, doc/joint_map_ss_hot.png); ``stress`` at ff_hot, ff_cold and ff_cold_split; ``core_stress`` at ff_hot.
    * - 31
      - Every corner: amp printed no third harmonic, so a network with less selectivity could pass the second-harmonic row and still radiate its third.

@@ -138,7 +138,7 @@ At tt the coils take 18.7 % of the power into the network: the series coil 7.3 %
 
 ![drain impedance at f0, 2f0 and 3f0](network_smith.png)
 
-The design point comes from a joint map: the least-loss network's efficiency at each drain impedance (model/netdesign.py) times the model's drain efficiency there with a lossless network (the load-pull record), at tt with the MIMs nominal and at ss_hot with them high. The map peaks at 110 + j110 ohm at tt and at 120 + j140 ohm at ss_hot (`make joint-map`, model on the extracted core's block decks).
+The design point comes from a joint map: the least-loss network's efficiency at each drain impedance (model/netdesign.py) times the model's drain efficiency there with a lossless network (the load-pull record), at tt with the MIMs nominal and at ss_hot with them high. The map peaks at 100 + j120 ohm at tt (52.8 % against 52.6 % at the design point) and at 120 + j140 ohm at ss_hot (43.5 % against 42.7 %) (`make joint-map`, model on the extracted core's block decks).
 
 ![joint map at tt](joint_map_tt.png) ![joint map at ss_hot](joint_map_ss_hot.png)
 

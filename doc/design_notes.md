@@ -40,7 +40,7 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **2f0 rejection with the MIMs high.** The calculation that chose pa_net's values took the MIMs as 13 % low and 14 % high with a perimeter term, and held 32.5 dB of 2f0 rejection at both corners. The signoff decks load the kit's continuous models, where cap_mim_m3_1 is ca (w + dw)(l + dw) with no perimeter term, so the network's MIMs are 0.878 to 0.883 of nominal when low and 1.123 to 1.130 when high. With those factors and the bleed resistor's 1.9 fF at each end, model/netdesign.py agrees with the net bench within 0.02 dB and 0.05 ohm, and both give 32.9 dB with the MIMs low and 31.6 dB with them high (ss_hot). The specification's constraint is 32 dB with the MIMs low, which holds. With the MIMs high the shunt arm shorts 2f0 at the load, and amp's second harmonic is -52.2 dBc at ss_hot. The least-loss values that hold 32.5 dB at both corners give 81.21 % at tt against pa_net's 81.29 % (`make network-design`, model), and pa_net keeps its values because the goal of 52 % at tt has less margin than that.
 
-**Joint optimum.** The best network efficiency at each drain impedance times the model's drain efficiency there peaks at 110 + j110 ohm at tt (48.75 % against 48.70 % at the design point) and at 120 + j140 ohm at ss_hot with the MIMs high (39.61 % against 38.90 %) (`make joint-map`, model on the extracted core's block decks with model/netdesign.py). The design point at 110 + j120 ohm lies within 0.05 points of the tt optimum and 0.7 points of the ss_hot one.
+**Joint optimum.** The best network efficiency at each drain impedance times the model's drain efficiency there peaks at 100 + j120 ohm at tt (52.77 % against 52.58 % at the design point) and at 120 + j140 ohm at ss_hot with the MIMs high (43.53 % against 42.69 %) (`make joint-map`, the mended model on the extracted core's block decks with model/netdesign.py). The design point at 110 + j120 ohm lies within 0.2 points of the tt optimum and 0.9 points of the ss_hot one. The first map, from the model before its node charges were mended, put the tt optimum at 110 + j110 ohm.
 
 ## Supplies
 
