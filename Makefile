@@ -53,7 +53,7 @@ model-records:
 	-signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records
 	-signoff sim bench/records.toml model_supply --corner ff_cold_split --samples 0 --out build/model_records_split
 	-signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull
-	$(PYTHON) doc/model_records_doc.py build/model_records,build/model_records_split build/load_pull spec/values.csv doc
+	$(PYTHON) doc/model_records_doc.py build/model_records,build/model_records_split build/load_pull build/signoff/indoorlinkpa/spec/values.csv doc
 
 # waveforms of the last `make amp` run at tt
 waves-plot:

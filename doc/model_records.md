@@ -6,36 +6,41 @@ The model runs from the block decks of each corner, at five supplies between 1.6
 drawn and extracted core. The commands were:
 
     signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records
+    signoff sim bench/records.toml model_supply --corner ff_cold_split --samples 0 --out build/model_records_split
     signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull
 
-The transistor points of model_supply.png are the output power and drain efficiency rows in spec/values.csv,
+The transistor points of model_supply.png are the output power and drain efficiency rows in build/signoff/indoorlinkpa/spec/values.csv,
 the figures of a `signoff run signoff/indoorlinkpa.toml` on the same circuit.
 
 ## Output power and drain efficiency against supply (model)
 
 | Corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V |
 |---|---|---|---|---|---|
-| tt | 6.79 dBm, 41.8 % | 7.66 dBm, 43.8 % | 8.40 dBm, 45.1 % | 9.05 dBm, 46.3 % | 9.64 dBm, 47.2 % |
-| ss_cold | 6.45 dBm, 38.8 % | 7.39 dBm, 41.8 % | 8.19 dBm, 44.1 % | 8.86 dBm, 45.4 % | 9.43 dBm, 45.9 % |
-| ss_hot | 5.47 dBm, 35.2 % | 6.42 dBm, 37.0 % | 7.24 dBm, 38.5 % | 7.97 dBm, 39.9 % | 8.62 dBm, 40.9 % |
-| ff_hot | 6.71 dBm, 41.1 % | 7.56 dBm, 42.8 % | 8.30 dBm, 44.1 % | 8.95 dBm, 45.0 % | 9.55 dBm, 45.8 % |
-| ff_cold | 7.28 dBm, 46.7 % | 7.99 dBm, 47.5 % | 8.61 dBm, 48.0 % | 9.19 dBm, 48.8 % | 9.72 dBm, 49.2 % |
+| tt | 7.36 dBm, 50.0 % | 8.16 dBm, 51.5 % | 8.85 dBm, 52.5 % | 9.49 dBm, 53.6 % | 10.07 dBm, 54.4 % |
+| ss_cold | 7.19 dBm, 44.7 % | 8.11 dBm, 47.6 % | 8.89 dBm, 49.8 % | 9.55 dBm, 51.0 % | 10.12 dBm, 51.2 % |
+| ss_hot | 6.24 dBm, 41.6 % | 7.18 dBm, 43.5 % | 7.99 dBm, 44.9 % | 8.70 dBm, 46.1 % | 9.35 dBm, 47.1 % |
+| ff_hot | 7.12 dBm, 50.8 % | 7.90 dBm, 52.4 % | 8.57 dBm, 53.2 % | 9.17 dBm, 53.7 % | 9.72 dBm, 54.2 % |
+| ff_cold | 7.96 dBm, 52.7 % | 8.66 dBm, 53.2 % | 9.30 dBm, 53.5 % | 9.89 dBm, 54.1 % | 10.43 dBm, 54.5 % |
 
 ## Trim table (model, each corner at its own supply)
 
 Each cell gives the drain's large-signal capacitance and the model's drain efficiency; the
-search's choice is marked with an asterisk.
+search's choice is marked with an asterisk. ff_cold_split runs vdd at 1.62 V and vdd_pa at 1.98 V.
 
-| Code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| 0 | 325.7 fF, 45.1 % * | 313.1 fF, 38.8 % * | 327.5 fF, 35.2 % * | 335.2 fF, 45.8 % * | 330.4 fF, 49.2 % * |
-| 1 | 327.5 fF, 45.0 % | 315.3 fF, 38.7 % | 329.5 fF, 35.1 % | 336.7 fF, 45.7 % | 332.8 fF, 49.0 % |
-| 2 | 330.7 fF, 44.7 % | 319.0 fF, 38.5 % | 333.0 fF, 35.0 % | 339.4 fF, 45.5 % | 336.8 fF, 48.5 % |
-| 3 | 332.5 fF, 44.5 % | 321.2 fF, 38.4 % | 335.1 fF, 35.0 % | 340.8 fF, 45.4 % | 339.2 fF, 48.2 % |
-| 4 | 336.9 fF, 44.2 % | 326.3 fF, 38.2 % | 339.9 fF, 34.8 % | 344.5 fF, 45.1 % | 344.5 fF, 47.7 % |
-| 5 | 338.8 fF, 44.0 % | 328.5 fF, 38.1 % | 341.9 fF, 34.8 % | 346.0 fF, 45.0 % | 346.9 fF, 47.4 % |
-| 6 | 341.9 fF, 43.8 % | 332.2 fF, 37.9 % | 345.4 fF, 34.7 % | 348.7 fF, 44.8 % | 350.8 fF, 47.0 % |
-| 7 | 343.7 fF, 43.6 % | 334.3 fF, 37.8 % | 347.4 fF, 34.6 % | 350.1 fF, 44.7 % | 353.2 fF, 46.7 % |
+| Code | tt | ss_cold | ss_hot | ff_hot | ff_cold | ff_cold_split |
+|---|---|---|---|---|---|---|
+| 0 | 325.7 fF, 52.5 % * | 313.1 fF, 44.7 % * | 327.5 fF, 41.6 % * | 335.2 fF, 54.2 % * | 330.4 fF, 54.5 % * | 292.1 fF, 58.8 % * |
+| 1 | 327.5 fF, 52.2 % | 315.3 fF, 44.5 % | 329.5 fF, 41.5 % | 336.7 fF, 53.9 % | 332.8 fF, 54.1 % | 293.6 fF, 58.5 % |
+| 2 | 330.7 fF, 51.8 % | 319.0 fF, 44.3 % | 333.0 fF, 41.3 % | 339.4 fF, 53.5 % | 336.8 fF, 53.6 % | 296.3 fF, 58.2 % |
+| 3 | 332.5 fF, 51.5 % | 321.2 fF, 44.1 % | 335.1 fF, 41.2 % | 340.8 fF, 53.2 % | 339.2 fF, 53.2 % | 297.8 fF, 58.0 % |
+| 4 | 336.9 fF, 51.0 % | 326.3 fF, 43.8 % | 339.9 fF, 41.0 % | 344.5 fF, 52.7 % | 344.5 fF, 52.6 % | 301.5 fF, 57.6 % |
+| 5 | 338.8 fF, 50.7 % | 328.5 fF, 43.6 % | 341.9 fF, 40.9 % | 346.0 fF, 52.4 % | 346.9 fF, 52.2 % | 303.1 fF, 57.3 % |
+| 6 | 341.9 fF, 50.3 % | 332.2 fF, 43.4 % | 345.4 fF, 40.7 % | 348.7 fF, 52.1 % | 350.8 fF, 51.7 % | 305.7 fF, 57.0 % |
+| 7 | 343.7 fF, 50.1 % | 334.3 fF, 43.2 % | 347.4 fF, 40.6 % | 350.1 fF, 51.8 % | 353.2 fF, 51.4 % | 307.2 fF, 56.8 % |
+| no bank | 53.9 % | 44.9 % | 41.5 % | 55.8 % | 55.8 % | 59.7 % |
+
+The row no bank is code 0 with the bank's 22.9 fF at code 0 (`make trim-unit` at tt) taken out of
+the drain's charge and its series resistance set to 0.
 
 ## Load-pull checks against full transients
 
@@ -44,9 +49,11 @@ the model and the full transient at the searched code.
 
 | Corner | Load (ohm) | Z at drain (ohm) | Pout model / transistors (dBm) | DE model / transistors (%) | Error (points) |
 |---|---|---|---|---|---|
-| ss_hot | 50 | 93.9 + j119.5 | 5.47 / 5.63 | 35.2 / 37.3 | 2.1 |
-| ss_hot | 35 | 100.2 + j143.9 | 5.23 / 5.43 | 36.8 / 39.6 | 2.8 |
-| ss_hot | 75 | 80.5 + j97.9 | 5.19 / 5.29 | 30.1 / 31.3 | 1.2 |
-| tt | 50 | 99.7 + j114.4 | 8.40 / 8.59 | 45.1 / 48.4 | 3.3 |
-| tt | 35 | 97.7 + j140.3 | 7.65 / 7.85 | 43.9 / 47.5 | 3.6 |
-| tt | 75 | 92.4 + j86.1 | 8.78 / 8.97 | 42.3 / 44.9 | 2.6 |
+| ss_hot | 50 | 108.8 + j108.9 | 6.24 / 6.13 | 41.6 / 40.1 | 1.6 |
+| ss_hot | 35 | 114.1 + j140.1 | 5.87 / 5.80 | 43.0 / 41.7 | 1.4 |
+| ss_hot | 75 | 93.7 + j79.4 | 6.05 / 5.89 | 35.7 / 34.2 | 1.5 |
+| ss_hot | 30 | 113.5 + j153.7 | 5.58 / 5.53 | 42.4 / 41.1 | 1.3 |
+| tt | 50 | 111.1 + j118.7 | 8.85 / 8.86 | 52.5 / 52.1 | 0.4 |
+| tt | 35 | 106.3 + j149.5 | 7.96 / 7.98 | 50.4 / 50.0 | 0.3 |
+| tt | 75 | 104.9 + j83.2 | 9.46 / 9.44 | 50.5 / 49.9 | 0.6 |
+| tt | 30 | 101.8 + j161.0 | 7.51 / 7.53 | 48.6 / 48.3 | 0.3 |
