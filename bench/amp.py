@@ -1,7 +1,7 @@
 """Trim search, then the full transient of pa_top with the chosen code."""
 
 from bench import pa
-from model import measure
+from simulation import measure
 
 STOP = 15e-9
 PERIODS = 10

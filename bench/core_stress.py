@@ -4,7 +4,8 @@ import os
 import sys
 
 from bench import pa, stress
-from model import headroom, trim_search
+from model import trim_search
+from simulation import headroom
 
 # the rest of the macro, as schematics, drives and loads the core under test
 FIXTURES = [pa.ROOT / "spice" / name for name in ("pa_predrv.spice", "pa_bias.spice", "pa_net.spice",

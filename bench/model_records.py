@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import amp, pa
-from model import classe, spice, trim_search
+from model import classe, trim_search
+from simulation import spice
 
 MAP_R_OHM = np.arange(40.0, 181.0, 10.0)
 MAP_X_OHM = np.arange(20.0, 221.0, 10.0)

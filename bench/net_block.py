@@ -1,7 +1,8 @@
 """The trim search's network deck alone, as the trim search runs it, for checks against the net bench."""
 
 from bench import pa
-from model import spice, trim_search
+from model import trim_search
+from simulation import spice
 
 
 def main():

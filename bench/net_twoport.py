@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from model.waves import numeric_rows, text_lines
+from simulation.waves import numeric_rows, text_lines
 
 PORT_FILES = ("net_port1.dat", "net_port2.dat")
 VECTORS = ("v(drain)", "v(rf_out)")

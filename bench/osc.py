@@ -1,7 +1,7 @@
 """Stability with the drive held static and the macro enabled, one run per drive state."""
 
 from bench import pa
-from model import measure
+from simulation import measure
 
 T_EN = 1e-9
 T_STATIC = 6e-9

@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import spice, trim_search, waves
+from model import trim_search
+from simulation import spice, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "pa_top.spice"

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from bench import pa
-from model import headroom, netlist
+from simulation import headroom, netlist
 
 T_EN = 1e-9
 T_STEADY = 16e-9

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import pa
-from model import gates, measure
+from simulation import gates, measure
 
 RTL = pa.ROOT / "rtl" / "pa_ctrl.sv"
 CELLS = "sky130_fd_sc_hd"

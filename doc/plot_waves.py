@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import waves  # noqa: E402
+from simulation import waves  # noqa: E402
 
 F0 = 2.4e9
 T_END = 15e-9

@@ -1,4 +1,4 @@
-"""Measurements, device headroom, class-E model and trim search of indoorlinkpa."""
+"""Class-E model, output network design and trim search of indoorlinkpa."""
 
 import os
 

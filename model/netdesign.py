@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from model import netlist
+from simulation import netlist
 
 F0 = 2.4e9
 COIL_Q = 15.0

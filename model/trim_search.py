@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import classe, spice
+from model import classe
+from simulation import spice
 
 F0 = 2.4e9
 CODES = tuple(range(8))

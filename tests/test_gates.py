@@ -1,6 +1,6 @@
 import pytest
 
-from model import gates
+from simulation import gates
 
 TIE_OPEN = {"lib__tie": ("HI", "LO")}
 

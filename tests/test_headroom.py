@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.headroom import least_headroom, saved_nets
-from model.netlist import Device, flatten
+from simulation.headroom import least_headroom, saved_nets
+from simulation.netlist import Device, flatten
 
 TIME = np.linspace(0, 1e-9, 11)
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import amp
-from model import measure, waves
+from simulation import measure, waves
 
 F0 = 2.4e9
 

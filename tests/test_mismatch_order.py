@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from model import spice
+from simulation import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["pa_core", "pa_drvout", "pa_switch", "pa_trim", "pa_predrv", "pa_bias", "pa_net", "coil"]

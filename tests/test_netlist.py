@@ -1,6 +1,6 @@
 import pytest
 
-from model.netlist import flatten, parse_value
+from simulation.netlist import flatten, parse_value
 
 TOP = "xpa rf_in en rf_out vdd 0 pa_top"
 

@@ -1,6 +1,6 @@
 import pytest
 
-from model import spice
+from simulation import spice
 
 
 def test_compose_orders_includes_with_absolute_paths(cases):

@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from model import classe, spice, trim_search
+from model import classe, trim_search
+from simulation import spice
 
 GOOD_CORE = "core_block.log"
 GOOD_NET = "net_block.log"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.waves import read, read_final
+from simulation.waves import read, read_final
 
 
 def test_reads_named_vectors(cases):

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from model import netlist
+from simulation import netlist
 
 SCRIPT = """read_slang {rtl}
 synth -top {top} -flatten

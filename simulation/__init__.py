@@ -1,0 +1,1 @@
+"""ngspice runs, netlists, waveforms, measurements, device headroom and gate netlists of indoorlinkpa."""

@@ -119,7 +119,8 @@ Outside CI, `make layout` builds build/gds/pa_core.gds from layout/pa_core.py an
 | rtl/ | pa_ctrl (SystemVerilog) |
 | flow/ | pa_ctrl's OpenROAD flow script, its configuration, constraints and timing script |
 | bench/ | the off and net decks, the block decks of the trim search, the command benches amp, wake, osc, stress, model, ctrl, flow and core_stress, pa_ctrl's testbench, the network's two-port writer, and the configuration of the runs outside CI |
-| model/ | the model of the switch node, the trim search, the output network's design calculation, measurements, device headroom, the gate-netlist converter, the ngspice runner |
+| model/ | the model of the switch node, the trim search, the output network's design calculation |
+| simulation/ | the ngspice runner, the netlist reader, waveforms, measurements, device headroom, the gate-netlist converter |
 | signoff/ | the models configuration (every whole-circuit row) and the drawn core's (DRC, LVS, extraction, core_stress), copies of the locked limits, pending list |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults' patches |
 | doc/ | datasheet, design review, design notes, the three attempts' records of each out-of-reach row, the crossings, the model records, plots and their scripts |
