@@ -9,10 +9,10 @@ CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
-amp:
+amp: layout
 	signoff sim signoff/indoorlinkpa.toml amp --corner $(CORNER)
 
-bench:
+bench: layout
 	signoff sim signoff/indoorlinkpa.toml $(BENCH) --corner $(CORNER)
 
 pytest:
@@ -34,22 +34,24 @@ signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+	@echo "--- bench wall times"
+	@$(PYTHON) -m bench.walltimes build/signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
 # outside CI: each bench once at the crossings, misses recorded rather than stopping the run
-crossings:
+crossings: layout
 	-signoff sim bench/records.toml amp net off wake osc stress --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) bench/crossings_doc.py build/crossings doc/crossings.md $(CROSSINGS)
 
-trim-unit:
+trim-unit: layout
 	signoff sim bench/records.toml trim_unit --corner tt,ss_hot,ff_hot --schematic --out build/trim_unit
 
 clean:
 	rm -rf build spec .pytest_cache
 
 # outside CI: the model against supply at every corner, and its load-pull map with four transient checks
-model-records:
+model-records: layout
 	-signoff sim bench/records.toml model_supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 --out build/model_records
 	-signoff sim bench/records.toml model_supply --corner ff_cold_split --samples 0 --out build/model_records_split
 	-signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull
@@ -60,14 +62,14 @@ waves-plot:
 	$(PYTHON) doc/plot_waves.py build/signoff/indoorlinkpa.sim.amp/spec/amp/tt/amp.dat doc/waves_tt.png
 
 # the network's two-port at $(CORNER) from a fresh net bench run, port 1 the drain and port 2 rf_out
-touchstone:
+touchstone: layout
 	signoff sim signoff/indoorlinkpa.toml net --corner $(CORNER) --samples 0 --out build/net/$(CORNER)
 	$(PYTHON) -m bench.net_twoport build/net/$(CORNER)/spec/net/$(CORNER) build/pa_net_$(CORNER).s2p \
 		--band 0.5e9 12e9 --comment "pa_net schematic at $(CORNER), vdd_pa at ac ground, net bench"
 
 # drain impedance on a Smith chart with the MIMs low, nominal and high; the net bench misses
 # network_h2_rejection with the MIMs high, a row held only where they are low
-network-plot:
+network-plot: layout
 	-signoff sim signoff/indoorlinkpa.toml net --corner ff_hot,tt,ss_hot --samples 0 --out build/net/passives
 	$(PYTHON) doc/plot_network.py corners build/net/passives/spec/net doc/network_smith.png
 
@@ -77,7 +79,7 @@ network-design:
 
 # outside CI: the best network's efficiency over drain impedance times the model's drain efficiency,
 # tt with the MIMs nominal and ss_hot with the MIMs high
-joint-map:
+joint-map: layout
 	-signoff sim bench/records.toml load_pull --corner tt --samples 0 --out build/joint_map/tt
 	-signoff sim bench/records.toml load_pull --corner ss_hot --samples 0 --out build/joint_map/ss_hot
 	$(PYTHON) -m model.netdesign map build/joint_map/network_map.json
