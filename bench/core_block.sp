@@ -140,10 +140,6 @@ foreach k 0 1 2 3 4 5 6 7
     meas tran q_at integ i(vdrain) from=0 to=$t_at_text
     let q_fc = -q_at*1e15
     echo "core_q $k $&v_at $&q_fc"
-    if $k = 0
-      meas tran vmid_at find v(xcore.mid) at=$t_at_text
-      echo "core_mid $&v_at $&vmid_at"
-    end
     if m = 32
       let cdrain = q_fc/vpeak_value
       set cdrain_text = "$&cdrain"
@@ -162,9 +158,8 @@ foreach k 0 1 2 3 4 5 6 7
   echo "core_code $k cdrain_ff $cdrain_text rseries_ohm $rseries_text"
 end
 
-* the same edge with the cascode's gate at 0 v gives the drain's own charge, without mid
-* Mid is held at 0 v, so the charge it takes is the drain-to-mid capacitance's alone, and core_qdm
-* prints it. Floating, mid would hold part of that charge and the rest would pass as the drain's.
+* the same edge with the cascode's gate and mid at 0 v
+* The charge that mid then takes is the drain-to-mid capacitance's alone, which core_qdm prints.
 alterparam code=0
 reset
 alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
@@ -178,11 +173,8 @@ while m <= 32
   let t_at = period*m/32
   let v_at = vpeak_value*m/32
   set t_at_text = "$&t_at"
-  meas tran q_at integ i(vdrain) from=0 to=$t_at_text
   meas tran qm_at integ i(vmid_force) from=0 to=$t_at_text
-  let q_fc = -q_at*1e15
   let qm_fc = qm_at*1e15
-  echo "core_qoff $&v_at $&q_fc"
   echo "core_qdm $&v_at $&qm_fc"
   let m = m + 1
 end

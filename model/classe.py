@@ -17,15 +17,15 @@ shunt's current has no mean in steady state.
 The switch is either ideal (solve), or the measured cascode over the bottom
 switch with mid between them (solve_cascode), which adds at mid
 
-    i_c(vd, vm, vcas) - i_b(vg, vm) - dq_m/dt + C_dm d(vd - vm)/dt = 0   at DC and every harmonic,
+    i_c(vd, vm, vcas) - i_b(vg, vm) - dq_m/dt = 0   at DC and every harmonic,
 
-with C_dm the capacitance from the drain to mid (the wiring's and the
-cascode's own), whose current the drain supplies as well. The drain's own
-charge q(v) leaves it out.
+with the switch's drain and mid charges q_sd(vd, vm) and q_m(vd, vm) over both
+voltages, so the capacitance from the drain to mid lies in both. The drain
+carries q(v) + q_sd(vd, vm).
 
 The losses follow from the waveform:
 
-    P_switch    = mean(v i_sw) + C_dm mean(v d(v - v_mid)/dt)
+    P_switch    = mean(v i_sw) + mean(v dq_sd/dt)
     P_discharge = f0 * integral(v dq, 0, v_on)        the shunt dumped at turn-on
     P_mid       = f0 * integral(v dq_m, 0, v_mid_on)  mid's charge, dumped at turn-on
     P_shunt_r   = sum_n |j n w0 Q_n|^2 R_s / 2        the trim bits' series resistance
@@ -101,7 +101,7 @@ class ChargeCurve:
     """Measured charge against voltage, from 0 V.
 
     It is continued with its end slopes outside the measured range. A shunt's
-    charge must rise with voltage; a part of it (mid's share) need not.
+    charge must rise with voltage; a code's bank charge over code 0's need not.
     """
 
     def __init__(self, v, q, rising=True):
@@ -480,33 +480,27 @@ class CascodeSwitch:
     """Bottom switch under a cascode, each from its own measured table, with mid between them.
 
     The cascode carries i_c(vd, vm, vcas) from the drain to mid, the bottom
-    switch i_b(vg, vm) from mid to ground, mid holds the charge q_m(vm), and
-    drain_mid (in F) couples the drain to mid. vcas follows the drain through
-    coupling. The bottom switch's current is odd in vm, so a mid pulled below
-    ground is pulled back.
-
-    mid_charge may instead be NodeCharges, the drain's and mid's charges over
-    both voltages, which then hold the drain-to-mid capacitance as well.
+    switch i_b(vg, vm) from mid to ground, and charges (NodeCharges) hold the
+    drain's and mid's charges over both voltages. vcas follows the drain
+    through coupling. The bottom switch's current is odd in vm, so a mid
+    pulled below ground is pulled back.
     """
 
-    def __init__(self, cascode_points, bottom_points, mid_charge, coupling=0.0, drain_mid=0.0):
+    def __init__(self, cascode_points, bottom_points, charges, coupling=0.0):
         vcas, vd, vm, current = (np.asarray(values, dtype=float) for values in zip(*cascode_points))
         levels = np.unique(vcas)
         if levels.size != 2:
             raise ValueError(f"cascode table has {levels.size} vcas levels, not 2")
         if not (np.isfinite(coupling) and 0 <= coupling < 0.5):
             raise ValueError(f"cascode coupling {coupling} out of range")
-        if not (np.isfinite(drain_mid) and drain_mid >= 0):
-            raise ValueError(f"drain to mid capacitance {drain_mid} must not be negative")
+        if not isinstance(charges, NodeCharges):
+            raise ValueError("the switch's charges must be NodeCharges over the drain and mid voltages")
         self.levels = levels
-        self.drain_mid = float(drain_mid)
         self.cascode = [_Grid2D(vd[vcas == level], vm[vcas == level], current[vcas == level],
                                 f"cascode table at vcas {level:g} V") for level in levels]
         vg, vm_bottom, current_bottom = (np.asarray(values, dtype=float) for values in zip(*bottom_points))
         self.bottom = _Grid2D(vg, vm_bottom, current_bottom, "bottom switch table")
-        if isinstance(mid_charge, NodeCharges) and drain_mid:
-            raise ValueError("charges over both voltages already hold the drain to mid capacitance")
-        self.mid_charge = mid_charge
+        self.node_charges = charges
         self.vcas_dc = float(levels[-1])
         self.coupling = float(coupling)
 
@@ -531,27 +525,18 @@ class CascodeSwitch:
 
     def charges(self, vd, vm):
         """The switch's drain and mid charges and their slopes against vd and vm."""
-        if isinstance(self.mid_charge, NodeCharges):
-            return self.mid_charge.charges(vd, vm)
-        zero = np.zeros_like(np.asarray(vm, dtype=float))
-        return (zero, zero, zero, self.mid_charge.charge(vm), zero, self.mid_charge.capacitance_at(vm))
+        return self.node_charges.charges(vd, vm)
 
     def drain_energy_to(self, vd_end, vm):
-        if isinstance(self.mid_charge, NodeCharges):
-            return self.mid_charge.drain_energy_to(vd_end, vm)
-        return 0.0
+        return self.node_charges.drain_energy_to(vd_end, vm)
 
     def mid_energy_to(self, vm_end, vd):
-        if isinstance(self.mid_charge, NodeCharges):
-            return self.mid_charge.mid_energy_to(vm_end, vd)
-        return self.mid_charge.energy_to(vm_end)
+        return self.node_charges.mid_energy_to(vm_end, vd)
 
     def start_shunt(self, shunt, v_max):
         """The drain's charge with mid at 0 V added to shunt, a one-node stand-in for the start."""
-        if not isinstance(self.mid_charge, NodeCharges):
-            return shunt
         v = np.linspace(0.0, v_max, 64)
-        q = shunt.charge(v) + self.mid_charge.drain.evaluate(v, np.zeros_like(v))
+        q = shunt.charge(v) + self.node_charges.drain.evaluate(v, np.zeros_like(v))
         return ChargeCurve(v, q)
 
     def bottom_current(self, vg, vm):
@@ -595,10 +580,11 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
                   start=None):
     """Periodic steady state of the drain and mid with a CascodeSwitch, and its figures.
 
-    shunt is the drain's own charge (the bank's for the code and the drain's
-    junctions and overlaps), mid's charge is the switch's. Kirchhoff's law at
-    mid holds at DC too, which sets mid's mean. start is an earlier result
-    of a nearby circuit, whose state the Newton iterations start from.
+    shunt is the charge that the drain holds beside the switch's own (the
+    bank's for the code over code 0's), which the switch's NodeCharges hold.
+    Kirchhoff's law at mid holds at DC too, which sets mid's mean. start is an
+    earlier result of a nearby circuit, whose state the Newton iterations
+    start from.
     """
     shunt = _checked(vdd, shunt, r_series)
     grid = _Grid(f0, harmonics)
@@ -616,11 +602,10 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
         i_c = switch.cascode_current(vd, vm, ripple)[0]
         i_b = switch.bottom_current(gate, vm)[0]
         q_d, _, _, q_m, _, _ = switch.charges(vd, vm)
-        across = switch.drain_mid * (grid.derivative @ (x[:size] - x[size + 1:]))
         drain = (grid.projection @ i_c + grid.derivative @ (grid.projection @ (shunt.charge(vd) + q_d))
-                 + admittance_block @ x[:size] + across)
+                 + admittance_block @ x[:size])
         mid_dc = mean_row @ (i_c - i_b)
-        mid = (grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ q_m) + across)
+        mid = grid.projection @ (i_c - i_b) - grid.derivative @ (grid.projection @ q_m)
         return np.concatenate([drain, [mid_dc], mid])
 
     def jacobian(x, v0):
@@ -640,13 +625,6 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
                     - derivative @ (grid.projection @ (qm_d[:, None] * grid.basis)))
         bottom_m = (mid_rows @ ((gc_m - gb_m)[:, None] * with_dc)
                     - derivative @ (grid.projection @ (qm_m[:, None] * with_dc)))
-
-        # drain to mid capacitance
-        coupled = switch.drain_mid * grid.derivative
-        top_d = top_d + coupled
-        top_m = top_m - np.hstack([np.zeros((size, 1)), coupled])
-        bottom_d = bottom_d + np.vstack([np.zeros((1, size)), coupled])
-        bottom_m = bottom_m - np.block([[np.zeros((1, size + 1))], [np.zeros((size, 1)), coupled]])
         return np.block([[top_d, top_m], [bottom_d, bottom_m]])
 
     def settled_start():
@@ -685,9 +663,8 @@ def solve_cascode(vdd, shunt, network, switch, drive, r_series=0.0, f0=F0, harmo
     drain = x[:harmonics] + 1j * x[harmonics:size]
     mid = x[size + 1:size + 1 + harmonics] + 1j * x[size + 1 + harmonics:]
     vm_on = float(x[size] + np.real(np.exp(1j * grid.omega * grid.n * drive.turn_on_time(f0)) @ mid))
-    across_current = switch.drain_mid * (grid.basis @ (grid.derivative @ (x[:size] - x[size + 1:])))
     drain_charge_current = grid.basis @ (grid.derivative @ (grid.projection @ switch.charges(vd, vm)[0]))
-    switch_power = float(np.mean(vd * (i_c + across_current + drain_charge_current)))
+    switch_power = float(np.mean(vd * (i_c + drain_charge_current)))
     vd_on = float(v0 + np.real(np.exp(1j * grid.omega * grid.n * drive.turn_on_time(f0)) @ drain))
     result = _result(vdd, v0, i_dc, drain, switch_power, shunt, network, grid, drive, r_series,
                      p_mid=f0 * switch.mid_energy_to(vm_on, vd_on), switch_charge=switch.charges(vd, vm)[0])

@@ -21,7 +21,7 @@ NET_DECK = "net_block.sp"
 
 # fields after each line kind (core_code alternates names and values)
 LINE_FIELDS = {"core_code": 5, "core_cas": 4, "core_bot": 3, "core_vcas": 1, "core_gate": 3, "core_q": 3,
-               "core_qoff": 2, "core_mid": 2, "core_qdm": 2, "core_cd": 4, "core_cm": 3, "net_z": 4, "net_h": 4, "net_rdc": 1}
+               "core_qdm": 2, "core_cd": 4, "core_cm": 3, "net_z": 4, "net_h": 4, "net_rdc": 1}
 CODE_KEYS = ("cdrain_ff", "rseries_ohm")
 MIN_POINTS = {"core_cas": 32, "core_bot": 16, "core_gate": 16, "charge": 8, "core_cd": 16, "core_cm": 4}
 
@@ -37,10 +37,8 @@ class BlockData:
     codes: dict = field(default_factory=dict)
     cascode: list = field(default_factory=list)
     bottom: list = field(default_factory=list)
-    mid: list = field(default_factory=list)
     gate: list = field(default_factory=list)
     charge: dict = field(default_factory=dict)
-    charge_off: list = field(default_factory=list)
     charge_drain_mid: list = field(default_factory=list)
     drain_slopes: list = field(default_factory=list)
     mid_slopes: list = field(default_factory=list)
@@ -129,9 +127,6 @@ def parse_block_output(text, data=None):
         elif kind == "core_bot":
             vg, vm, current = (_number(value, line) for value in fields)
             _add_point(data.bottom, (vg, vm), (current,), line)
-        elif kind == "core_mid":
-            vd, vm = (_number(value, line) for value in fields)
-            _add_point(data.mid, (vd,), (vm,), line)
         elif kind == "core_vcas":
             if data.coupling:
                 raise ValueError(f"core_vcas given twice, again in '{line}'")
@@ -152,9 +147,6 @@ def parse_block_output(text, data=None):
         elif kind == "core_cm":
             vm, c_dm, c_mm = (_number(value, line) for value in fields)
             _add_point(data.mid_slopes, (vm,), (c_dm, c_mm), line)
-        elif kind == "core_qoff":
-            v, q = (_number(value, line) for value in fields)
-            _add_point(data.charge_off, (v,), (q,), line)
         elif kind == "net_rdc":
             if data.r_dc:
                 raise ValueError(f"net_rdc given twice, again in '{line}'")
@@ -184,14 +176,11 @@ def check_core(data):
                          ("core_cm", data.mid_slopes)):
         if len(points) < MIN_POINTS[kind]:
             raise ValueError(f"core block output has {len(points)} {kind} points, at least {MIN_POINTS[kind]} needed")
-    if len(data.mid) < MIN_POINTS["charge"]:
-        raise ValueError(f"core block output has {len(data.mid)} core_mid points, at least {MIN_POINTS['charge']} needed")
     if not data.coupling:
         raise ValueError("core block output lacks core_vcas")
     if len(data.gate) < MIN_POINTS["core_gate"]:
         raise ValueError(f"core block output has {len(data.gate)} gate samples, at least {MIN_POINTS['core_gate']} needed")
     counts = {code: len(data.charge.get(code, [])) for code in CODES}
-    counts["off"] = len(data.charge_off)
     counts["drain_mid"] = len(data.charge_drain_mid)
     short = {key: count for key, count in counts.items() if count < MIN_POINTS["charge"]}
     if short:

@@ -88,12 +88,20 @@ def test_second_harmonic_at_load():
     assert result.h2_dbc == pytest.approx(20 * np.log10(abs(load[1]) / abs(load[0])))
 
 
+def linear_node_charges(c_drain, c_mid, drain_mid, cross=0.0):
+    """Slopes of q_d = c_drain vd + drain_mid (vd - vm) + cross vd vm and q_m = c_mid vm + drain_mid (vm - vd) - cross vd vm."""
+    drain, mid = np.linspace(0, 8, 17), np.linspace(0, 2, 9)
+    slopes = [(vd, vm, c_drain + drain_mid + cross * vm, -drain_mid - cross * vm) for vd in drain for vm in mid]
+    start = [(vm, -drain_mid, c_mid + drain_mid) for vm in mid]
+    return classe.NodeCharges(slopes, start)
+
+
 def resistor_pair(r_cascode, r_bottom, c_mid, drain_mid=0.0):
     """A cascode and a bottom switch that are plain resistors, the bottom's scaled by the gate weight."""
     drain, mid, gate = np.linspace(-1, 8, 19), np.linspace(-1, 8, 19), np.linspace(0, 1, 5)
     cascode = [(level, vd, vm, (vd - vm) / r_cascode) for level in (1.6, 1.8) for vd in drain for vm in mid]
     bottom = [(vg, vm, vg * vm / r_bottom) for vg in gate for vm in np.linspace(0, 8, 17)]
-    return classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(c_mid), drain_mid=drain_mid)
+    return classe.CascodeSwitch(cascode, bottom, linear_node_charges(1e-18, c_mid, drain_mid))
 
 
 def cascode_case(c_mid, drain_mid=0.0, r_cascode=2.0):
@@ -108,8 +116,6 @@ def test_drain_to_mid_capacitance_keeps_energy_balance():
     assert spent == pytest.approx(result.p_dc_w, rel=1e-3)
     bare = cascode_case(500e-15, r_cascode=20.0)
     assert result.p_out_w != pytest.approx(bare.p_out_w, rel=1e-3)
-    with pytest.raises(ValueError, match="must not be negative"):
-        resistor_pair(2.0, 3.0, 1e-15, drain_mid=-1e-15)
 
 
 def test_cascode_of_resistors_matches_one_switch():
@@ -130,13 +136,16 @@ def test_cascode_table_refuses_bad_input():
     drain, mid = np.linspace(0, 2, 5), np.linspace(0, 1, 5)
     cascode = [(1.8, vd, vm, vd - vm) for vd in drain for vm in mid]
     bottom = [(vg, vm, vg * vm) for vg in np.linspace(0, 1.8, 5) for vm in mid]
+    charges = linear_node_charges(1e-18, 1e-15, 0.0)
     with pytest.raises(ValueError, match="vcas levels"):
-        classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(1e-15))
+        classe.CascodeSwitch(cascode, bottom, charges)
     both = cascode + [(1.6, *point[1:]) for point in cascode]
     with pytest.raises(ValueError, match="lacks 1 grid points"):
-        classe.CascodeSwitch(both[:-1], bottom, classe.LinearCharge(1e-15))
+        classe.CascodeSwitch(both[:-1], bottom, charges)
     with pytest.raises(ValueError, match="coupling"):
-        classe.CascodeSwitch(both, bottom, classe.LinearCharge(1e-15), coupling=0.7)
+        classe.CascodeSwitch(both, bottom, charges, coupling=0.7)
+    with pytest.raises(ValueError, match="must be NodeCharges"):
+        classe.CascodeSwitch(both, bottom, classe.LinearCharge(1e-15))
 
 
 def test_gate_wave_turn_on_and_ripple():
@@ -178,20 +187,12 @@ def test_drain_supply_apart_from_gate_levels():
     drain, mid, gate = np.linspace(-1, 8, 19), np.linspace(-1, 8, 19), np.linspace(0, 1.62, 5)
     cascode = [(level, vd, vm, (vd - vm) / 2.0) for level in (1.42, 1.62) for vd in drain for vm in mid]
     bottom = [(vg, vm, vg / 1.62 * vm / 3.0) for vg in gate for vm in np.linspace(0, 8, 17)]
-    switch = classe.CascodeSwitch(cascode, bottom, classe.LinearCharge(1e-18))
+    switch = classe.CascodeSwitch(cascode, bottom, linear_node_charges(1e-18, 1e-18, 0.0))
     low, high = (classe.solve_cascode(vdd_pa, C_NOMINAL, ideal_network(), switch, drive) for vdd_pa in (1.62, 1.98))
     assert np.mean(high.v_drain) == pytest.approx(1.98, rel=1e-6)
     assert np.mean(low.v_drain) == pytest.approx(1.62, rel=1e-6)
     assert high.p_out_w / low.p_out_w == pytest.approx((1.98 / 1.62) ** 2, rel=1e-3)
     assert high.v_on_v / low.v_on_v == pytest.approx(1.98 / 1.62, rel=1e-3)
-
-
-def linear_node_charges(c_drain, c_mid, drain_mid, cross=0.0):
-    """Slopes of q_d = c_drain vd + drain_mid (vd - vm) + cross vd vm and q_m = c_mid vm + drain_mid (vm - vd) - cross vd vm."""
-    drain, mid = np.linspace(0, 8, 17), np.linspace(0, 2, 9)
-    slopes = [(vd, vm, c_drain + drain_mid + cross * vm, -drain_mid - cross * vm) for vd in drain for vm in mid]
-    start = [(vm, -drain_mid, c_mid + drain_mid) for vm in mid]
-    return classe.NodeCharges(slopes, start)
 
 
 def test_node_charges_integrate_their_slopes():
@@ -216,23 +217,54 @@ def test_node_charges_refuse_bad_input():
         classe.NodeCharges(slopes, start[:-1])
     with pytest.raises(ValueError, match="NaN"):
         classe.NodeCharges(slopes[:-1] + [(8.0, 2.0, float("nan"), 0.0)], start)
-    with pytest.raises(ValueError, match="already hold"):
-        cascode = [(level, vd, vm, vd - vm) for level in (1.6, 1.8) for vd in drain[:5] for vm in mid[:5]]
-        bottom = [(vg, vm, vg * vm) for vg in np.linspace(0, 1.8, 5) for vm in mid[:5]]
-        classe.CascodeSwitch(cascode, bottom, classe.NodeCharges(slopes, start), drain_mid=1e-15)
 
 
-def test_node_charges_match_the_one_node_charges():
-    # the same linear capacitances as one-node curves and a drain-to-mid capacitance, or over both voltages
-    drive = classe.GateWeight(t_edge=2e-12)
-    apart = classe.solve_cascode(1.8, C_NOMINAL, ideal_network(), resistor_pair(20.0, 3.0, 500e-15, 150e-15), drive)
-    pair = resistor_pair(20.0, 3.0, 1e-15)
-    drain, mid = np.linspace(0, 8, 17), np.linspace(0, 8, 17)
-    slopes = [(vd, vm, C_NOMINAL + 150e-15, -150e-15) for vd in drain for vm in mid]
-    start = [(vm, -150e-15, 650e-15) for vm in mid]
-    pair.mid_charge = classe.NodeCharges(slopes, start)
-    no_bank = classe.ChargeCurve([0.0, 4.0, 8.0], [0.0, 0.0, 0.0], rising=False)
-    joint = classe.solve_cascode(1.8, no_bank, ideal_network(), pair, drive)
-    assert joint.drain_eff_pct == pytest.approx(apart.drain_eff_pct, abs=1e-3)
-    assert joint.p_switch_w == pytest.approx(apart.p_switch_w, rel=1e-3)
-    assert joint.p_out_w == pytest.approx(apart.p_out_w, rel=1e-4)
+def rlc_network(l_choke, l_series, c_series, harmonics=classe.WAVEFORM_HARMONICS):
+    """A choke beside a series L, C and the load R, at every harmonic that the model solves."""
+    n = np.arange(1, harmonics + 1)
+    branch = R + 1j * n * OMEGA * l_series + 1 / (1j * n * OMEGA * c_series)
+    z = 1 / (1 / (1j * n * OMEGA * l_choke) + 1 / branch)
+    return classe.Network(z, R / branch, r_load=R)
+
+
+def test_node_charges_match_an_independent_transient():
+    # the same circuit integrated in time from near its steady state, with the charges' matrix inverted
+    from scipy.integrate import solve_ivp
+
+    vdd, r_cascode, r_bottom = 1.8, 20.0, 3.0
+    c_mid, drain_mid = 100e-15, 50e-15
+    l_choke, l_series = 500e-9, 5 * R / OMEGA
+    c_series = 1 / (OMEGA * (5 - 1.1525) * R)
+    drive = classe.GateWeight(t_edge=20e-12)
+    model = classe.solve_cascode(vdd, C_NOMINAL, rlc_network(l_choke, l_series, c_series),
+                                 resistor_pair(r_cascode, r_bottom, c_mid, drain_mid), drive)
+
+    charge_matrix = np.linalg.inv([[C_NOMINAL + 1e-18 + drain_mid, -drain_mid], [-drain_mid, c_mid + drain_mid]])
+
+    def slopes(t, state):
+        v_drain, v_mid, i_choke, i_series, v_series = state
+        i_cascode = (v_drain - v_mid) / r_cascode
+        i_bottom = drive.gate(np.array([t]), F0)[0] * v_mid / r_bottom
+        dv_drain, dv_mid = charge_matrix @ [i_choke - i_cascode - i_series, i_cascode - i_bottom]
+        return [dv_drain, dv_mid, (vdd - v_drain) / l_choke, (v_drain - v_series - R * i_series) / l_series,
+                i_series / c_series]
+
+    period = 1 / F0
+    periods = 60
+    run = solve_ivp(slopes, (0, periods * period), [vdd, 0.0, model.i_dc_a, 0.0, vdd], method="LSODA",
+                    max_step=period / 200, rtol=1e-7, atol=1e-10, dense_output=True)
+    assert run.success
+
+    # the model's output is the load's fundamental, so the harmonics that the Q 5 branch passes are left out
+    def figures(first, count):
+        t = (first + np.arange(count * 400) / 400) * period
+        _, _, i_choke, i_series, _ = run.sol(t)
+        p_out = 0.5 * R * abs(2 * np.mean(i_series * np.exp(-1j * OMEGA * t))) ** 2
+        return p_out, 100 * p_out / (vdd * np.mean(i_choke))
+
+    settled_out, settled_eff = figures(periods - 10, 10)
+    earlier_out, _ = figures(periods - 20, 10)
+    assert settled_out == pytest.approx(earlier_out, rel=1e-3)
+    assert model.p_out_w == pytest.approx(settled_out, rel=1e-3)
+    assert model.drain_eff_pct == pytest.approx(settled_eff, abs=0.05)
+    assert model.p_mid_w > 0.05 * model.p_dc_w

@@ -24,11 +24,9 @@ def test_parses_block_output(cases):
     assert data.codes[3].rseries_ohm == pytest.approx(6.5)
     assert len(data.cascode) == 2 * 13 * 25
     assert len(data.bottom) == 13 * 13
-    assert len(data.mid) == 32
     assert len(data.gate) == 64
     assert data.coupling == [0.03]
     assert [len(data.charge[code]) for code in range(8)] == [32] * 8
-    assert dict(data.charge_off)[0.801] == pytest.approx(56.07)
     assert dict(data.charge_drain_mid)[0.801] == pytest.approx(8.01)
     assert len(data.drain_slopes) == 33 * 13
     assert {vm: (c_dm, c_mm) for vm, c_dm, c_mm in data.mid_slopes}[0.15] == pytest.approx((-10.0, 260.0))
@@ -91,10 +89,10 @@ def test_pick_bad_input_fails(change):
     ("core_cas 1.8000 0.1500 0.0000 ", "core_cas 1.8000 0.0000 0.0000 ", "given twice"),
     ("core_cas 1.8000 0.1500 0.0000 ", "core_cas 0.1500 0.0000 ", "fields"),
     ("core_bot 1.8000 0.1500 1.386351e-02", "core_bot 1.8000 0.1500 1.38x", "non-numeric"),
-    ("core_mid 0.4005 0.38369", "core_mid 0.4005", "fields"),
     ("core_gate 2.604167e-11 0.72188 ", "core_gate 0 0.72188 ", "given twice"),
     ("core_q 2 0.4005 ", "core_q 8 0.4005 ", "out of range"),
-    ("core_qoff 0.8010 56.0700", "core_qoff 0.8010", "fields"),
+    ("core_qdm 0.8010 8.0100", "core_qdm 0.8010", "fields"),
+    ("core_qdm 0.8010 8.0100", "core_qoff 0.8010 8.0100", "unknown block line"),
     ("core_qdm 0.8010 8.0100", "core_qdm 0.8010 8.01x", "non-numeric"),
     ("core_qdm 0.8010 8.0100", "core_qdm 0.6008 8.0100", "given twice"),
     ("core_vcas 0.03", "core_vcas 0.03 0.04", "fields"),
@@ -119,8 +117,7 @@ def test_missing_code_or_harmonic_fails(cases):
         trim_search.check_net(data)
     core = (cases / GOOD_CORE).read_text()
     for kind, message in (("core_cas", "core_cas points"), ("core_bot", "core_bot points"),
-                          ("core_mid", "core_mid points"), ("core_gate", "gate samples"),
-                          ("core_qoff", "charge points"), ("core_qdm", "charge points"),
+                          ("core_gate", "gate samples"), ("core_qdm", "charge points"),
                           ("core_vcas", "core_vcas")):
         with pytest.raises(ValueError, match=message):
             trim_search.check_core(trim_search.parse_block_output(core.replace(kind, "#")))
@@ -139,7 +136,6 @@ def test_model_inputs_come_from_the_decks(cases):
     assert float(q_m) == pytest.approx((250 * 0.5 - 10 * 1.5 - 20 * 1.0) * 1e-15, rel=1e-3)
     assert inputs["r_series"] == pytest.approx(6.5)
     assert inputs["switch"].coupling == pytest.approx(0.03)
-    assert inputs["switch"].drain_mid == 0.0
     assert trim_search.drain_mid_capacitance(data) == pytest.approx(10e-15, rel=1e-3)
     assert inputs["drive"].turn_on_time(2.4e9) == pytest.approx(30e-12, abs=1e-12)
     assert inputs["network"].r_choke_dc == 0.0

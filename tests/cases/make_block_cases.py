@@ -2,11 +2,11 @@
 
 The cascode is 40 mA tanh((vd - vm) / 0.5 V) scaled by ((vcas - 0.7 V - vm) / 1.1 V)^2 at vcas = vdd
 and 0.2 V lower, with a coupling of 0.03 from the drain to vcas; the bottom switch 30 mA tanh(vm / 0.3 V)
-scaled by (vg / vdd)^2; mid follows the drain up to the cascode's cut-off as 1.1 V tanh(vd / 1.1 V); the gate a 1.8 V
-trapezoid with 40 ps edges and vcas a 10 mV ripple, the shunt (60 + 3.2 code) fF plus mid's 250 fF at its own voltage,
-10 fF from the drain to mid, which the cascode-off ramp passes to mid held at 0 V, the same charges over
-both voltages with 20 fF/V vd vm taken from mid to the drain, and the network the first cut's
-impedances with a 0 ohm feed.
+scaled by (vg / vdd)^2; the gate a 1.8 V trapezoid with 40 ps edges and vcas a 10 mV ripple; each code's
+drain charge (60 + 3.2 code) fF plus 250 fF over 1.1 V tanh(vd / 1.1 V), as mid follows the drain up to
+the cascode's cut-off; 10 fF from the drain to mid, which the cascode-off ramp passes to mid held at 0 V;
+the same charges over both voltages with 20 fF/V vd vm taken from mid to the drain; and the network the
+first cut's impedances with a 0 ohm feed.
 """
 
 from pathlib import Path
@@ -58,13 +58,10 @@ def charge_lines():
             v = PEAK * m / 32
             q = (60 + 3.2 * code) * v + 250 * 1.1 * np.tanh(v / 1.1)
             lines.append(f"core_q {code} {v:.4f} {q:.4f}")
-            if code == 0:
-                lines.append(f"core_mid {v:.4f} {1.1 * np.tanh(v / 1.1):.5f}")
         cdrain = ((60 + 3.2 * code) * PEAK + 250 * 1.1 * np.tanh(PEAK / 1.1)) / PEAK
         lines.append(f"core_code {code} cdrain_ff {cdrain:.4f} rseries_ohm {8.0 - 0.5 * code:.2f}")
     for m in range(1, 33):
         v = PEAK * m / 32
-        lines.append(f"core_qoff {v:.4f} {70 * v:.4f}")
         lines.append(f"core_qdm {v:.4f} {10 * v:.4f}")
     for vd in np.linspace(0, PEAK, 33):
         for vm in np.linspace(0, VDD, 13):
