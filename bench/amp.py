@@ -27,17 +27,17 @@ def drain_budget(t, v_drain, i_network, pdc_pa_w, pout_w, window):
     }
 
 
-def transistor_figures(corner, code, name="amp", load_ohm=50.0, budget=False):
-    """Output, efficiency, harmonics and turn-on of the full transient at one code.
+def transistor_figures(corner, codes, name="amp", load_ohm=50.0, budget=False):
+    """Output, efficiency, harmonics and turn-on of the full transient at one code pair (trim, on-time).
 
     With budget the drain's current is sensed too, and the losses at the drain join the figures.
     """
 
     # the drive starts low, so the operating point has the switch off
-    drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")])
+    drive = pa.drive_pwl(corner.vdd, [(0.1e-9, STOP + TAIL + pa.PERIOD, "run")], corner.duty)
     enable = f"dc {corner.vdd}"
     saves, top = (SAVES + [pa.SENSE], pa.sensed_top(corner.workdir)) if budget else (SAVES, pa.TOP)
-    w = pa.run_transient(corner, name, code, drive, enable, STOP + TAIL, saves, load_ohm=load_ohm, top=top)
+    w = pa.run_transient(corner, name, codes, drive, enable, STOP + TAIL, saves, load_ohm=load_ohm, top=top)
     t = w["time"]
     window = {"periods": PERIODS, "t_end": STOP}
 
@@ -70,7 +70,7 @@ def transistor_figures(corner, code, name="amp", load_ohm=50.0, budget=False):
 def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
-    pa.report({**transistor_figures(corner, search.code), **search.figures})
+    pa.report({**transistor_figures(corner, search.codes), **search.figures})
 
 
 if __name__ == "__main__":

@@ -20,10 +20,10 @@ xbias vdd vcas vdd 0 pa_bias
 vcas_force vcas_set 0 dc {vdd}
 rcas vcas_set vcas 1g
 
-* drive through the predriver from 50 ohm with 40 ps edges, rising at 0 so the switch turns on
-vdrive source 0 dc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+* drive held low through the predriver, so the switch is off
+vdrive source 0 dc 0
 rdrive source rf_in 50
-xpredrv rf_in vdd drv vdd 0 pa_predrv
+xpredrv rf_in vdd 0 0 0 drv vdd 0 pa_predrv
 
 * drain forced by the bench
 vdrain drain 0 dc 0 ac 1 pwl(0 0 {period} {vpeak})
@@ -55,7 +55,6 @@ set period_text = "$&period"
 * cascode and bottom switch tables, each device forced alone
 * The gate, mid and vcas are forced through 1 mohm rather than 1 gohm, which overrides their drivers,
 * and the tables print the forced values.
-alter vdrive dc=0
 alter rgate resistance=1e-3
 alter rcas resistance=1e-3
 
@@ -110,27 +109,11 @@ ac lin 1 2.4e9 2.4e9
 let coupling = real(v(vcas))
 echo "core_vcas $&coupling"
 
-* gate and vcas over the third period of a running drive, drain at vdd_pa
-let t_stop = 3*period
-set t_stop_text = "$&t_stop"
-tran 0.5p $t_stop_text
-let m = 0
-while m < 64
-  let t_point = period*m/64
-  let t_at = 2*period + t_point
-  set t_at_text = "$&t_at"
-  meas tran gate_at find v(xcore.gate) at=$t_at_text
-  meas tran vcas_at find v(vcas) at=$t_at_text
-  echo "core_gate $&t_point $&gate_at $&vcas_at"
-  let m = m + 1
-end
-
 * drain charge on a linear edge from 0 v to the class-e peak in one period, switch off
 * Mid starts at 0 v as after a switch-on phase, so the charge includes what the cascode passes to it.
 foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
-  alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
   tran 0.5p $period_text
   let m = 1
   while m <= 32
@@ -162,7 +145,6 @@ end
 * The charge that mid then takes is the drain-to-mid capacitance's alone, which core_qdm prints.
 alterparam code=0
 reset
-alter @vdrive[pulse] = [ 0 0 0 40p 40p 1 2 ]
 alter vcas_force dc=0
 alter rcas resistance=1e-3
 alter vmid_force dc=0

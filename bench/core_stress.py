@@ -12,6 +12,9 @@ FIXTURES = [pa.ROOT / "spice" / name for name in ("pa_predrv.spice", "pa_bias.sp
                                                   "coil.spice")]
 CORE = "xpa.xcore."
 
+# the longest on-time, because the drain swings highest with it
+ONTIME = trim_search.ONTIME_CODES[-1]
+
 # The 32 runs share four ngspice processes. The models configuration's stress bench runs its
 # sequences in turn instead, because the sign-off tool already runs its corners side by side.
 WORKERS = min(4, os.cpu_count() or 1)
@@ -30,12 +33,12 @@ def main():
     devices = core_devices(corner)
     saves = [f"v({net})" for net in headroom.saved_nets(devices)]
 
-    cases = [(code, name, sequence) for code in trim_search.CODES
+    cases = [((code, ONTIME), name, sequence) for code in trim_search.CODES
              for name, sequence in stress.sequences().items()]
     rated = stress.rate_all(corner, devices, saves, cases, includes=FIXTURES, workers=WORKERS)
 
     results = {}
-    for (code, name, _), (overall, by_class) in zip(cases, rated):
+    for ((code, _), name, _), (overall, by_class) in zip(cases, rated):
         results[code, name] = by_class
         print(f"code {code} {name}: worst {overall.describe()}", file=sys.stderr)
 

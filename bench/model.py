@@ -48,10 +48,11 @@ def loss_budget(model, transistors):
 def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
-    inputs = trim_search.model_inputs(search.data, corner.vdd, search.code)
+    inputs = trim_search.model_inputs(search.data, corner.vdd, *search.codes)
     model = classe.solve_cascode(corner.vdd_pa, **inputs)
-    transistors = amp.transistor_figures(corner, search.code, name="model", budget=True)
+    transistors = amp.transistor_figures(corner, search.codes, name="model", budget=True)
     pa.report({**agreement(model, transistors), **loss_budget(model, transistors), "trim_code": search.code,
+               "ontime_code": search.ontime,
                "model_drain_mid_ff": trim_search.drain_mid_capacitance(search.data) * 1e15,
                "pbalance_mw": transistors["pbalance_mw"]})
 

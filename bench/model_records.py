@@ -35,18 +35,23 @@ def less_charge(shunt, capacitance):
 
 def supply(corner):
     search = pa.search(corner)
-    figures = {"trim_code": search.code}
+    figures = {"trim_code": search.code, "ontime_code": search.ontime}
 
     # code 0 with the bank's off capacitance and series resistance gone
-    inputs = trim_search.model_inputs(search.data, corner.vdd, 0)
+    inputs = trim_search.model_inputs(search.data, corner.vdd, 0, search.ontime)
     bare = classe.solve_cascode(corner.vdd_pa, **{**inputs, "shunt": less_charge(inputs["shunt"], BANK_OFF_F),
                                                   "r_series": 0.0})
     figures["model_eff_no_bank_pct"] = bare.drain_eff_pct
 
     for score in search.scores:
-        figures[f"model_eff_code{score.code}_pct"] = score.drain_eff_pct
-        figures[f"cdrain_code{score.code}_ff"] = score.cdrain_ff
-    best = search.scores[search.code]
+        if score.code == 0:
+            figures[f"model_eff_ontime{score.ontime}_pct"] = score.drain_eff_pct
+            figures[f"model_pout_ontime{score.ontime}_dbm"] = score.p_out_dbm
+            figures[f"ontime{score.ontime}_pct"] = score.ontime_pct
+        if score.ontime == search.ontime:
+            figures[f"model_eff_code{score.code}_pct"] = score.drain_eff_pct
+            figures[f"cdrain_code{score.code}_ff"] = score.cdrain_ff
+    best = next(score for score in search.scores if (score.code, score.ontime) == search.codes)
     figures["model_pout_dbm"] = best.p_out_dbm
     figures["model_drain_eff_pct"] = best.drain_eff_pct
     figures["model_vdrain_on_v"] = best.v_on_v
@@ -81,7 +86,7 @@ def network_with_load(corner, search, load_ohm):
 
 def load_pull(corner):
     search = pa.search(corner)
-    inputs = trim_search.model_inputs(search.data, corner.vdd, search.code)
+    inputs = trim_search.model_inputs(search.data, corner.vdd, *search.codes)
     rows = []
     result = None
     for r in MAP_R_OHM:
@@ -95,13 +100,13 @@ def load_pull(corner):
                          100.0 * design.p_out_w / (design.p_dc_w + design.p_trim_w)],
               "checks": []}
 
-    figures = {"trim_code": search.code, "design_r_ohm": z_design.real, "design_x_ohm": z_design.imag}
+    figures = {"trim_code": search.code, "ontime_code": search.ontime, "design_r_ohm": z_design.real, "design_x_ohm": z_design.imag}
     for k, load_ohm in enumerate(CHECK_LOADS_OHM):
         data = network_with_load(corner, search, load_ohm)
-        check_inputs = trim_search.model_inputs(data, corner.vdd, search.code)
+        check_inputs = trim_search.model_inputs(data, corner.vdd, *search.codes)
         check_inputs["network"].r_load = load_ohm
         model = classe.solve_cascode(corner.vdd_pa, **check_inputs)
-        transistors = amp.transistor_figures(corner, search.code, name=f"check_{load_ohm:g}", load_ohm=load_ohm)
+        transistors = amp.transistor_figures(corner, search.codes, name=f"check_{load_ohm:g}", load_ohm=load_ohm)
         z1 = check_inputs["network"].z[0]
         check = {"load_ohm": load_ohm, "r_ohm": z1.real, "x_ohm": z1.imag,
                  "model_pout_dbm": model.p_out_dbm, "pout_dbm": transistors["pout_dbm"],

@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 pulse(0 {running*vdd} 100p 40p 40p {period/2-40p} {period})
 rsrc src rf_in 50
 
-* en low and the trim code from the controller
+* en low, and the trim and on-time codes from the controller, both at code
 ven ens 0 0
 ren ens en 500
 vt0 t0s 0 {bit0*vdd}
@@ -27,8 +27,14 @@ vt1 t1s 0 {bit1*vdd}
 rt1 t1s trim1 1k
 vt2 t2s 0 {bit2*vdd}
 rt2 t2s trim2 1k
+vn0 n0s 0 {bit0*vdd}
+rn0 n0s ton0 1k
+vn1 n1s 0 {bit1*vdd}
+rn1 n1s ton1 1k
+vn2 n2s 0 {bit2*vdd}
+rn2 n2s ton2 1k
 
-xpa rf_in en trim0 trim1 trim2 rf_out vdd_pa vdd 0 pa_top
+xpa rf_in en trim0 trim1 trim2 ton0 ton1 ton2 rf_out vdd_pa vdd 0 pa_top
 rload rf_out 0 50
 
 .control

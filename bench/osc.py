@@ -17,9 +17,9 @@ def main():
     # every step lies in the first 10 ns, and the window starts 44 ns after the last one
     figures = {}
     for state in ("high", "low"):
-        drive = pa.drive_pwl(corner.vdd, [(0.5e-9, T_STATIC, "run"), (T_STATIC, STOP, state)])
+        drive = pa.drive_pwl(corner.vdd, [(0.5e-9, T_STATIC, "run"), (T_STATIC, STOP, state)], corner.duty)
         enable = pa.level_pwl(corner.vdd, [T_EN])
-        w = pa.run_transient(corner, f"osc_{state}", search.code, drive, enable, STOP, SAVES,
+        w = pa.run_transient(corner, f"osc_{state}", search.codes, drive, enable, STOP, SAVES,
                              max_step="10p")
         figures[f"ring_{state}_mv"] = measure.ring_mv(w["time"], w["v(rf_out)"], STOP - WINDOW, STOP)
 
@@ -27,6 +27,7 @@ def main():
         "ring_mv": max(figures.values()),
         **figures,
         "trim_code": search.code,
+        "ontime_code": search.ontime,
     })
 
 

@@ -14,7 +14,7 @@ TOP = ROOT / "spice" / "pa_top.spice"
 F0 = 2.4e9
 PERIOD = 1.0 / F0
 EDGE = 40e-12
-TOP_INSTANCE = "xpa rf_in en trim0 trim1 trim2 rf_out vdd_pa vdd 0 pa_top"
+TOP_INSTANCE = "xpa rf_in en trim0 trim1 trim2 ton0 ton1 ton2 rf_out vdd_pa vdd 0 pa_top"
 NETWORK_INSTANCE = "xnet drain rf_out vdd_pa vss pa_net"
 SENSE = "i(v.xpa.vsense)"
 
@@ -27,24 +27,31 @@ class Corner:
     vdd: float
     name: str
     vdd_pa: float
+    duty: float = 0.5
+    ontime: int = None
 
 
 def corner_from_env():
+    """The corner, with the drive's duty and an on-time code that holds the search's where given."""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(key)]
     if missing:
         raise RuntimeError("not set: " + ", ".join(missing))
     vdd, vdd_pa = trim_search.supplies_from_env()
+    duty, ontime = trim_search.drive_from_env()
     return Corner(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                  Path(os.environ["SIGNOFF_DIR"]), vdd, os.environ.get("SIGNOFF_CORNER", ""), vdd_pa)
+                  Path(os.environ["SIGNOFF_DIR"]), vdd, os.environ.get("SIGNOFF_CORNER", ""), vdd_pa, duty, ontime)
 
 
-def drive_pwl(vdd, segments):
+def drive_pwl(vdd, segments, duty=0.5):
     """PWL points of rf_in's source.
 
-    segments is a list of (t_start, t_stop, mode) with mode "run" (square wave at f0,
-    first rising edge at t_start), "high" or "low"; the level between segments holds.
+    segments is a list of (t_start, t_stop, mode) with mode "run" (square wave at f0 high for
+    duty of each period, first rising edge at t_start), "high" or "low"; the level between
+    segments holds.
     """
+    if not 0 < duty < 1 or duty * PERIOD < 2 * EDGE or (1 - duty) * PERIOD < 2 * EDGE:
+        raise ValueError(f"drive duty {duty} leaves no room for its edges")
     points = [(0.0, 0.0)]
     level = 0.0
 
@@ -61,7 +68,7 @@ def drive_pwl(vdd, segments):
             for k in range(cycles):
                 t = t_start + k * PERIOD
                 step(t, vdd)
-                step(t + PERIOD / 2, 0.0)
+                step(t + duty * PERIOD, 0.0)
         elif mode == "high":
             step(t_start, vdd)
         elif mode == "low":
@@ -84,16 +91,17 @@ def level_pwl(vdd, edges, start_high=False, edge=100e-12):
     return f"pwl({text})"
 
 
-def ideal_control(vdd, code, enable):
-    """en and the trim code from ideal sources through the controller's output resistance."""
+def ideal_control(vdd, code, ontime, enable):
+    """en, the trim code and the on-time code from ideal sources through the controller's output resistance."""
     lines = [
-        "* enable and trim code from the controller's outputs",
+        "* enable, trim and on-time codes from the controller's outputs",
         f"ven ens 0 {enable}",
         "ren ens en 500",
     ]
-    for k in range(3):
-        lines.append(f"vt{k} t{k}s 0 {vdd * ((code >> k) & 1):.4f}")
-        lines.append(f"rt{k} t{k}s trim{k} 1k")
+    for name, value in (("trim", code), ("ton", ontime)):
+        for k in range(3):
+            lines.append(f"v{name}{k} {name}{k}s 0 {vdd * ((value >> k) & 1):.4f}")
+            lines.append(f"r{name}{k} {name}{k}s {name}{k} 1k")
     return lines
 
 
@@ -117,9 +125,9 @@ def stimulus(vdd_pa, drive, control, load_ohm=50.0):
 
 
 def search(corner):
-    """Trim search at the bench's own corner, since benches share no results."""
+    """Trim search at the bench's own corner and drive, since benches share no results."""
     result = trim_search.run_search(corner.header, corner.netlist, corner.workdir / "trim_search",
-                                    corner.vdd, corner.vdd_pa)
+                                    corner.vdd, corner.vdd_pa, corner.duty, corner.name, corner.ontime)
     print(trim_search.format_table(result.scores), file=sys.stderr)
     return result
 
@@ -141,13 +149,15 @@ def sensed_top(workdir, top=TOP):
     return path
 
 
-def run_transient(corner, name, code, drive, enable, stop, saves, max_step="2p", includes=(), load_ohm=50.0,
+def run_transient(corner, name, codes, drive, enable, stop, saves, max_step="2p", includes=(), load_ohm=50.0,
                   top=TOP):
     """Run pa_top with the given stimulus and return the saved waves.
 
-    includes are the schematics that the corner's netlist lacks, ahead of pa_top.
+    codes is the shunt trim code and the on-time code. includes are the schematics that the
+    corner's netlist lacks, ahead of pa_top.
     """
-    body = stimulus(corner.vdd_pa, drive, ideal_control(corner.vdd, code, enable), load_ohm)
+    code, ontime = codes
+    body = stimulus(corner.vdd_pa, drive, ideal_control(corner.vdd, code, ontime, enable), load_ohm)
     return run_deck(corner, name, body, stop, saves, [*includes, top], max_step)
 
 

@@ -39,18 +39,18 @@ def macro_devices(corner, includes=()):
 
 
 def rate_all(corner, devices, saves, cases, includes=(), workers=1):
-    """Least headroom of the devices in each (code, sequence name, sequence) case, in order.
+    """Least headroom of the devices in each ((trim, on-time), sequence name, sequence) case, in order.
 
     workers ngspice processes share the cases, each on one thread.
     """
 
     def rate(case):
-        code, name, (segments, enable_edges, stop) = case
-        run = f"stress_{name}_code{code}"
+        codes, name, (segments, enable_edges, stop) = case
+        run = f"stress_{name}_code{codes[0]}"
         folder = dataclasses.replace(corner, workdir=corner.workdir / run)
-        drive = pa.drive_pwl(corner.vdd, segments)
+        drive = pa.drive_pwl(corner.vdd, segments, corner.duty)
         enable = pa.level_pwl(corner.vdd, enable_edges)
-        w = pa.run_transient(folder, run, code, drive, enable, stop, saves, includes=includes)
+        w = pa.run_transient(folder, run, codes, drive, enable, stop, saves, includes=includes)
         voltages = {key[2:-1]: value for key, value in w.items() if key.startswith("v(")}
         return headroom.least_headroom(devices, voltages, w["time"])
 
@@ -64,7 +64,7 @@ def main():
     devices = macro_devices(corner)
     saves = [f"v({net})" for net in headroom.saved_nets(devices)]
 
-    cases = [(search.code, name, sequence) for name, sequence in sequences().items()]
+    cases = [(search.codes, name, sequence) for name, sequence in sequences().items()]
     results = {}
     for (_, name, _), (overall, by_class) in zip(cases, rate_all(corner, devices, saves, cases)):
         results[name] = (overall, by_class)
@@ -84,6 +84,7 @@ def main():
     for name in results:
         figures[f"margin_{name}_v"] = least((name,), headroom.CLASSES)
     figures["trim_code"] = search.code
+    figures["ontime_code"] = search.ontime
     pa.report(figures)
 
 

@@ -1,8 +1,9 @@
-"""Writes the synthetic block-deck cases: core_block.log, net_block.log and the echo decks in bench/.
+"""Writes the synthetic block-deck cases: core_block.log, net_block.log, ontime_block.log and the echo decks in bench/.
 
 The cascode is 40 mA tanh((vd - vm) / 0.5 V) scaled by ((vcas - 0.7 V - vm) / 1.1 V)^2 at vcas = vdd
 and 0.2 V lower, with a coupling of 0.03 from the drain to vcas; the bottom switch 30 mA tanh(vm / 0.3 V)
-scaled by (vg / vdd)^2; the gate a 1.8 V trapezoid with 40 ps edges and vcas a 10 mV ripple; each code's
+scaled by (vg / vdd)^2; the gate of on-time code k a 1.8 V trapezoid with 40 ps edges, high for
+(30 + 2.5 k) % of the period at the 50 % drive, and vcas a 10 mV ripple; each code's
 drain charge (60 + 3.2 code) fF plus 250 fF over 1.1 V tanh(vd / 1.1 V), as mid follows the drain up to
 the cascode's cut-off; 10 fF from the drain to mid, which the cascode-off ramp passes to mid held at 0 V;
 the same charges over both voltages with 20 fF/V vd vm taken from mid to the drain; and the network the
@@ -40,14 +41,22 @@ def switch_lines():
     return lines + ["core_vcas 0.03"]
 
 
+def ontime_pct(code):
+    return 30 + 2.5 * code
+
+
 def gate_lines():
     lines = []
-    for m in range(64):
-        t = PERIOD * m / 64
-        rise = np.clip((t - 10e-12) / 40e-12, 0, 1)
-        fall = np.clip((t - 218e-12) / 40e-12, 0, 1)
-        vcas = VDD + 0.01 * np.sin(2 * np.pi * m / 64)
-        lines.append(f"core_gate {t:.6e} {VDD * (rise - fall):.5f} {vcas:.5f}")
+    for code in range(8):
+        width = ontime_pct(code) / 100 * PERIOD
+        for m in range(64):
+            t = PERIOD * m / 64
+            rise = np.clip((t - 10e-12 + 20e-12) / 40e-12, 0, 1)
+            fall = np.clip((t - 10e-12 - width + 20e-12) / 40e-12, 0, 1)
+            vcas = VDD + 0.01 * np.sin(2 * np.pi * m / 64)
+            lines.append(f"ontime_gate {code} {t:.6e} {VDD * (rise - fall):.5f} {vcas:.5f}")
+        lines.append(f"ontime_width {code} 0.5 {ontime_pct(code):.3f}")
+        lines.append(f"ontime_code{code}_pct = {ontime_pct(code):.3f}")
     return lines
 
 
@@ -83,12 +92,15 @@ def deck(lines):
 
 
 def main():
-    core = switch_lines() + gate_lines() + charge_lines()
+    core = switch_lines() + charge_lines()
     network = network_lines()
+    ontime = gate_lines()
     (HERE / "core_block.log").write_text("Circuit: pa_core block deck\n\n" + "\n".join(core) + "\n")
     (HERE / "net_block.log").write_text("Circuit: pa_net block deck\n\n" + "\n".join(network) + "\n")
+    (HERE / "ontime_block.log").write_text("Circuit: on-time block deck\n\n" + "\n".join(ontime) + "\n")
     (HERE / "bench" / "core_block.sp").write_text(deck(core))
     (HERE / "bench" / "net_block.sp").write_text(deck(network))
+    (HERE / "bench" / "ontime_block.sp").write_text(deck(ontime))
 
 
 if __name__ == "__main__":
