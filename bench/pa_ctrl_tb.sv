@@ -4,6 +4,7 @@ module pa_ctrl_tb;
 
     localparam int WAKE_CYCLES    = 2;
     localparam logic [2:0] TRIM_RESET = 3'd0;
+    localparam logic [2:0] TON_RESET  = 3'd0;
     localparam int PERIOD         = 31250;
     localparam int HALF           = PERIOD / 2;
     localparam int SETTLE         = 500;
@@ -15,15 +16,17 @@ module pa_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       tx_en = 1'b0;
-    logic [2:0] trim_wdata = 3'd0;
+    logic [5:0] trim_wdata = 6'd0;
     logic       trim_we = 1'b0;
     logic       pa_en;
     logic [2:0] trim;
+    logic [2:0] ton;
     logic       ready;
 
     pa_ctrl #(
         .WAKE_CYCLES(WAKE_CYCLES),
-        .TRIM_RESET (TRIM_RESET)
+        .TRIM_RESET (TRIM_RESET),
+        .TON_RESET  (TON_RESET)
     ) dut (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -32,6 +35,7 @@ module pa_ctrl_tb;
         .trim_we   (trim_we),
         .pa_en     (pa_en),
         .trim      (trim),
+        .ton       (ton),
         .ready     (ready)
     );
 
@@ -48,7 +52,8 @@ module pa_ctrl_tb;
     logic       model_pa_en;
     logic       model_ready;
     logic [2:0] model_trim;
-    logic [2:0] model_pending;
+    logic [2:0] model_ton;
+    logic [5:0] model_pending;
     int         model_streak;
 
     always #HALF clk = ~clk;
@@ -60,7 +65,8 @@ module pa_ctrl_tb;
         model_pa_en   = 1'b0;
         model_ready   = 1'b0;
         model_trim    = TRIM_RESET;
-        model_pending = TRIM_RESET;
+        model_ton     = TON_RESET;
+        model_pending = {TON_RESET, TRIM_RESET};
         model_streak  = 0;
     endfunction
 
@@ -71,7 +77,7 @@ module pa_ctrl_tb;
             return;
         if (model_running) begin
             if (!model_pa_en && !tx_en)
-                model_trim = model_pending;
+                {model_ton, model_trim} = model_pending;
             if (trim_we)
                 model_pending = trim_wdata;
             model_streak = tx_en ? model_streak + 1 : 0;
@@ -85,8 +91,8 @@ module pa_ctrl_tb;
     // checks
     task automatic report(input string what);
         if (reports < REPORT_LIMIT)
-            $display("mismatch at %0t ps, cycle %0d: %s (pa_en %b ready %b trim %b)",
-                     $time, cycles, what, pa_en, ready, trim);
+            $display("mismatch at %0t ps, cycle %0d: %s (pa_en %b ready %b trim %b ton %b)",
+                     $time, cycles, what, pa_en, ready, trim, ton);
         reports++;
     endtask
 
@@ -108,6 +114,7 @@ module pa_ctrl_tb;
             check_output("pa_en", pa_en, model_pa_en, where);
             check_output("ready", ready, model_ready, where);
             check_output("trim", trim, model_trim, where);
+            check_output("ton", ton, model_ton, where);
         end
     endtask
 
@@ -115,14 +122,17 @@ module pa_ctrl_tb;
         check_output("pa_en", pa_en, 1'b0, where);
         check_output("ready", ready, 1'b0, where);
         check_output("trim", trim, TRIM_RESET, where);
+        check_output("ton", ton, TON_RESET, where);
     endtask
 
     // a directed expectation of the outputs left by the last edge
     task automatic expect_outputs(input logic want_pa_en, input logic want_ready,
-                                  input logic [2:0] want_trim, input string where);
+                                  input logic [2:0] want_trim, input logic [2:0] want_ton,
+                                  input string where);
         check_output("pa_en", pa_en, want_pa_en, where);
         check_output("ready", ready, want_ready, where);
         check_output("trim", trim, want_trim, where);
+        check_output("ton", ton, want_ton, where);
     endtask
 
     always @(posedge clk) begin
@@ -147,7 +157,7 @@ module pa_ctrl_tb;
     end
 
     // stimulus, driven on the falling edge
-    task automatic step(input logic tx, input logic we = 1'b0, input logic [2:0] data = 3'd0);
+    task automatic step(input logic tx, input logic we = 1'b0, input logic [5:0] data = 6'd0);
         @(negedge clk);
         tx_en      = tx;
         trim_we    = we;
@@ -207,7 +217,7 @@ module pa_ctrl_tb;
                 gap--;
             end
             we = next_random(6) == 0;
-            step(tx, we, 3'(next_random(8)));
+            step(tx, we, 6'(next_random(64)));
 
             // resets asserted and released between edges, held for 1 to 4 cycles
             if (reset_left > 0) begin
@@ -229,7 +239,7 @@ module pa_ctrl_tb;
     initial begin
         #1;
         if (pa_en === 1'bz || ready === 1'bz || trim[0] === 1'bz || trim[1] === 1'bz
-            || trim[2] === 1'bz) begin
+            || trim[2] === 1'bz || ton[0] === 1'bz || ton[1] === 1'bz || ton[2] === 1'bz) begin
             unknowns++;
             $display("mismatch at %0t ps: an output floats before reset", $time);
         end
@@ -240,48 +250,70 @@ module pa_ctrl_tb;
         idle(3);
 
         // a write, then a packet
-        step(1'b0, 1'b1, 3'd5);
+        step(1'b0, 1'b1, {3'd3, 3'd5});
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd0, "write: pending only");
+        expect_outputs(1'b0, 1'b0, 3'd0, 3'd0, "write: pending only");
         step(1'b1);
-        expect_outputs(1'b0, 1'b0, 3'd5, "write: applied while idle");
+        expect_outputs(1'b0, 1'b0, 3'd5, 3'd3, "write: applied while idle");
         step(1'b1);
-        expect_outputs(1'b1, 1'b0, 3'd5, "packet: pa_en");
+        expect_outputs(1'b1, 1'b0, 3'd5, 3'd3, "packet: pa_en");
         step(1'b1);
-        expect_outputs(1'b1, 1'b0, 3'd5, "packet: waking");
+        expect_outputs(1'b1, 1'b0, 3'd5, 3'd3, "packet: waking");
         step(1'b1);
-        expect_outputs(1'b1, 1'b1, 3'd5, "packet: ready");
+        expect_outputs(1'b1, 1'b1, 3'd5, 3'd3, "packet: ready");
         packet(4);
         step(1'b0);
-        expect_outputs(1'b1, 1'b1, 3'd5, "packet: last edge high");
+        expect_outputs(1'b1, 1'b1, 3'd5, 3'd3, "packet: last edge high");
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd5, "packet: ready falls with pa_en");
+        expect_outputs(1'b0, 1'b0, 3'd5, 3'd3, "packet: ready falls with pa_en");
         idle(2);
 
         // writes during a packet are held
         packet(3);
-        step(1'b1, 1'b1, 3'd2);
-        step(1'b1, 1'b1, 3'd6);
+        step(1'b1, 1'b1, {3'd7, 3'd2});
+        step(1'b1, 1'b1, {3'd4, 3'd6});
         step(1'b1);
-        expect_outputs(1'b1, 1'b1, 3'd5, "held write");
+        expect_outputs(1'b1, 1'b1, 3'd5, 3'd3, "held write");
         packet(5);
-        expect_outputs(1'b1, 1'b1, 3'd5, "held write");
+        expect_outputs(1'b1, 1'b1, 3'd5, 3'd3, "held write");
         step(1'b0);
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd5, "held write: not at the falling edge");
+        expect_outputs(1'b0, 1'b0, 3'd5, 3'd3, "held write: not at the falling edge");
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd6, "held write: last code applied");
+        expect_outputs(1'b0, 1'b0, 3'd6, 3'd4, "held write: last code applied");
         idle(3);
+
+        // a write that changes only the on-time code
+        packet(3);
+        step(1'b1, 1'b1, {3'd1, 3'd6});
+        packet(3);
+        expect_outputs(1'b1, 1'b1, 3'd6, 3'd4, "held on-time write");
+        step(1'b0);
+        step(1'b0);
+        expect_outputs(1'b0, 1'b0, 3'd6, 3'd4, "held on-time write: not at the falling edge");
+        step(1'b0);
+        expect_outputs(1'b0, 1'b0, 3'd6, 3'd1, "held on-time write: applied");
+        idle(3);
+
+        // every code in both fields
+        // The shunt code is the complement of the on-time code, so swapped fields show as well.
+        for (int code = 0; code < 8; code++) begin
+            step(1'b0, 1'b1, {3'(code), ~3'(code)});
+            step(1'b0);
+            step(1'b0);
+            expect_outputs(1'b0, 1'b0, ~3'(code), 3'(code), "every code");
+        end
+        idle(2);
 
         // writes between packets, back to back
         packet(6);
         idle(1);
-        step(1'b0, 1'b1, 3'd1);
-        step(1'b0, 1'b1, 3'd7);
-        step(1'b0, 1'b1, 3'd3);
+        step(1'b0, 1'b1, {3'd5, 3'd1});
+        step(1'b0, 1'b1, {3'd0, 3'd7});
+        step(1'b0, 1'b1, {3'd6, 3'd3});
         step(1'b0);
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd3, "back-to-back writes");
+        expect_outputs(1'b0, 1'b0, 3'd3, 3'd6, "back-to-back writes");
         packet(8);
         idle(3);
 
@@ -309,42 +341,42 @@ module pa_ctrl_tb;
         idle(3);
 
         // a long packet with writes near both ends
-        step(1'b1, 1'b1, 3'd4);
+        step(1'b1, 1'b1, {3'd2, 3'd4});
         packet(300);
-        step(1'b1, 1'b1, 3'd0);
+        step(1'b1, 1'b1, {3'd7, 3'd0});
         step(1'b0);
         idle(4);
-        expect_outputs(1'b0, 1'b0, 3'd0, "long packet");
+        expect_outputs(1'b0, 1'b0, 3'd0, 3'd7, "long packet");
 
         // writes at the edges where tx_en rises and falls
-        step(1'b1, 1'b1, 3'd6);
+        step(1'b1, 1'b1, {3'd1, 3'd6});
         step(1'b1);
-        expect_outputs(1'b1, 1'b0, 3'd0, "write as tx_en rises");
+        expect_outputs(1'b1, 1'b0, 3'd0, 3'd7, "write as tx_en rises");
         packet(5);
-        step(1'b0, 1'b1, 3'd2);
+        step(1'b0, 1'b1, {3'd5, 3'd2});
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd0, "write as tx_en falls");
+        expect_outputs(1'b0, 1'b0, 3'd0, 3'd7, "write as tx_en falls");
         step(1'b0);
-        expect_outputs(1'b0, 1'b0, 3'd2, "write as tx_en falls");
+        expect_outputs(1'b0, 1'b0, 3'd2, 3'd5, "write as tx_en falls");
         idle(3);
 
         // reset in the middle of a packet, with a write pending and tx_en held through release
-        step(1'b0, 1'b1, 3'd7);
+        step(1'b0, 1'b1, {3'd4, 3'd7});
         idle(2);
-        step(1'b1, 1'b1, 3'd3);
+        step(1'b1, 1'b1, {3'd6, 3'd3});
         packet(6);
         #(HALF / 2) rst_n = 1'b0;
         packet(3);
         #(HALF / 2) rst_n = 1'b1;
         step(1'b1);
-        expect_outputs(1'b0, 1'b0, TRIM_RESET, "release: first edge");
+        expect_outputs(1'b0, 1'b0, TRIM_RESET, TON_RESET, "release: first edge");
         step(1'b1);
-        expect_outputs(1'b0, 1'b0, TRIM_RESET, "release: second edge");
+        expect_outputs(1'b0, 1'b0, TRIM_RESET, TON_RESET, "release: second edge");
         step(1'b1);
-        expect_outputs(1'b1, 1'b0, TRIM_RESET, "release: third edge");
+        expect_outputs(1'b1, 1'b0, TRIM_RESET, TON_RESET, "release: third edge");
         packet(4);
         idle(3);
-        expect_outputs(1'b0, 1'b0, TRIM_RESET, "reset clears the pending code");
+        expect_outputs(1'b0, 1'b0, TRIM_RESET, TON_RESET, "reset clears the pending codes");
 
         // reset glitch
         pulse_reset(2000, 4000);

@@ -1,14 +1,16 @@
 module pa_ctrl #(
     parameter int unsigned WAKE_CYCLES = 2,
-    parameter logic [2:0]  TRIM_RESET  = 3'd0
+    parameter logic [2:0]  TRIM_RESET  = 3'd0,
+    parameter logic [2:0]  TON_RESET   = 3'd0
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       tx_en,
-    input  logic [2:0] trim_wdata,
+    input  logic [5:0] trim_wdata,
     input  logic       trim_we,
     output logic       pa_en,
     output logic [2:0] trim,
+    output logic [2:0] ton,
     output logic       ready
 );
 
@@ -16,7 +18,7 @@ module pa_ctrl #(
 
     logic                  reset_meta;
     logic                  reset_sync_n;
-    logic [2:0]            trim_pending;
+    logic [5:0]            trim_pending;
     logic [COUNT_BITS-1:0] count;
 
     // reset synchroniser
@@ -33,17 +35,19 @@ module pa_ctrl #(
     end
 
     // trim register
-    // A write while the amplifier runs is held, and reaches the bank only once pa_en is low and no
-    // request is pending, so the shunt never changes under a packet or at the edge that enables it.
+    // A write while the amplifier runs is held, and reaches the outputs only once pa_en is low and no
+    // request is pending, so neither the shunt nor the on-time changes under a packet or at the edge
+    // that enables it.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            trim_pending <= TRIM_RESET;
+            trim_pending <= {TON_RESET, TRIM_RESET};
             trim         <= TRIM_RESET;
+            ton          <= TON_RESET;
         end else begin
             if (trim_we)
                 trim_pending <= trim_wdata;
             if (!pa_en && !tx_en)
-                trim <= trim_pending;
+                {ton, trim} <= trim_pending;
         end
     end
 

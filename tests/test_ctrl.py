@@ -59,4 +59,4 @@ def test_clean_rtl_passes(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["failures = 0", "unknowns = 0"]
-    assert "ran 20433 cycles and 61656 checks" in result.stderr
+    assert "ran 20472 cycles and 82407 checks" in result.stderr

@@ -1,6 +1,6 @@
 # indoorlinkpa datasheet
 
-indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. It delivers about 8.9 dBm into 50 ohm at 52 % drain efficiency from a 1.8 V supply, draws under 2 uA while disabled, and returns to within 1 dB of full output about 13 ns after its enable rises (21 ns at the slow corners). A small controller, pa_ctrl, holds the shunt trim code and sequences the enable from a transmit request on the 32 MHz reference clock.
+indoorlinkpa is a 2.4 GHz class-E power amplifier hard macro on SKY130 for the constant-envelope transmitter of a wearable health patch. It delivers about 8.9 dBm into 50 ohm at 52 % drain efficiency from a 1.8 V supply, draws under 2 uA while disabled, and returns to within 1 dB of full output about 13 ns after its enable rises (21 ns at the slow corners). A small controller, pa_ctrl, holds the shunt trim code and the switch's on-time code and sequences the enable from a transmit request on the 32 MHz reference clock.
 
 ## Block diagram
 
@@ -34,14 +34,14 @@ The switch's own output capacitance forms the class-E shunt. The load is a class
 | clk | input | 32 MHz reference clock of pa_ctrl |
 | rst_n | input | asynchronous active-low reset of pa_ctrl, released on a clock edge |
 | tx_en | input | transmit request, synchronous to clk |
-| trim_wdata[2:0], trim_we | input | trim code write, taken on a clock edge |
+| trim_wdata[5:0], trim_we | input | trim write, taken on a clock edge: shunt code in bits 2:0, on-time code in bits 5:3 |
 | ready | output | high two clocks (62.5 ns) after the amplifier is enabled |
 | rf_out | output | 50 ohm load, DC at 0 V |
 | vdd_pa | supply | drain supply through the choke, 1.62 to 1.98 V |
 | vdd | supply | driver, bias, trim and logic supply, 1.62 to 1.98 V |
 | vss | ground | |
 
-The analog macro alone (pa_top) takes en and trim0 to trim2 in place of the controller's pins, as the controller's outputs drive them.
+The analog macro alone (pa_top) takes en, trim0 to trim2 and ton0 to ton2 in place of the controller's pins, as the controller's outputs drive them.
 
 ## Electrical characteristics
 
@@ -91,7 +91,7 @@ The thin 1.8 V devices are rated at the supply's 1.98 V maximum, so at ff every 
 
 ## Area
 
-pa_core covers 3156.7 um² (layout/pa_core.py). Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid. pa_ctrl routes on a 37.8 um square die with 156 instances, of which 12 are flip-flops. The predriver, bias block and network are not drawn.
+pa_core covers 3156.7 um² (layout/pa_core.py). Its extraction adds 63.4 fF of wiring to the drain and 70.2 fF to mid. pa_ctrl routes on a 46.1 um square die with 220 instances, of which 18 are flip-flops. The predriver, bias block and network are not drawn.
 
 ![pa_core layout](pa_core_layout.png)
 
@@ -183,20 +183,26 @@ The search chose code 0 at every corner. The switch's own capacitance already ex
 
 ## Control and wake-up
 
-pa_ctrl registers tx_en into pa_en, the analog enable. A trim write goes to a pending register and reaches trim[2:0] only on a clock edge where pa_en and tx_en are both low, so the shunt never changes under a packet or at the edge that enables it. ready rises two clocks after pa_en and falls with it. Reset clears pa_en and ready and sets trim to code 0, and its release passes through a two-flop synchroniser, so the outputs respond from the third clock edge after rst_n rises.
+pa_ctrl registers tx_en into pa_en, the analog enable. A trim write carries the shunt code and the on-time code in one word. It goes to a pending register and reaches trim[2:0] and ton[2:0] together, only on a clock edge where pa_en and tx_en are both low, so neither code changes under a packet or at the edge that enables it. ready rises two clocks after pa_en and falls with it. Reset clears pa_en and ready and sets both codes to 0, and its release passes through a two-flop synchroniser, so the outputs respond from the third clock edge after rst_n rises.
+
+| Field | trim_wdata bits | Output | Reset | Takes effect |
+|---|---|---|---|---|
+| shunt code, 0 the least capacitance | 2:0 | trim[2:0] | 0 | first edge with pa_en and tx_en low, after the edge that takes the write |
+| on-time code, 0 the shortest on-time | 5:3 | ton[2:0] | 0 | with the shunt code |
 
 | Register | Width | Reset | Written by |
 |---|---|---|---|
-| trim_pending | 3 | 0 | trim_we with trim_wdata |
-| trim | 3 | 0 | trim_pending, while idle |
+| trim_pending | 6 | 0 | trim_we with trim_wdata |
+| trim, ton | 3, 3 | 0, 0 | trim_pending, while idle |
 | pa_en | 1 | 0 | tx_en, every edge |
-| count, ready | 1, 1 | 0, 0 | the wake-up sequencer |
+| count, ready | 2, 1 | 0, 0 | the wake-up sequencer |
 
 ```
 clk        _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
 rst_n      ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 trim_we    _________|‾‾‾|_____________________
 trim[2:0]  ==0==============X==code===========
+ton[2:0]   ==0==============X==code===========
 tx_en      _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
 pa_en, en  _________________________|‾‾‾‾‾‾‾‾‾
 vcas       ________________________/‾‾‾‾‾‾‾‾‾  (rises through 1.25 kohm, 96 % in 24 ns at ss_hot)
@@ -204,7 +210,7 @@ rf_out     ~~~~~~~~~~~~~~~~~~~~~~~~~<|||||||||  (within 1 dB 12.9 ns after en at
 ready      _________________________________|‾  (two clocks, 62.5 ns, after pa_en)
 ```
 
-The wake bench synthesises pa_ctrl to sky130_fd_sc_hd (29 cells), resets it, writes the searched code at the second clock edge after reset, and raises tx_en, so that pa_en rises at the fourth. The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. From tx_en it adds almost a clock (36.7 ns at tt, 44.6 ns at ss_hot). ready rises two clocks after pa_en, 62.5 ns, about 42 ns after the slowest wake-up; its timing is checked by the ctrl bench. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
+The wake bench synthesises pa_ctrl to sky130_fd_sc_hd (40 cells), resets it, writes the searched code at the second clock edge after reset, and raises tx_en, so that pa_en rises at the fourth. The wake-up row is measured from en's rise to the output's last entry into 1 dB of its final value. From tx_en it adds almost a clock (36.7 ns at tt, 44.6 ns at ss_hot). ready rises two clocks after pa_en, 62.5 ns, about 42 ns after the slowest wake-up; its timing is checked by the ctrl bench. The pa_ctrl ports' timing is closed through the kit's stock OpenROAD flow (flow/run.py) at the kit's slow and fast Liberty views, hot and cold.
 
 ## Planted faults
 
@@ -215,7 +221,7 @@ Each fault is a patch in tests/faults that the sign-off tool applies to a copy o
 | limiter_enable_to_vdd | the limiter's enable gate tied to vdd, so the drive runs through a disabled macro | disabled_current (off bench) |
 | driver_drains_short_of_gate | the final inverter's drains drawn short of the gate line | LVS of pa_core |
 | trim_unit_undersized | every trim unit MIM drawn and netlisted at 1.48 um a side instead of 2.09 um, half the area; the step falls from 2.58 to 1.09 fF (cdrain at code 0 falls from 325.6 to 318.3 fF at tt) | trim_step (amp bench) |
-| trim_follows_writes | the trim register follows writes at once while pa_en is high | logic_bench (ctrl bench, 13583 failures) |
+| trim_follows_writes | the trim register follows writes at once while pa_en is high | logic_bench (ctrl bench, 27329 failures) |
 
 ## Not run
 
