@@ -4,7 +4,7 @@ CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
 .PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot \
-	touchstone network-plot network-design joint-map
+	touchstone network-plot network-design joint-map pair-search
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -56,6 +56,10 @@ model-records: layout
 	-signoff sim bench/records.toml model_supply --corner ff_cold_split --samples 0 --out build/model_records_split
 	-signoff sim bench/records.toml load_pull --corner tt,ss_hot --samples 0 --out build/load_pull
 	$(PYTHON) doc/model_records_doc.py build/model_records,build/model_records_split build/load_pull build/signoff/indoorlinkpa/spec/values.csv doc
+
+# outside CI: the model at all 64 code pairs, the joint pick beside the two-pass search's
+pair-search: layout
+	-signoff sim bench/records.toml pair_search --corner tt,ss_hot --samples 0 --out build/pair_search
 
 # waveforms of the last `make amp` run at tt
 waves-plot:

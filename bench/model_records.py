@@ -1,7 +1,9 @@
 """Model records outside CI: figures against supply and trim code, and a load-pull map checked by transients.
 
 python3 -m bench.model_records supply     model at the searched code and at every code
-python3 -m bench.model_records load_pull  drain-plane map over R and X, four loads as full transients
+python3 -m bench.model_records pairs      model at all 64 code pairs, the joint pick beside the two passes
+python3 -m bench.model_records load_pull  drain-plane map over R and X at every on-time code, four loads as
+                                          full transients
 """
 
 import dataclasses
@@ -84,18 +86,30 @@ def network_with_load(corner, search, load_ohm):
     return dataclasses.replace(search.data, z_drain=data.z_drain, h_load=data.h_load, r_dc=data.r_dc)
 
 
-def load_pull(corner):
-    search = pa.search(corner)
-    inputs = trim_search.model_inputs(search.data, corner.vdd, *search.codes)
+def drain_map(corner, inputs):
+    """Rows of R, X, output power and drain efficiency over the map's grid."""
     rows = []
     result = None
     for r in MAP_R_OHM:
         for x in MAP_X_OHM:
             result = drain_plane(corner, inputs, complex(r, x), start=result)
             rows.append([r, x, result.p_out_dbm, 100.0 * result.p_out_w / (result.p_dc_w + result.p_trim_w)])
+    return rows
+
+
+def load_pull(corner):
+    search = pa.search(corner)
+    inputs = trim_search.model_inputs(search.data, corner.vdd, *search.codes)
+    ontime_maps = {}
+    for ontime in trim_search.ONTIME_CODES:
+        ontime_inputs = {**inputs, "drive": trim_search.drive_of(search.data, corner.vdd, ontime)}
+        ontime_maps[str(ontime)] = drain_map(corner, ontime_inputs)
+    widths = {str(ontime): search.data.widths[ontime, round(search.duty, 6)] for ontime in trim_search.ONTIME_CODES}
     z_design = inputs["network"].z[0]
     design = drain_plane(corner, inputs, z_design)
-    record = {"corner": corner.name, "vdd": corner.vdd, "vdd_pa": corner.vdd_pa, "code": search.code, "map": rows,
+    record = {"corner": corner.name, "vdd": corner.vdd, "vdd_pa": corner.vdd_pa, "code": search.code,
+              "ontime": search.ontime, "map": ontime_maps[str(search.ontime)], "ontime_maps": ontime_maps,
+              "ontime_pct": widths,
               "design": [z_design.real, z_design.imag, design.p_out_dbm,
                          100.0 * design.p_out_w / (design.p_dc_w + design.p_trim_w)],
               "checks": []}
@@ -119,8 +133,22 @@ def load_pull(corner):
     return figures
 
 
+def pairs(corner):
+    search = pa.search(corner)
+    solve = trim_search.pair_solver(search.data, corner.vdd, corner.vdd_pa, search.duty)
+    scores = [solve(ontime, code) for ontime in trim_search.ONTIME_CODES for code in trim_search.CODES]
+    table = trim_search.format_table(scores)
+    (corner.workdir / "pairs.txt").write_text(table + "\n")
+    print(table, file=sys.stderr)
+    ontime, code = trim_search.pick_pair(scores, trim_search.power_floor_dbm(corner.name))
+    joint = next(score for score in scores if (score.ontime, score.code) == (ontime, code))
+    return {"ontime_code": search.ontime, "trim_code": search.code, "joint_ontime_code": ontime,
+            "joint_trim_code": code, "joint_model_drain_eff_pct": joint.drain_eff_pct,
+            "joint_model_pout_dbm": joint.p_out_dbm, "model_drain_eff_pct": search.figures["model_drain_eff_pct"]}
+
+
 def main():
-    modes = {"supply": supply, "load_pull": load_pull}
+    modes = {"supply": supply, "load_pull": load_pull, "pairs": pairs}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         raise ValueError(f"usage: python3 -m bench.model_records {'|'.join(modes)}")
     corner = pa.corner_from_env()

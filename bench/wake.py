@@ -12,9 +12,11 @@ from simulation import gates, measure
 RTL = pa.ROOT / "rtl" / "pa_ctrl.sv"
 CELLS = "sky130_fd_sc_hd"
 TIE_CELL = f"{CELLS}__conb_1"
-PORTS = ["clk", "rst_n", "tx_en", "trim_we", "trim_wdata0", "trim_wdata1", "trim_wdata2",
-         "pa_en", "trim0", "trim1", "trim2", "ready"]
-CONTROLLER = "xctrl clk rst_n tx_en trim_we trim_wdata0 trim_wdata1 trim_wdata2 en trim0 trim1 trim2 ready vdd 0 pa_ctrl"
+WRITE_BITS = 6
+PORTS = ["clk", "rst_n", "tx_en", "trim_we", *[f"trim_wdata{bit}" for bit in range(WRITE_BITS)],
+         "pa_en", "trim0", "trim1", "trim2", "ton0", "ton1", "ton2", "ready"]
+CONTROLLER = ("xctrl clk rst_n tx_en trim_we " + " ".join(f"trim_wdata{bit}" for bit in range(WRITE_BITS))
+              + " en trim0 trim1 trim2 ton0 ton1 ton2 ready vdd 0 pa_ctrl")
 
 # clock and bench registers
 CLOCK = 1 / 32e6
@@ -48,14 +50,21 @@ LOGIC_STEP = "20p"
 EN_SETTLE = 1e-9
 TRIM_WINDOW = 5e-9
 HANDOFF_V = 0.01
-SAVES = ["v(rf_out)", "v(en)", "v(tx_en)", "v(ready)", "v(trim0)", "v(trim1)", "v(trim2)"]
+OUTPUTS = ["trim0", "trim1", "trim2", "ton0", "ton1", "ton2"]
+SAVES = ["v(rf_out)", "v(en)", "v(tx_en)", "v(ready)", *[f"v({name})" for name in OUTPUTS]]
 
 
 def edge(number):
     return FIRST_EDGE + number * CLOCK
 
 
-def input_edges(code):
+def register_word(codes):
+    """The trim register's write word: the shunt code in bits 2 to 0, the on-time code in 5 to 3."""
+    code, ontime = codes
+    return code | ontime << 3
+
+
+def input_edges(codes):
     """Level at time 0 and the 50 % times of each bench input."""
     write = [edge(WRITE_EDGE - 1) + LAUNCH, edge(WRITE_EDGE) + LAUNCH]
     inputs = {
@@ -64,8 +73,9 @@ def input_edges(code):
         "trim_we": (False, write),
     }
     # the bus carries the complement outside the write, so a write taken at the wrong edge shows
-    for bit in range(3):
-        inputs[f"trim_wdata{bit}"] = (not ((code >> bit) & 1), write)
+    word = register_word(codes)
+    for bit in range(WRITE_BITS):
+        inputs[f"trim_wdata{bit}"] = (not ((word >> bit) & 1), write)
     return inputs
 
 
@@ -95,14 +105,14 @@ def source_pwl(vdd, start_high, times, ramp, t0):
     return pa.level_pwl(vdd, later, start_high=level, edge=ramp)
 
 
-def control(vdd, code, t0):
+def control(vdd, codes, t0):
     """pa_ctrl and its inputs for a run that starts at t0 of the sequence."""
     lines = [
         "* clock and bench registers from real sources",
         f"vclk clks 0 {source_pwl(vdd, False, clock_edges(), CLOCK_EDGE, t0)}",
         "rclk clks clk 50",
     ]
-    for name, (start_high, times) in input_edges(code).items():
+    for name, (start_high, times) in input_edges(codes).items():
         lines.append(f"v{name} {name}_s 0 {source_pwl(vdd, start_high, times, INPUT_EDGE, t0)}")
         lines.append(f"r{name} {name}_s {name} 1k")
     return lines + ["", "* the controller's outputs drive the macro's inputs directly", CONTROLLER]
@@ -150,7 +160,7 @@ def joined(first, second, t0):
 def main():
     corner = pa.corner_from_env()
     search = pa.search(corner)
-    code = search.code
+    codes = search.codes
     vdd = corner.vdd
 
     netlist, cell_spice = controller_netlist(corner.workdir / "pa_ctrl")
@@ -159,13 +169,13 @@ def main():
     # logic part
     # The drive already runs, with en low, because ngspice stopped with a timestep too small at a
     # clock edge that followed some 15 ns without a breakpoint in the flip-flops.
-    drive = pa.drive_pwl(vdd, [(DRIVE_START, SPLIT - 1e-9, "run")])
-    body = pa.stimulus(corner.vdd_pa, drive, control(vdd, code, 0.0))
+    drive = pa.drive_pwl(vdd, [(DRIVE_START, SPLIT - 1e-9, "run")], corner.duty)
+    body = pa.stimulus(corner.vdd_pa, drive, control(vdd, codes, 0.0))
     logic = pa.run_deck(corner, "wake_logic", body, SPLIT, SAVES, includes, LOGIC_STEP, keep_state=True)
 
     # enable part
-    drive = pa.drive_pwl(vdd, [(DRIVE_START, STOP - SPLIT + pa.PERIOD, "run")])
-    body = "\n".join([pa.stimulus(corner.vdd_pa, drive, control(vdd, code, SPLIT)), "",
+    drive = pa.drive_pwl(vdd, [(DRIVE_START, STOP - SPLIT + pa.PERIOD, "run")], corner.duty)
+    body = "\n".join([pa.stimulus(corner.vdd_pa, drive, control(vdd, codes, SPLIT)), "",
                       *pa.initial_conditions(corner, "wake_logic", SPLIT)])
     enable = pa.run_deck(corner, "wake", body, STOP - SPLIT, SAVES, includes)
 
@@ -174,10 +184,11 @@ def main():
     t_txen = measure.crossing_time(t, w["v(tx_en)"], vdd / 2, rising=True)
     if measure.logic_level(t, w["v(en)"], vdd, t[0], t_txen) != 0:
         raise RuntimeError("en is not low before tx_en")
-    for bit in range(3):
-        level = measure.logic_level(t, w[f"v(trim{bit})"], vdd, t_txen - TRIM_WINDOW, t[-1])
-        if level != (code >> bit) & 1:
-            raise RuntimeError(f"trim{bit} holds {level}, the searched code {code} has {(code >> bit) & 1}")
+    word = register_word(codes)
+    for bit, name in enumerate(OUTPUTS):
+        level = measure.logic_level(t, w[f"v({name})"], vdd, t_txen - TRIM_WINDOW, t[-1])
+        if level != (word >> bit) & 1:
+            raise RuntimeError(f"{name} holds {level}, the searched codes {codes} give {(word >> bit) & 1}")
 
     t_en = measure.crossing_time(t, w["v(en)"], vdd / 2, rising=True, t_from=t_txen)
     if t_en - (SPLIT + DRIVE_START) < MIN_DRIVE_AHEAD:
@@ -187,7 +198,8 @@ def main():
     pa.report({
         "t_wake_ns": measure.wake_time_ns(t, w["v(rf_out)"], t_en),
         "t_txen_ns": measure.wake_time_ns(t, w["v(rf_out)"], t_txen),
-        "trim_code": code,
+        "trim_code": search.code,
+        "ontime_code": search.ontime,
     })
 
 

@@ -1,4 +1,4 @@
-"""Joint map over drain impedance: the best network's efficiency times the model's drain efficiency.
+"""Joint map over drain impedance and on-time: the best network's efficiency times the model's drain efficiency.
 
 usage: joint_map.py NETWORK_MAP.json OUT_DIR LOAD_PULL.json...
 """
@@ -47,32 +47,55 @@ def read_network_map(path):
     return r, x, maps
 
 
+def _map_points(path, rows):
+    """{(r, x): (output power in dBm, drain efficiency in percent)} of one map's rows."""
+    points = {}
+    for row in rows:
+        try:
+            r, x, power, efficiency = (float(value) for value in row)
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: map row {row} is not four numbers") from None
+        if not (np.isfinite(efficiency) and np.isfinite(power)):
+            raise ValueError(f"{path}: map row {row} has no drain efficiency or power")
+        points[(round(r, 6), round(x, 6))] = (power, efficiency)
+    return points
+
+
 def read_load_pull(path):
-    """Corner and {(r, x): drain efficiency in percent} of a load_pull record."""
+    """Corner and {on-time code: {(r, x): (power, drain efficiency)}} of a load_pull record.
+
+    A record without on-time maps holds its searched on-time's map alone, under None.
+    """
     data = _read_json(path, "load_pull record")
     if not isinstance(data, dict) or "corner" not in data or "map" not in data:
         raise ValueError(f"{path}: a load_pull record needs corner and map")
-    points = {}
-    for row in data["map"]:
+    if "ontime_maps" not in data:
+        return str(data["corner"]), {None: _map_points(path, data["map"])}
+    maps = {}
+    for key, rows in data["ontime_maps"].items():
         try:
-            r, x, _, efficiency = (float(value) for value in row)
-        except (TypeError, ValueError):
-            raise ValueError(f"{path}: map row {row} is not four numbers") from None
-        if not np.isfinite(efficiency):
-            raise ValueError(f"{path}: map row {row} has no drain efficiency")
-        points[(round(r, 6), round(x, 6))] = efficiency
-    return str(data["corner"]), points
+            ontime = int(key)
+        except ValueError:
+            raise ValueError(f"{path}: on-time code {key!r} is not a whole number") from None
+        maps[ontime] = _map_points(path, rows)
+    if not maps:
+        raise ValueError(f"{path}: ontime_maps is empty")
+    return str(data["corner"]), maps
 
 
 def joint(r, x, network, drain, where="load_pull record"):
+    """Network times drain efficiency, and the output power at the load, over the grid."""
     value = np.empty_like(network)
+    power = np.empty_like(network)
     for i, resistance in enumerate(r):
         for j, reactance in enumerate(x):
             key = (round(float(resistance), 6), round(float(reactance), 6))
             if key not in drain:
                 raise ValueError(f"{where}: no drain efficiency at {resistance:g}{reactance:+g}j ohm")
-            value[i, j] = network[i, j] * drain[key] / 100.0
-    return value
+            drain_power, efficiency = drain[key]
+            value[i, j] = network[i, j] * efficiency / 100.0
+            power[i, j] = drain_power + 10 * np.log10(network[i, j] / 100.0)
+    return value, power
 
 
 def best_point(r, x, value):
@@ -88,10 +111,17 @@ def index_of(r, x, point, where):
     raise ValueError(f"{where}: {point[0]:g}{point[1]:+g}j ohm is not on the grid")
 
 
-def label_of(corner, setting):
-    return (f"{corner}: network times drain efficiency (%), make joint-map\n"
+def label_of(corner, setting, ontime):
+    at = "" if ontime is None else f", on-time code {ontime}"
+    return (f"{corner}: network times drain efficiency (%){at}, make joint-map\n"
             f"network: model.netdesign on the pa_net schematic, MIMs {setting}\n"
             f"drain: load_pull record, model on the extracted core")
+
+
+def describe(name, point, value, power, network, r, x, where):
+    i, j = index_of(r, x, point, where)
+    return (f"{name} {point[0]:g}{point[1]:+g}j ohm {value[i, j]:.2f} % {power[i, j]:.2f} dBm "
+            f"(network {network[i, j]:.2f} %, drain {value[i, j] / network[i, j] * 100:.2f} %)")
 
 
 def main(argv):
@@ -107,16 +137,21 @@ def main(argv):
         setting = CORNERS[corner]
         if setting not in maps:
             raise ValueError(f"{network_path}: no network map with the MIMs {setting}")
-        value = joint(r, x, maps[setting], drain, record)
+        network = maps[setting]
+        joints = {ontime: joint(r, x, network, points, record) for ontime, points in drain.items()}
+
+        # the on-time whose optimum is best, the lower code on a tie
+        best = max(joints, key=lambda ontime: (np.max(joints[ontime][0]), -(ontime or 0)))
+        value, power = joints[best]
         (out_dir / f"joint_map_{corner}.json").write_text(json.dumps(
-            {"r_ohm": r.tolist(), "x_ohm": x.tolist(), "value": value.tolist(), "label": label_of(corner, setting),
-             "design": list(DESIGN_OHM), "corner": corner, "mims": setting}, indent=1))
-        summary = []
-        for name, point in (("optimum", best_point(r, x, value)), ("design", DESIGN_OHM)):
-            i, j = index_of(r, x, point, network_path)
-            summary.append(f"{name} {point[0]:g}{point[1]:+g}j ohm {value[i, j]:.2f} % "
-                           f"(network {maps[setting][i, j]:.2f} %, drain {value[i, j] / maps[setting][i, j] * 100:.2f} %)")
-        print(f"{corner}: " + ", ".join(summary))
+            {"r_ohm": r.tolist(), "x_ohm": x.tolist(), "value": value.tolist(), "power_dbm": power.tolist(),
+             "label": label_of(corner, setting, best), "design": list(DESIGN_OHM), "corner": corner,
+             "mims": setting, "ontime": best}, indent=1))
+        for ontime, (value, power) in sorted(joints.items(), key=lambda item: -1 if item[0] is None else item[0]):
+            at = "" if ontime is None else f" on-time {ontime}"
+            summary = [describe(name, point, value, power, network, r, x, network_path)
+                       for name, point in (("optimum", best_point(r, x, value)), ("design", DESIGN_OHM))]
+            print(f"{corner}{at}: " + ", ".join(summary) + (" (best)" if ontime == best and len(joints) > 1 else ""))
 
 
 if __name__ == "__main__":

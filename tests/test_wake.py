@@ -16,12 +16,23 @@ def test_levels_carry_over_a_split():
         wake.source_pwl(1.8, False, times, 1e-9, 20.2e-9)
 
 
-def test_write_window_carries_the_code():
-    inputs = wake.input_edges(0b101)
+def test_write_window_carries_both_codes():
+    # shunt code 5 in bits 2 to 0 and on-time code 3 above it, so swapped fields or bits show
+    inputs = wake.input_edges((0b101, 0b011))
     write = inputs["trim_we"][1]
     assert inputs["trim_we"][0] is False
-    assert [inputs[f"trim_wdata{bit}"] for bit in range(3)] == [(False, write), (True, write), (False, write)]
+    # the bus carries the complement before the write
+    assert [inputs[f"trim_wdata{bit}"][0] for bit in range(6)] == [False, True, False, False, False, True]
+    assert all(inputs[f"trim_wdata{bit}"][1] == write for bit in range(6))
+    assert wake.register_word((0b101, 0b011)) == 0b011101
+    assert wake.register_word((0b011, 0b101)) == 0b101011
     assert write[0] < wake.edge(wake.WRITE_EDGE) < write[1] < wake.edge(wake.WRITE_EDGE + 1)
+
+
+def test_controller_ports_match_the_rtl():
+    rtl = wake.RTL.read_text()
+    assert "input  logic [5:0] trim_wdata" in rtl and "output logic [2:0] ton" in rtl
+    assert wake.CONTROLLER.split()[1:-3] == [name if name != "pa_en" else "en" for name in wake.PORTS]
 
 
 def record(t, level):
