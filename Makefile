@@ -4,7 +4,7 @@ CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
 .PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot \
-	touchstone network-plot network-design joint-map pair-search
+	touchstone network-plot network-design joint-map pair-search ontime-curve
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -60,6 +60,12 @@ model-records: layout
 # outside CI: the model at all 64 code pairs, the joint pick beside the two-pass search's
 pair-search: layout
 	-signoff sim bench/records.toml pair_search --corner tt,ss_hot --samples 0 --out build/pair_search
+
+# outside CI: amp at every on-time code at tt and ss_hot, and the datasheet's curve of efficiency and power
+ontime-curve: layout
+	-signoff sim signoff/indoorlinkpa.toml amp --corner tt,ss_hot --at ontime_code=0,1,2,3,4,5,6,7 --samples 0 \
+		--out build/ontime_curve
+	$(PYTHON) doc/plot_ontime.py build/ontime_curve/spec/amp doc/ontime_curve.png
 
 # waveforms of the last `make amp` run at tt
 waves-plot:
