@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, 23 to 28 from the review of the model and the control logic, and 29 to 39 from the review of the whole specification built, before the lower-loss network. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, 23 to 28 from the review of the model and the control logic, 29 to 39 from the review of the whole specification built, before the lower-loss network, 40 to 49 from the review of the lower-loss network, and 50 to 56 from the review of the plan for the switch's on-time. Findings 41, 42, 45 to 49 and 56 belong to the channels, the power levels and the detuned antenna, and are listed with them. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The project corner ff_cold_split (ff, -20 C, MIMs low, vdd 1.62 V, vdd_pa 1.98 V) runs every row without its own corners, and the 5 V rows with and without mismatch. The benches read vdd_pa from the corner and vdd where there is none. At ff_cold_split the 5 V devices keep 1.80 V. The power levels are left to their own issue.
      - ``amp``, ``off``, ``osc``, ``wake`` and ``stress`` at ff_cold_split (rows device_voltage_hv and device_voltage_hv_mismatch).
+   * - 40
+     - A fresh clone, ``make setup`` then ``make amp`` as the README says: the models configuration reads build/gds/pa_core.gds, which only ``make layout`` wrote, so every row printed that the file was missing and make exited 2.
+     - serious
+     - Every make target that simulates depends on the layouts that its configuration reads. .ci/run runs ``make amp`` on the clean checkout before ``make test``, and ``make test`` prints each bench's wall time from the run folders that signoff leaves (bench/walltimes.py).
+     - .ci/run on a clean clone (its first step is ``make amp``); tests/test_walltimes.py.
+   * - 44
+     - model/classe.py kept the one-node mid charge and a separate drain-to-mid capacitance, and bench/core_block.sp printed core_qoff and core_mid, which no figure used; model/ held the ngspice runner, the netlist reader, waveforms, measurements, headroom and the gate converter beside the model.
+     - minor
+     - The switch's charges are only NodeCharges over both voltages, and the two unused lines are gone from the deck, the parser and the fixtures. The resistor-switch tests of the solver run on NodeCharges, and the solver is checked against an independent time-domain integration of the same circuit (scipy's LSODA, within 0.05 points and 0.1 % of power). The helpers moved to simulation/, in a commit of its own, after which the model bench at tt gave the same figures to every printed digit.
+     - tests/test_classe.py (test_node_charges_match_an_independent_transient); ``model`` at tt.

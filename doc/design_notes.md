@@ -126,6 +126,10 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 
 **Mid's charge against mid's voltage alone.** The rest of the error came from mid's charge, a table of mid's voltage taken on a slow ramp on which mid follows the drain. The cascode's channel holds about 0.5 pC in its linear region, and that charge depends on both the drain's and mid's voltages. At turn-off the drain runs ahead of mid and the cascode saturates, so part of the channel charge leaves through the drain at once, while the table held it at mid until mid rose, and at turn-on the reverse. The core block deck now runs a small-signal analysis at 2.4 GHz over a grid of drain voltage (0 to the class-E peak, 33 steps) and mid voltage (0 to vdd, 13 steps) with the bottom switch off and vcas at vdd, and prints each node's capacitance slopes (core_cd, core_cm). The model integrates them into drain and mid charges over both voltages, which also hold the drain-to-mid capacitance, and counts mean(v dq/dt) in the switch's loss. At tt the model now reads 52.52 % against 52.07 % (0.44 points), and its budget follows the transient's: switch 4.99 against 5.19 mW, DC 14.54 against 14.76 mW, network 1.87 against 1.88 mW. At the other corners it reads 0.4 to 1.8 points above the transistors, the most at ff_cold_split, and the trim code stays 0 everywhere (`signoff sim signoff/indoorlinkpa.toml model` at every corner, extracted core). A first version took the bank's series resistance on the codes' difference alone, which left no trim loss at code 0 and chose code 2 at ss_hot. It is taken on the whole drain charge again.
 
+**The independent check read the load's harmonics as output.** The time-domain integration that stands beside the harmonic balance in the solver's tests first read 69.22 % of drain efficiency against the model's 68.83 %, because it took the load's whole power, harmonics included, where the model gives the fundamental alone; the Q 5 series branch of that test passes 0.6 % of its power at the harmonics. Taking the load current's fundamental, the two agree within 0.004 points and 15 ppm of power (tests/test_classe.py).
+
+**BLAS threads in the tests.** The tests imported numpy before the model package set one BLAS thread, so the solver's small matrix solves spun a thread on every core: 41 s of CPU for 8 s of wall time in tests/test_classe.py. tests/conftest.py now loads the model package first, as the bench package already did.
+
 ## Control logic
 
 **Icarus 12.** The testbench used return inside a task and fork with join_none in an automatic task. Icarus 13 ran it; Icarus 12, which CI installs from the distribution, refused the first and aborted in vvp on the second. The check is an if block, and the stimulus loop asserts and releases rst_n itself between clock edges.
