@@ -4,7 +4,7 @@ CORNER ?= tt
 CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 
 .PHONY: setup amp bench pytest layout layout-plot flow signoff test crossings trim-unit clean model-records waves-plot \
-	touchstone network-plot network-design joint-map pair-search ontime-curve
+	touchstone network-plot network-design joint-map pair-search ontime-curve wake-cells
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -66,6 +66,10 @@ ontime-curve: layout
 	-signoff sim signoff/indoorlinkpa.toml amp --corner tt,ss_hot --at ontime_code=0,1,2,3,4,5,6,7 --samples 0 \
 		--out build/ontime_curve
 	$(PYTHON) doc/plot_ontime.py build/ontime_curve/spec/amp doc/ontime_curve.png
+
+# outside CI: the wake bench with pa_ctrl as the kit's transistor-level cells in place of d_cosim
+wake-cells: layout
+	signoff sim bench/records.toml wake_cells --corner $(CORNER) --samples 0 --out build/wake_cells/$(CORNER)
 
 # waveforms of the last `make amp` run at tt
 waves-plot:

@@ -1,4 +1,5 @@
-"""Synthesis of the control logic to the kit's standard cells, and its gate netlist as SPICE."""
+"""Synthesis of the control logic to the kit's standard cells, and its gate netlist as SPICE or as an
+Icarus image for ngspice's d_cosim."""
 
 import os
 import re
@@ -27,6 +28,16 @@ HEADER = re.compile(rf"module\s+({IDENTIFIER})\s*\(([^()]*)\)")
 INSTANCE = re.compile(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", re.DOTALL)
 CONNECTION = re.compile(rf"\s*\.({IDENTIFIER})\s*\(([^()]*)\)\s*")
 BIT = re.compile(rf"({IDENTIFIER})\s*\[\s*(\d+)\s*\]")
+
+LIBERTY_CELL = re.compile(r'\bcell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*\{')
+LIBERTY_PIN = re.compile(r'\bpin\s*\(\s*"?([^"()\s]+)"?\s*\)\s*\{')
+LIBERTY_DIRECTION = re.compile(r'\bdirection\s*:\s*"?(\w+)"?\s*;')
+
+# The kit's models give each flip-flop and latch `UNIT_DELAY and nothing else a delay. At 1 ps, inside
+# their 1 ns / 1 ps timescale, no flop sees its neighbour's new Q at the same clock edge, which a
+# zero delay leaves to the order of events.
+CELL_MODEL_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#0.001")
+FLOP_MODEL_DELAY = 1e-12
 
 
 def synthesise(rtl, top, liberty, tie_cell, workdir, timeout_s=600):
@@ -220,3 +231,116 @@ def to_spice(verilog, library, port_order, open_pins=None):
         lines.append(f"{element} {' '.join(nets)} {cell_key}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def pin_directions(liberty_text):
+    """Direction of each signal pin of each cell in a Liberty text, by lower-case names."""
+    cells = list(LIBERTY_CELL.finditer(liberty_text))
+    if not cells:
+        raise ValueError("no cell in the Liberty text")
+    directions = {}
+    for index, cell in enumerate(cells):
+        end = cells[index + 1].start() if index + 1 < len(cells) else len(liberty_text)
+        pins = list(LIBERTY_PIN.finditer(liberty_text, cell.end(), end))
+        found = {}
+        for number, pin in enumerate(pins):
+            stop = pins[number + 1].start() if number + 1 < len(pins) else end
+            direction = LIBERTY_DIRECTION.search(liberty_text, pin.end(), stop)
+            if not direction:
+                raise ValueError(f"{cell.group(1)}.{pin.group(1)}: pin without a direction")
+            name, kind = pin.group(1).lower(), direction.group(1).lower()
+            if found.setdefault(name, kind) != kind:
+                raise ValueError(f"{cell.group(1)}.{pin.group(1)}: pin given two directions")
+        directions[cell.group(1).lower()] = found
+    return directions
+
+
+def output_loads(verilog, directions):
+    """Driving pin and load pins of each output port bit of a flat gate netlist.
+
+    Returns {bit: (driver, loads)}, each pin as (cell, instance, pin) in lower case, bus bits
+    named as in to_spice. directions is pin_directions of the netlist's cells.
+    """
+    _, ports, widths, instances = parse_verilog(verilog)
+    outputs = [bit for port, kind in ports.items() if kind == "output" for bit in _bit_names(port, widths[port])]
+    drivers = {bit: [] for bit in outputs}
+    loads = {bit: [] for bit in outputs}
+    for cell, instance, pins in instances:
+        cell_key = cell.lower()
+        if cell_key not in directions:
+            raise ValueError(f"{instance}: cell {cell} has no Liberty entry")
+        for pin, net in pins.items():
+            if not net:
+                continue
+            bit = _spice_net(net, widths, f"{instance}.{pin}")
+            if bit not in drivers:
+                continue
+            direction = directions[cell_key].get(pin.lower())
+            if direction is None:
+                raise ValueError(f"{instance}: {cell} has no pin {pin} in the Liberty")
+            (drivers if direction == "output" else loads)[bit].append((cell_key, instance, pin.lower()))
+
+    result = {}
+    for bit in outputs:
+        if len(drivers[bit]) != 1:
+            raise ValueError(f"output {bit} has {len(drivers[bit])} drivers, not one")
+        result[bit] = (drivers[bit][0], loads[bit])
+    return result
+
+
+def cosim_wrapper(verilog, name, inputs, outputs, timescale="1ns / 1fs"):
+    """Verilog of a module with one input and one output vector around the netlist's module.
+
+    inputs and outputs list the port bits (trim[2] as trim2) from the vector's most significant
+    bit down, the order in which d_cosim maps a vector onto its node list. Icarus hands its outputs
+    back one precision step late, so the precision sits far below the analog step.
+    """
+    module, ports, widths, _ = parse_verilog(verilog)
+    vectors = {"input": ("inputs", list(inputs)), "output": ("outputs", list(outputs))}
+    for kind, (vector, bits) in vectors.items():
+        wanted = [bit for port, direction in ports.items() if direction == kind
+                  for bit in _bit_names(port, widths[port])]
+        if sorted(bits) != sorted(wanted) or len(set(bits)) != len(bits):
+            raise ValueError(f"{vector} {bits} do not match the module's {kind} bits {wanted}")
+    position = {bit: f"{vector}[{len(bits) - 1 - index}]"
+                for vector, bits in vectors.values() for index, bit in enumerate(bits)}
+
+    connections = []
+    for port in ports:
+        width = widths[port]
+        if width is None:
+            connections.append(f".{port}({position[port]})")
+        else:
+            msb, lsb = width
+            step = -1 if msb >= lsb else 1
+            bits = [position[f"{port}{index}"] for index in range(msb, lsb + step, step)]
+            connections.append(f".{port}({{{', '.join(bits)}}})")
+    lines = [
+        f"`timescale {timescale}",
+        f"module {name} (input [{len(inputs) - 1}:0] inputs, output [{len(outputs) - 1}:0] outputs);",
+        f"    {module} logic_block (",
+        *[f"        {connection}{',' if number + 1 < len(connections) else ''}"
+          for number, connection in enumerate(connections)],
+        "    );",
+        "endmodule",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def compile_cosim(sources, top, image, timeout_s=120):
+    """Compile Verilog sources to the Icarus image that d_cosim's ivlng loads, with the kit's
+    cell models in their functional form."""
+    image = Path(image)
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", *[f"-D{define}" for define in CELL_MODEL_DEFINES], "-s", top,
+               "-o", str(image), *[str(Path(source)) for source in sources]]
+    try:
+        completed = subprocess.run(command, capture_output=True, text=True, timeout=timeout_s, check=False)
+    except FileNotFoundError:
+        raise RuntimeError("iverilog is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"iverilog ran longer than {timeout_s} s") from None
+    messages = (completed.stdout + completed.stderr).strip()
+    if completed.returncode != 0 or not image.is_file():
+        raise RuntimeError(f"iverilog exited with {completed.returncode}\n{messages[-2000:]}")
+    return messages

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from simulation import gates
@@ -87,3 +89,123 @@ def test_port_order_must_cover_the_ports(cases, library):
         convert(cases, library, "two_cells.v", ["a", "b1", "y"])
     with pytest.raises(ValueError, match="does not match"):
         convert(cases, library, "two_cells.v", ["a", "b0", "b1", "y", "z"])
+
+
+@pytest.fixture
+def directions(cases):
+    return gates.pin_directions((cases / "gates" / "cells.lib").read_text())
+
+
+def test_liberty_pin_directions(directions):
+    assert directions["lib__inv"] == {"a": "input", "y": "output"}
+    assert directions["lib__dff"] == {"clk": "input", "d": "input", "q": "output"}
+    assert directions["lib__tie"] == {"hi": "output", "lo": "output"}
+    assert sorted(directions) == ["lib__dff", "lib__inv", "lib__nand2", "lib__tie"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('direction : "input";\n        }\n        pin ("Y")', '}\n        pin ("Y")',
+     r"lib__inv\.A: pin without a direction"),
+    ("cell (", "cel (", "no cell"),
+])
+def test_garbled_liberty_fails(cases, old, new, message):
+    text = (cases / "gates" / "cells.lib").read_text()
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        gates.pin_directions(text.replace(old, new))
+
+
+def test_output_drivers_and_loads(cases, directions):
+    loads = gates.output_loads((cases / "gates" / "fanout.v").read_text(), directions)
+    assert loads == {
+        "q": (("lib__dff", "r", "q"), [("lib__inv", "u1", "a"), ("lib__nand2", "u2", "b")]),
+        "y0": (("lib__inv", "u1", "y"), []),
+        "y1": (("lib__nand2", "u2", "y"), []),
+    }
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  lib__inv u1 (", "  lib__inv u3 (\n    .A(d),\n    .Y(q)\n  );\n  lib__inv u1 (", "output q has 2 drivers"),
+    (".Y(y[1])", ".Y()", "output y1 has 0 drivers"),
+    ("lib__nand2 u2", "lib__nor2 u2", "cell lib__nor2 has no Liberty entry"),
+    (".B(q),", ".C(q),", "lib__nand2 has no pin C in the Liberty"),
+])
+def test_bad_fanout_fails(cases, directions, old, new, message):
+    text = (cases / "gates" / "fanout.v").read_text()
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        gates.output_loads(text.replace(old, new, 1), directions)
+
+
+def test_cosim_wrapper_bit_order(cases):
+    text = gates.cosim_wrapper((cases / "gates" / "bus_bits.v").read_text(), "shift_cosim",
+                               ["d0", "clk", "d2", "d1"], ["q2", "q3"])
+    assert text.splitlines() == [
+        "`timescale 1ns / 1fs",
+        "module shift_cosim (input [3:0] inputs, output [1:0] outputs);",
+        "    shift logic_block (",
+        "        .clk(inputs[2]),",
+        "        .d({inputs[1], inputs[0], inputs[3]}),",
+        "        .q({outputs[0], outputs[1]})",
+        "    );",
+        "endmodule",
+    ]
+
+
+@pytest.mark.parametrize("inputs, outputs, message", [
+    (["clk", "d0", "d1"], ["q2", "q3"], "do not match the module's input bits"),
+    (["clk", "d0", "d1", "d2"], ["q2", "q2"], "do not match the module's output bits"),
+    (["clk", "d0", "d1", "q2"], ["d2", "q3"], "do not match the module's input bits"),
+])
+def test_cosim_wrapper_must_cover_the_ports(cases, inputs, outputs, message):
+    with pytest.raises(ValueError, match=message):
+        gates.cosim_wrapper((cases / "gates" / "bus_bits.v").read_text(), "shift_cosim", inputs, outputs)
+
+
+TESTBENCH = """`timescale 1ns / 1ps
+module tb;
+  reg [1:0] inputs = 2'b00;
+  wire [2:0] outputs;
+  fan_cosim dut (.inputs(inputs), .outputs(outputs));
+  initial begin
+    #1 inputs = 2'b10;
+    #1 inputs = 2'b11;
+    #1 $display("outputs=%b", outputs);
+    inputs = 2'b01;
+    #1 $display("outputs=%b", outputs);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_cosim_image_maps_the_vectors(cases, tmp_path):
+    # d high then the clock: q takes 1, so y0 (not q) is 0 and y1 (d nand q) goes from 0 to 1 with d
+    netlist = cases / "gates" / "fanout.v"
+    wrapper = tmp_path / "fan_cosim.v"
+    wrapper.write_text(gates.cosim_wrapper(netlist.read_text(), "fan_cosim", ["d", "clk"], ["y0", "q", "y1"]))
+    testbench = tmp_path / "tb.v"
+    testbench.write_text(TESTBENCH)
+    image = tmp_path / "tb.vvp"
+    gates.compile_cosim([testbench, wrapper, netlist, cases / "gates" / "cosim" / "cells.v"], "tb", image)
+    completed = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    assert [line for line in completed.stdout.splitlines() if line.startswith("outputs")] == [
+        "outputs=010", "outputs=011"]
+
+
+def test_cosim_compile_failure(cases, tmp_path):
+    broken = tmp_path / "broken.v"
+    broken.write_text("module broken (input a, output y);\n  assign y = ;\nendmodule\n")
+    with pytest.raises(RuntimeError, match="iverilog exited with"):
+        gates.compile_cosim([broken], "broken", tmp_path / "broken.vvp")
+
+
+def test_liberty_pin_with_two_directions_fails(cases):
+    # a scan flop's test_cell lists its pins again, which must agree
+    text = (cases / "gates" / "cells.lib").read_text().replace(
+        '            }\n        }\n    }\n    cell ("lib__nand2")',
+        '            }\n        }\n        test_cell () {\n            pin ("Y") {\n'
+        '                direction : "input";\n            }\n        }\n    }\n    cell ("lib__nand2")')
+    assert "test_cell" in text
+    with pytest.raises(ValueError, match=r"lib__inv\.Y: pin given two directions"):
+        gates.pin_directions(text)

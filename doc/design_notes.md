@@ -140,6 +140,6 @@ The drawn core's own row (core_device_voltage) misses for the same cause at the 
 
 **A flip-flop stops ngspice at a clock edge.** One sky130_fd_sc_hd__dfrtp_1 at tt with a 32 MHz clock and a 2 ps step ceiling stopped with "Timestep too small" at the first falling clock edge, and the 29 cells together at 50.7 ns. No solver option helped (gear, maxord, itl4, gmin, rshunt, cshunt, KLU, trtol, chgtol). A source with a breakpoint every half period of the drive lets it run, so the drive runs from the start with en low, and the predriver holds it off the switch while the macro is disabled.
 
-**The cells cost more than the macro.** The 29 cells alone took 15 min over 195 ns at a 2 ps ceiling, about 5 ms a Newton iteration on 2,500 equations. The run is split 6 ns before the enabling edge: the first part, with the macro disabled, runs at a 20 ps ceiling, and the second starts from .nodeset lines of the first part's last node voltages. It stops 45 ns after the enabling edge, and ready is timed by the ctrl bench instead. The output still creeps up with vcas there, so the record's length moves the wake-up time: at ss_hot 20.4 ns with 35 ns, 20.8 ns with 40 to 50 ns and 21.25 ns with 64 ns (the same run read at each length).
+**The cells cost more than the macro.** The 29 cells alone took 15 min over 195 ns at a 2 ps ceiling, about 5 ms a Newton iteration on 2,500 equations. The run is split 6 ns before the enabling edge: the first part, with the macro disabled, runs at a 20 ps ceiling, and the second starts from .nodeset lines of the first part's last node voltages. It stops 45 ns after the enabling edge, and ready is timed by the ctrl bench instead. The output still creeps up with vcas there, so the record's length moves the wake-up time: at ss_hot 20.4 ns with 35 ns, 20.8 ns with 40 to 50 ns and 21.25 ns with 64 ns (the same run read at each length). With pa_ctrl at 40 cells that bench still took 430 to 650 CPU-seconds in its two ngspice runs at tt. The wake bench now runs the synthesised gate netlist in Icarus through ngspice's d_cosim and the whole record in one run at a 2 ps ceiling, about 135 s at tt and 150 s at ss_hot, and gives the same t_wake_ns and t_txen_ns as the cells at tt (12.917 and 36.667 ns) and ss_hot (20.833 and 44.583 ns). The bridges take their edges from an 8 ns run at the corner in which a dfrtp_1 for each output drives its macro pin and the netlist's own loads on it (about 9 s of those). d_cosim holds one delay, matched to en's rise, so the trim outputs' rises come up to 0.2 ns late, a clock before en rises. The split run on the cells stays as `make wake-cells`, outside CI.
 
 **.ic across the split.** The first split run clamped both ends of each coil with .ic to values a rounding apart, and the operating point drove amperes through them (rf_out at 232 V within 117 ps). .nodeset only guides the operating point, and the bench checks that every saved node stays within 10 mV across the hand-over.
