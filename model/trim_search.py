@@ -488,9 +488,13 @@ def drive_from_env(environ=None):
     if "SIGNOFF_ONTIME_CODE" in environ:
         text = environ["SIGNOFF_ONTIME_CODE"]
         try:
-            ontime = int(text)
+            value = float(text)
         except ValueError:
             raise ValueError(f"SIGNOFF_ONTIME_CODE is not a whole number: {text!r}") from None
+        # signoff passes a swept value as a float, 7.0
+        if not (math.isfinite(value) and value == int(value)):
+            raise ValueError(f"SIGNOFF_ONTIME_CODE is not a whole number: {text!r}")
+        ontime = int(value)
         if ontime not in ONTIME_CODES:
             raise ValueError(f"SIGNOFF_ONTIME_CODE must be one of {list(ONTIME_CODES)}, not {text!r}")
     return duty, ontime

@@ -1,39 +1,60 @@
-.subckt pa_predrv rf_in en drv vdd vss
+* pa_predrv: forms the switch's on-time from rf_in's rising edge and drives the final inverter.
+* A short window, rf_in high while late_n (rf_in inverted three stages later) is still high, turns on
+* one clear nfet that pulls the timer node t to vss. Once the window ends, t recharges through the
+* poly resistor into its fixed capacitance and the units that the on-time code switches in, and the
+* switch is on while t is below the detector's threshold. The window is formed by logic, away from t,
+* so rf_in's falling edge and its state never touch the timer: the on-time is the same for a drive
+* duty from 40 to 60%. The window closes before a 40% drive falls and late_n re-arms within a 60%
+* drive's low time, at every corner. rf_in held high gives one pulse and then holds the switch off.
+* en low holds stage1 high, which holds the bottom switch on (review item 5), and holds the window
+* shut, so nothing switches with the drive while disabled.
+.subckt pa_predrv rf_in en ton0 ton1 ton2 drv vdd vss
 
 * enable inverter
 xpen en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static path, minimum load on en
 xnen en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static path
 
-* on-time limiter
-* A drive stuck high must not hold the bottom switch on, because the choke current would climb
-* to the cascode's saturation current and ring the drain past its ratings when the switch opens.
-* fresh falls once rf_in has been high for about 280 ps (ff_hot) to 490 ps (ss_cold), and ramp
-* is cleared as soon as rf_in falls. rf_n is a nand of rf_in and en, so while disabled ramp is held
-* cleared, the charge pfet is off and nothing in the macro switches with the drive.
-xpin rf_n rf_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its rising edge clears ramp
-xpinen rf_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds rf_n high while disabled
-xnin rf_n rf_in rf_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with its series pair, starts ramp as the plain inverter did, the nand adds about 2.5 ff to rf_in
-xninen rf_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static while enabled, next to vss so rf_foot rests at ground
-xpcharge charge rf_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance a tenth of the resistor, l=0.18 for leakage
-xrramp charge ramp vss sky130_fd_pr__res_high_po w=0.35 l=11 $ about 12 kohm, with the mim and the detector gates sets the limit
-xccharge charge vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 ff, keeps the switch's turn-on kick off charge within 25 mv of vss
-xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 14 ff, linear where a gate capacitance is not
-xnclear ramp rf_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears ramp within the low half-period
-xpfresh fresh ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pfet-heavy, the high threshold narrows the limit's spread over the corners
-xnfresh fresh ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall once ramp crosses
+* window delay: nr = nor(rf_in, en_n), late_n = nr two stages later
+xpr1 rm en_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ static, cut while disabled so rf_in switches nothing
+xpr2 nr rf_in rm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair wide for the re-arm edge, which must land within a 60% drive's 167 ps low time at ss_cold
+xnr1 nr rf_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts the window's end; with the two stages after it sets the window
+xnr2 nr en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds nr low while disabled
+xpl0 x1 nr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ window's end; a window long enough to clear t fully at ff_cold_split and over before a 40% drive falls at ss_cold
+xnl0 x1 nr vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ re-arm edge
+xpl1 late_n x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ re-arm edge, into the nand's 8 um
+xnl1 late_n x1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ window's end
 
-* gating complex gate, gated = en and not (rf_in and fresh)
-xpgen stack en_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ series pair, wide so the fall of rf_in reaches the gate as fast as its rise at ss_cold
-xpgrf gated rf_in stack vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ sets the switch's on-time near half a period at every corner
-xpgfresh gated fresh stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ raises gated at the limit within about 60 ps at ff_hot
-xnhold stack en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps stack from floating above vdd at the fall of en
-xngrf gated rf_in foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced against the pull-up pair, rf_in sees about 15 ff
-xngfresh foot fresh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static during an edge, sized as a small series resistance
-xngen gated en_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ static path
+* window: win = and(rf_in, late_n), a nand and an inverter into the clear nfet
+xpw win_n rf_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rf_in's fall comes after the window has ended, no timing rides on it
+xpw2 win_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ends the window; sized so the end comes from late_n alone, whatever rf_in does after it
+xnw win_n late_n wm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, about 2 um alone, into 8 um of inverter gate
+xnw2 wm rf_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rf_in next to vss opens the window
+xpwd win win_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper 2 into the clear nfet
+xnwd win win_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shuts the clear nfet quickly at the window's end
 
-* tapered chain
-xp1 stage1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ taper about 2.5 from the nor
-xn1 stage1 gated vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer: t is cleared during the window and recharges through the resistor
+xrt vdd t vss sky130_fd_pr__res_high_po w=0.35 l=2.36 $ about 3 kohm with its head; poly, so the time to vdd/2 does not move with vdd, and its small positive tc shortens the cold corners
+xnc t win vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the one device on t that the window drives; clears the longest code's 45 ff to near vss within the window
+xmb vss t vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ gate capacitance, part of the fixed timing capacitance
+xmfix vdd t vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed timing capacitance, inverted while t is below vdd minus vt; sets the shortest code near 31% at tt, clear of the chain's narrow-pulse loss at the cold corners
+xs0 t ton0 u0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-time code bit 0 switches in one unit
+xm0 vdd u0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ one unit, about 2.5% of the period at tt; gate oxide, thinner at the fast corners, where the resistor is low, so the step spreads less than with a mim unit
+xs1 t ton1 u1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 1, the switch scaled with its load
+xm1 vdd u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two units
+xs2 t ton2 u2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bit 2
+xm2 vdd u2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four units; code 7 stays at or below 60% of the period at ss_cold
+
+* detector and pulse: det is low while t is below the threshold
+xpt det_n t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near vdd/2 at tt
+xnt det_n t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd det det_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sharpens the slow ramp of t into an edge
+xnd det det_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* tapered chain; its first stage is a nand with en, high while disabled
+xp1 stage1 det vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ its rise starts the switch's pulse; at 2.2 um a pulse under about 35% lost up to 80 ps at the cold corners
+xp1en stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while enabled
+xn1 stage1 det s1f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+xn1en s1f en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static while enabled, next to vss
 xp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ taper 2.5
 xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24 $ taper 2.4
@@ -42,10 +63,11 @@ xp4 drv stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.15 nf=8 ad=4.495 as=5.61
 xn4 drv stage3 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 
 * wire-load estimates
-cwrfn rf_n vss 0.5f
-cwramp ramp vss 1f
-cwfresh fresh vss 1f
-cwgated gated vss 1f
+cwnr nr vss 0.5f
+cwlate late_n vss 1f
+cwwin win vss 1f
+cwt t vss 1f
+cwdet det vss 1f
 cwstage1 stage1 vss 1f
 cwstage2 stage2 vss 2f
 cwstage3 stage3 vss 3f

@@ -54,7 +54,7 @@ def test_block_deck_and_top_draw_the_same_core_mismatch(tmp_path):
         ".endc",
     ])
     top = "\n".join([
-        "xpa rf_in en t0 t1 t2 rf_out vdd vdd 0 pa_top",
+        "xpa rf_in en t0 t1 t2 0 0 0 rf_out vdd vdd 0 pa_top",
         "vdd vdd 0 1.8", "vrf rf_in 0 0", "ven en 0 1.8",
         "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 1.8", "rload rf_out 0 50",
         ".control", "op",

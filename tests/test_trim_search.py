@@ -377,6 +377,7 @@ def test_bad_supplies_fail(environ, error):
     ({"SIGNOFF_DUTY": "0.4"}, (0.4, None)),
     ({"SIGNOFF_DUTY": "0.6", "SIGNOFF_ONTIME_CODE": "7"}, (0.6, 7)),
     ({"SIGNOFF_ONTIME_CODE": "0"}, (0.5, 0)),
+    ({"SIGNOFF_ONTIME_CODE": "7.0"}, (0.5, 7)),
 ])
 def test_drive_from_environment(environ, drive):
     assert trim_search.drive_from_env(environ) == drive
@@ -385,7 +386,7 @@ def test_drive_from_environment(environ, drive):
 @pytest.mark.parametrize("environ", [
     {"SIGNOFF_DUTY": "40"}, {"SIGNOFF_DUTY": "0.25"}, {"SIGNOFF_DUTY": ""}, {"SIGNOFF_DUTY": "nan"},
     {"SIGNOFF_ONTIME_CODE": "8"}, {"SIGNOFF_ONTIME_CODE": "-1"}, {"SIGNOFF_ONTIME_CODE": "3.5"},
-    {"SIGNOFF_ONTIME_CODE": ""},
+    {"SIGNOFF_ONTIME_CODE": ""}, {"SIGNOFF_ONTIME_CODE": "inf"}, {"SIGNOFF_ONTIME_CODE": "7.5"},
 ])
 def test_bad_drive_settings_fail(environ):
     with pytest.raises(ValueError):
