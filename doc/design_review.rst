@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 13
      - ff_hot, en high: the drive stops high, the choke current rises to the cascode's saturation current, and the drive then resumes or falls. The switch cuts that current and the drain rings to 10 to 14 V, past the cascode's 5.5 V gate-drain rating and the MIMs' 5 V.
      - blocking
-     - The predriver limits the switch's on-time, so a drive stuck high turns the switch off after about one normal on-time and the later fall cuts no current.
+     - The predriver limits the switch's on-time, so a drive stuck high turns the switch off after about one normal on-time and the later fall cuts no current. The on-time former of row 50 keeps this: a held rf_in gives one formed pulse and then holds the switch off.
      - ``stress`` sequences ``resumed`` and ``released`` at ff_hot and ff_cold, in ``margin_v`` and ``margin_hv_v``.
    * - 14
      - ff_hot: the thin devices' overshoot sets the printed headroom, so a 5 V transistor, MIM or resistor past its rating would not change the figure.
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 19
      - ff_hot, en low, drive running: the limiter's input inverter and ramp switched every cycle, 157.7 uA against 1.64 uA with the drive static.
      - serious
-     - The limiter's input is a NAND of rf_in and en, so while disabled the ramp is held cleared and nothing in the macro switches with the drive. The running case now reads 1.64 uA at ff_hot.
-     - ``off`` at every corner, both drive states, worst printed as ``idd_ua``; the planted fault ``limiter_enable_to_vdd``.
+     - The limiter's input is a NAND of rf_in and en, so while disabled the ramp is held cleared and nothing in the macro switches with the drive. The running case now reads 1.64 uA at ff_hot. The on-time former of row 50 replaced the limiter; its window's delay starts at a NOR of rf_in and en's complement, so the window stays shut while disabled, and the running case reads 1.88 uA at ff_hot (``off`` at ff_hot on the former's netlist).
+     - ``off`` at every corner, both drive states, worst printed as ``idd_ua``; the planted fault ``former_enable_to_vdd``.
    * - 20
      - ff_hot: the core's locked voltage row holds the final inverter and the bottom nfet_01v8, which pass 1.98 V for the cause of finding 21, so it fails on every run.
      - serious
@@ -217,3 +217,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The switch's charges are only NodeCharges over both voltages, and the two unused lines are gone from the deck, the parser and the fixtures. The resistor-switch tests of the solver run on NodeCharges, and the solver is checked against an independent time-domain integration of the same circuit (scipy's LSODA, within 0.05 points and 0.1 % of power). The helpers moved to simulation/, in a commit of its own, after which the model bench at tt gave the same figures to every printed digit.
      - tests/test_classe.py (test_node_charges_match_an_independent_transient); ``model`` at tt.
+   * - 43
+     - tt: the drain turned on at 2.78 V, so the 326 fF shunt dumped about 3 mW of the switch's 5.2 mW each cycle; the drain-side efficiency of 64.1 % sat at the ideal class-E bound for this switch's omega Ron C of 0.072 at a 50 % on-time.
+     - serious
+     - The on-time is the lever (items 50 to 55): at the searched code the drain turns on at 1.81 V at tt and drain efficiency is 55.9 % against 52.1 %. The switch's Ron Coss is left to the back-off study's ranking of the width ratio.
+     - ``amp`` at tt (``vdrain_on_v``, ``drain_eff_pct``); the model's per-code table in amp's search.
+   * - 50
+     - Every corner: the predriver passed rf_in's duty to the switch (51 % on-time at tt), and no row held the duty on which the efficiency rides.
+     - blocking
+     - pa_predrv forms the on-time from rf_in's rising edge: a window in logic clears a timer node through one nfet, and the node recharges through a poly resistor into gate-oxide units that a 3-bit code switches in. pa_ctrl stores the code beside the shunt code (trim_wdata[5:3], reset 0) and the macro has the pins ton0 to ton2. The trim search chooses both codes per corner.
+     - ``ontime`` at every corner (rows ontime_duty_spread, ontime_longest); ``amp`` at every corner (drain_efficiency_typ_ontime, drain_efficiency_ontime, ontime_code_interior); ``ctrl``.
+   * - 51
+     - ss_hot: the cascode is at its saturation current, so a shorter on-time lowers output power, and a lower load resistance does not recover it.
+     - serious
+     - The search holds output power at 5.8 dBm plus the model's power error, so ss_hot takes code 1 (46.0 %, 5.91 dBm, 43.3 %) over code 0, whose model efficiency is higher. The load stays at 110 + j120 ohm.
+     - ``amp`` at ss_hot; the model's per-code table in amp's search; tests/test_trim_search.py.
+   * - 52
+     - ss_hot: an efficiency-only search takes the shortest code and about 4.8 dBm, and a tie rule toward the lower code sends near-ties there; H2 is not scored.
+     - serious
+     - The search takes the highest model efficiency among the pairs that clear the power floor and an H2 of -40 dBc, near-ties to the longer on-time, in two passes.
+     - tests/test_trim_search.py (power floor missed by the best pair in both orders, ties, a missing gate wave); ``amp`` at every corner.
+   * - 53
+     - rf_in at 40 % duty: a former that clears when rf_in falls gives the lesser of its width and rf_in's high time.
+     - blocking
+     - rf_in's fall plays no part: the window ends on late_n alone before a 40 % drive falls, and late_n re-arms within a 60 % drive's low time, at every corner. The greatest spread over 40, 50 and 60 % is 0.79 points of the period (ss_hot).
+     - ``ontime`` at every corner (ontime_duty_spread); ``amp`` at duties 0.40 and 0.60 at every corner (the duty rows).
+   * - 54
+     - ss_cold, code 7: a delay element spreading 1.75 times puts code 7 at about 75 % of the period, and the last pulse before a stopped drive rings the cascode past its rating.
+     - serious
+     - The longest code is 59.0 % at ss_cold; stress with code 7 keeps 2.78 V of 5 V headroom at ss_cold and 2.89 V at ss_hot, where code 7 is longest (66.5 %). The former still spreads 1.40 times, so ff_cold_split's best on-time lies past code 7: ontime_code_interior stays open there with three records.
+     - ``ontime`` at ss_cold (ontime_longest); ``stress`` at ss_cold and ss_hot with code 7 (device_voltage_hv_longest_ontime); doc/attempts/ontime_code_interior_1.md to _3.md.
+   * - 55
+     - Every CI run: 64 pairs of the model and a gate-wave run per code in every bench would break the CI budget.
+     - serious
+     - Two passes, 16 solves, on the eight gate waves of one ngspice run of the predriver and final inverter; the 64-pair search is ``make pair-search``.
+     - tests/test_trim_search.py (two passes find the joint best on synthetic surfaces); .ci/run's wall times.

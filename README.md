@@ -19,7 +19,7 @@ A tapered inverter chain switches a cascoded switch (a thin nfet_01v8 below a co
 | Block | File | Contents |
 |---|---|---|
 | pa_ctrl | rtl/pa_ctrl.sv; flow/ | trim register and wake-up sequencer, placed and routed on sky130_fd_sc_hd |
-| pa_predrv | spice/pa_predrv.spice | enable gating, switch on-time limit, tapered inverter chain |
+| pa_predrv | spice/pa_predrv.spice | enable gating, the switch's on-time formed from rf_in's rising edge with a 3-bit code, tapered inverter chain |
 | pa_core | spice/pa_core.spice, pa_drvout.spice, pa_switch.spice, pa_trim.spice; layout/pa_core.py | final inverter, bottom switch and cascode, 3-bit shunt trim bank; drawn and extracted |
 | pa_bias | spice/pa_bias.spice | switched stability resistor and decoupling that set vcas |
 | pa_net | spice/pa_net.spice, spice/coil.spice | choke, series resonator, trap, L-section; lumped coils with Q = 15 |

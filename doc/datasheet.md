@@ -218,7 +218,7 @@ Each fault is a patch in tests/faults that the sign-off tool applies to a copy o
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| limiter_enable_to_vdd | the limiter's enable gate tied to vdd, so the drive runs through a disabled macro | disabled_current (off bench) |
+| former_enable_to_vdd | the pulse former's enable tied high, so its window clears the timer with a running drive while the macro is disabled | disabled_current (off bench) |
 | driver_drains_short_of_gate | the final inverter's drains drawn short of the gate line | LVS of pa_core |
 | trim_unit_undersized | every trim unit MIM drawn and netlisted at 1.48 um a side instead of 2.09 um, half the area; the step falls from 2.58 to 1.09 fF (cdrain at code 0 falls from 325.6 to 318.3 fF at tt) | trim_step (amp bench) |
 | trim_follows_writes | the trim register follows writes at once while pa_en is high | logic_bench (ctrl bench, 27329 failures) |

@@ -74,6 +74,22 @@ Each note is a design failure met while building the macro, with its cause and f
 
 **Trim bank nearly idle.** The search picks code 0 at every corner. Less drain capacitance is better at every corner, because the switch alone gives more shunt than the class-E design point wants, and code 7 costs about 1.9 points of the search's estimated drain efficiency at tt against code 0. The bank moves the drain capacitance by only 6 % of its total, so it cannot track the switch's own spread over the corners.
 
+## Formed on-time
+
+The predriver now forms the switch's on-time from rf_in's rising edge (the limiter above is gone with it). The figures below come from the ontime block deck (bench/ontime_block.sp) on the extracted core, the candidates run as scratch copies of the deck that signoff wrote at each corner, and the final netlist through `signoff sim signoff/indoorlinkpa.toml ontime --corner C` at all six corners. Percentages are of the 2.4 GHz period.
+
+**A clear stack with rf_in in it.** The first formers cleared the timer node t through two series nfets, one gated by rf_in and one by a delayed rf_in. At ss_cold the 4 um pair against the 5 kohm resistor left t at 0.2 to 0.4 V, so the steps were compressed, and codes 6 and 7 never recharged t past the threshold before the next clear: the switch stayed on (tt 37.6 to 64.0 %, ss_cold failed at codes 6 and 7). Stronger pairs cleared t, but the on-time still moved by 3.2 points at tt between drive duties of 40 and 60 %: the rf_in nfet joined and left its middle node's junction capacitance to t as rf_in changed during the ramp. The clear is now one nfet whose gate the window logic drives, and rf_in touches nothing on t.
+
+**A window cut short by a 40 % drive.** With the window's delay built from 1 um and 1.5 um stages into 10 um of NAND gates, late_n fell 167 ps after rf_in rose at ss_cold, after a 40 % drive had already fallen, and the window ended with rf_in: the on-time at 40 % was 5.5 points shorter than at 50 %. The NAND's output also rose faster once rf_in was low, so its end moved with rf_in's fall at 60 %. The delay's window-end edges are now 2 to 4 um and the NAND's late_n pfet 4 um, and the spread is at most 0.79 points (ss_hot).
+
+**A slow re-arm.** With 2 um series pfets in the NOR, late_n rose 195 ps after rf_in fell at ss_cold, past a 60 % drive's 167 ps low time, so no window opened and the next pulse was lost. The NOR's pfets are 6 um.
+
+**Narrow pulses lost in the chain.** With stage1's pfet at 2.2 um, a 160 ps low pulse at the detector left the chain as 44 ps at the switch's gate at ss_cold, and ss_cold and ff_cold_split jumped 20 points between codes 0 and 1. stage1's pfet is 3.5 um, and every code gives a clean pulse at every corner.
+
+**The width element's spread.** A res_high_po with MIM units spread the code step 1.7 to 2 times from ff_hot to ss_cold, because the resistor and the MIMs are both high at the slow corners' passives. Units of pfet gate oxide, which is thicker at those corners, take the MIMs' share out, and the recharge itself then spreads about 6 % from ff_hot to ss_cold at code 7 (121 and 128 ps). A pfet current source in place of the resistor made the time to vdd/2 follow vdd (61 to 81 % at ff_cold_split at 1.62 V against 41 to 77 % at ff_hot at 1.98 V), nfet gate capacitance on t spread the longest code more (65.1 % at ss_cold against 42.7 % at ff_hot), and a detector skewed toward its pfet added delay at the slow corners (67.8 against 46.6 %). None was kept.
+
+**The code range.** What remains of the spread is in the window and the chain: from t's fall to the window's end takes 84 ps at ss_cold and 48 ps at ff_hot, and the chain adds 16 ps to the pulse at ss_cold and none at ff_hot. The longest code therefore spans 59.0 % at ss_cold and 42.1 to 42.5 % at ff_hot and ff_cold_split, and the code range cannot both hold 60 % at ss_cold and reach past the best on-time at ff_cold_split, where drain efficiency still rises at 42 %. The range is set for ss_cold's bound; ontime_code_interior stands in signoff/pending with its records (doc/attempts/ontime_code_interior_1.md to _3.md).
+
 ## Layout
 
 Figures in this section come from `signoff extract signoff/pa_core.toml pa_core` (Magic, capacitance only) and `signoff run signoff/pa_core.toml --only drc,lvs,pex` on the drawing named.
