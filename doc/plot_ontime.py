@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 FIGURES = ("ontime_code", "on_time_pct", "drain_eff_pct", "pout_dbm")
-RUN_NAME = re.compile(r"(\w+?)_ontime_code_(\d)")
+# signoff names a swept run CORNER_ontime_code_7.0; runs at another duty carry it in the name and are left out
+RUN_NAME = re.compile(r"(\w+?)_ontime_code_(\d)(?:\.0)?")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 
@@ -37,7 +38,7 @@ def read_run(log):
 
 
 def read_runs(folder):
-    """{corner: [figures of each on-time code, in code order]} from runs named CORNER_ontime_code_N."""
+    """{corner: [figures of each on-time code, in code order]} from runs named CORNER_ontime_code_N or _N.0."""
     curves = {}
     for run in sorted(Path(folder).iterdir()):
         match = RUN_NAME.fullmatch(run.name)

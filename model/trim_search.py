@@ -30,8 +30,10 @@ H2_GOAL_DBC = -40.0
 # taken, because the model reads high at the short on-times where the transistors lose power fastest.
 NEAR_TIE_PTS = 0.1
 
-# model output power less the transistors', at the searched pair of each corner (model bench)
-MODEL_POWER_ERROR_DB = {}
+# model output power less the transistors', at the searched pair of each corner, where the model reads
+# high (amp's model_pout_dbm against pout_dbm, `signoff sim signoff/indoorlinkpa.toml amp --corner C`,
+# extracted core, at commit f4f745f); the model read 0.007 to 0.05 dB low at tt, ss_cold, ff_hot and ff_cold
+MODEL_POWER_ERROR_DB = {"ss_hot": 0.07, "ff_cold_split": 0.06}
 MODEL_POWER_ERROR_OTHER_DB = 0.0
 
 # fields after each line kind (core_code alternates names and values)

@@ -35,3 +35,13 @@ def test_bad_runs_fail(cases, folder, message):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(ValueError, match="no runs"):
         plot_ontime.read_runs(tmp_path)
+
+
+def test_runs_named_as_signoff_names_them(cases, tmp_path):
+    import shutil
+    for run in (cases / "ontime_curve" / "good").iterdir():
+        shutil.copytree(run, tmp_path / f"{run.name}.0")
+    shutil.copytree(cases / "ontime_curve" / "good" / "tt_ontime_code_3", tmp_path / "tt_duty_0.4_ontime_code_3.0")
+    curves = plot_ontime.read_runs(tmp_path)
+    assert sorted(curves) == ["ss_hot", "tt"]
+    assert [figures["ontime_code"] for figures in curves["tt"]] == [0, 3, 7]
