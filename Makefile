@@ -9,9 +9,8 @@ CROSSINGS := ff_low_hot,tt_high_cold,ss_hot_passives_low,ff_hot_passives_high
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
-# nominal and the two drive duties at $(CORNER); `make test` runs the mismatch samples
 amp: layout
-	signoff sim signoff/indoorlinkpa.toml amp --corner $(CORNER) --samples 0
+	signoff sim signoff/indoorlinkpa.toml amp --corner $(CORNER)
 
 bench: layout
 	signoff sim signoff/indoorlinkpa.toml $(BENCH) --corner $(CORNER)
@@ -31,18 +30,10 @@ layout-plot: build/gds/pa_core.gds
 flow:
 	$(PYTHON) flow/run.py build/flow
 
-# every configuration at once, each into its own log, printed in turn once all have ended
 signoff: layout
-	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
-		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-# pytest beside the sign-off runs
-test: layout
-	@mkdir -p build; $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
-	$(MAKE) --no-print-directory signoff; status=$$?; wait $$pid; tests=$$?; \
-	echo "--- pytest"; cat build/pytest.log; [ $$status -eq 0 ] && [ $$tests -eq 0 ]
+test: pytest signoff
 	@echo "--- bench wall times"
 	@$(PYTHON) -m bench.walltimes build/signoff
 	@echo "--- signoff/pending"

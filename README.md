@@ -98,11 +98,11 @@ Set-up on a fresh machine, which must already have ngspice 45, Magic, Netgen, KL
     apt-get update && apt-get install -y make iverilog
     make setup
 
-Run the amplifier at the typical corner, nominal and at drive duties of 40 and 60 %, and print its figures (`make test` adds the mismatch samples):
+Run the amplifier at the typical corner and print its figures:
 
     make amp
 
-Run the tests (the core's layout, then pytest beside `signoff run` on every configuration in signoff/, all at once, then the bench wall times and the pending list):
+Run the tests (pytest, the core's layout, then `signoff run` on every configuration in signoff/, then the pending list):
 
     make test
 
