@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, 23 to 28 from the review of the model and the control logic, 29 to 39 from the review of the whole specification built, before the lower-loss network, 40 to 49 from the review of the lower-loss network, and 50 to 56 from the review of the plan for the switch's on-time. Findings 41, 42, 45 to 49 and 56 belong to the channels, the power levels and the detuned antenna, and are listed with them. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings 1 to 12 come from that review, 13 to 15 from a second reading of the plan, 16 to 22 from the review of the first whole circuit on transistors, 23 to 28 from the review of the model and the control logic, 29 to 39 from the review of the whole specification built, before the lower-loss network, 40 to 49 from the review of the lower-loss network, 50 to 56 from the review of the plan for the switch's on-time, and 57 from a reading of the README and the datasheet after it. Findings 41, 42, 45 to 49 and 56 belong to the channels, the power levels and the detuned antenna, and are listed with them. Each row gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. Runs named ``amp``, ``off``, ``wake``, ``osc`` and ``stress`` are benches of signoff/indoorlinkpa.toml, run by ``make test`` at every corner of that configuration.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - Two passes, 16 solves, on the eight gate waves of one ngspice run of the predriver and final inverter; the 64-pair search is ``make pair-search``.
      - tests/test_trim_search.py (two passes find the joint best on synthetic surfaces); .ci/run's wall times.
+   * - 57
+     - ss_hot with on-time code 6 or 7, which documents without per-corner codes allowed: drain efficiency under 30 %.
+     - serious
+     - The documents give each corner's codes, rf_in's duty range and the current figures.
+     - ``amp`` in CI; ``make ontime-curve``.
